@@ -1,0 +1,103 @@
+* startup.sp      power-up of the amplifier with the MDAC, clock running
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/mdac.spice
+.include ../cells/amp.spice
+
+.param vdd=1.8
+.param ramp=500n
+.options reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Supply, references and bias, ramped together from zero
+* ------------------------------------------------------------------------------
+
+vdd     vdd     0       pwl(0 0 {ramp} {vdd})
+vcm     vcm_s   0       pwl(0 0 {ramp} 0.9)
+rcm     vcm_s   vcm     50
+vrefp   vrefp_s 0       pwl(0 0 {ramp} 1.3)
+rrefp   vrefp_s vrefp   50
+vrefn   vrefn_s 0       pwl(0 0 {ramp} 0.5)
+rrefn   vrefn_s vrefn   50
+ibias   vdd     ibias   pwl(0 0 {ramp} 10u)
+
+* ------------------------------------------------------------------------------
+* Clock phases
+* ------------------------------------------------------------------------------
+
+* 10 MHz from t = 0, 0.2 ns edges, 2 ns of non-overlap. Each phase passes an
+* inverter on the ramping supply, so no gate sees more than the supply.
+.subckt phase_buffer IN OUT VDD VSS
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends phase_buffer
+
+vclk1   clk1_s   0  pulse(0 1.8 48n 0.2n 0.2n 51.8n 100n)
+vclk1b  clk1b_s  0  pulse(1.8 0 48n 0.2n 0.2n 51.8n 100n)
+vclk1e  clk1e_s  0  pulse(0 1.8 47n 0.2n 0.2n 52.8n 100n)
+vclk1eb clk1eb_s 0  pulse(1.8 0 47n 0.2n 0.2n 52.8n 100n)
+vclk2   clk2_s   0  pulse(1.8 0 50.2n 0.2n 0.2n 47.4n 100n)
+vclk2b  clk2b_s  0  pulse(0 1.8 50.2n 0.2n 0.2n 47.4n 100n)
+rclk1   clk1_s   clk1   100
+rclk1b  clk1b_s  clk1b  100
+rclk1e  clk1e_s  clk1e  100
+rclk1eb clk1eb_s clk1eb 100
+rclk2   clk2_s   clk2   100
+rclk2b  clk2b_s  clk2b  100
+xbuf1   clk1   phi1   vdd 0 phase_buffer
+xbuf1b  clk1b  phi1b  vdd 0 phase_buffer
+xbuf1e  clk1e  phi1e  vdd 0 phase_buffer
+xbuf1eb clk1eb phi1eb vdd 0 phase_buffer
+xbuf2   clk2   phi2   vdd 0 phase_buffer
+xbuf2b  clk2b  phi2b  vdd 0 phase_buffer
+
+* sub-DAC at zero, trim at code 32, input at VCM
+rlow    low     0       100
+rhigh   vdd     high    100
+rinp    vcm     vinp    100
+rinn    vcm     vinn    100
+
+* ------------------------------------------------------------------------------
+* Stage and next-stage load
+* ------------------------------------------------------------------------------
+
+xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
++ low low low low low low high low low low low low
++ phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
+xamp sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b vdd 0 amp
+
+xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcnp nextp vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xnsn outn phi2 nextn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* The output common mode is read 0.3 ns before the end of every phi2, where
+* the next stage samples, since the phase edges kick it by more than 10 mV.
+* The final value is the last of 30 samples.
+
+.control
+save v(outp) v(outn)
+tran 0.5n 3000n
+let cm = (v(outp) + v(outn)) / 2
+linearize cm
+let final = cm[5995]
+let settled = 0
+let k = 0
+while k < 30
+  let index = 195 + 200 * k
+  if abs(cm[index] - final) gt 0.01
+    let settled = (k + 1) * 100n + 97.5n
+  end
+  let k = k + 1
+end
+let time_us = settled * 1e6
+echo "time_us = $&time_us"
+echo "cm_final_v = $&final"
+.endc
+
+.end

@@ -1,0 +1,187 @@
+* ------------------------------------------------------------------------------
+* amp.spice      folded-cascode residue amplifier, SC CMFB and bias
+* ------------------------------------------------------------------------------
+
+.subckt amp INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B VDD VSS
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+
+* input pair and its cascodes
+XM1P    drainn      INP      tail        VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.15  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58  $ 1.7 mS at 100 uA, ss 85 C
+XM1N    drainp      INN      tail        VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.15  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58
+XM2P    foldn       vci      drainn      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58  $ hides the pair's gds from the fold
+XM2N    foldp       vci      drainp      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58
+XMT     tail        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=80     l=1     nf=20  ad=23.2    as=23.2    pd=160.58  ps=160.58  $ 20 fingers of the reference, 200 uA
+
+* folding sources
+XM3P    foldp       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=315    l=1     nf=18  ad=91.35   as=91.35   pd=630.58  ps=630.58  $ 180 uA, saturated at 0.22 V
+XM3N    foldn       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=315    l=1     nf=18  ad=91.35   as=91.35   pd=630.58  ps=630.58
+
+* output cascodes
+XM5P    OUTP        vcp      foldp       VDD  sky130_fd_pr__pfet_01v8       w=114.4  l=0.5   nf=8   ad=33.176  as=33.176  pd=229.38  ps=229.38  $ 80 uA, low Vdsat for 1.3 V out
+XM5N    OUTN        vcp      foldn       VDD  sky130_fd_pr__pfet_01v8       w=114.4  l=0.5   nf=8   ad=33.176  as=33.176  pd=229.38  ps=229.38
+XM7P    OUTP        vcn      sinkp       VSS  sky130_fd_pr__nfet_01v8       w=48     l=0.5   nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58  $ 80 uA, low Vdsat for 0.5 V out
+XM7N    OUTN        vcn      sinkn       VSS  sky130_fd_pr__nfet_01v8       w=48     l=0.5   nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58
+
+* output sinks, fixed and CMFB parts
+XM9P    sinkp       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58  $ 40 uA
+XM9N    sinkn       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58
+XM10P   sinkp       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58  $ 40 uA, same density as M9
+XM10N   sinkn       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58
+
+Ctail       tail        VSS      5f  $ wire
+Cdrainp     drainp      VSS      3f  $ wire
+Cdrainn     drainn      VSS      3f  $ wire
+Cfoldp      foldp       VSS      8f  $ wire
+Cfoldn      foldn       VSS      8f  $ wire
+Csinkp      sinkp       VSS      4f  $ wire
+Csinkn      sinkn       VSS      4f  $ wire
+COUTP       OUTP        VSS      10f  $ wire
+COUTN       OUTN        VSS      10f  $ wire
+
+* ------------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ------------------------------------------------------------------------------
+
+* Bank A is refreshed to VBN - VCMO in phi1 and sits across the sense
+* capacitors in phi2, bank B the other way round, so both phases see the
+* same load and the level is renewed twice a period.
+
+* sense capacitors
+XCSP    OUTP        cmsense  sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF, half of the CMFB load
+XCSN    OUTN        cmsense  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* Gate resistor. Its two ends are the break point of the CM loop in the
+* loop testbench, so both nets keep their names in layout.
+XRG     cmsense     cmfb     VSS  sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 390 ohm, pole above 2 GHz
+
+* bank A
+XCAP    abank_outp  abank_ctlp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAN    abank_outn  abank_ctln sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XSA1N   abank_outp  PHI1     vcmo        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58  $ lvt for 1.7 V at mid-rail
+XSA1P   abank_outp  PHI1B    vcmo        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA2N   abank_ctlp  PHI1     vbn         VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA2P   abank_ctlp  PHI1B    vbn         VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA3N   abank_outn  PHI1     vcmo        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA3P   abank_outn  PHI1B    vcmo        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA4N   abank_ctln  PHI1     vbn         VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA4P   abank_ctln  PHI1B    vbn         VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA5N   abank_outp  PHI2     OUTP        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA5P   abank_outp  PHI2B    OUTP        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA6N   abank_ctlp  PHI2     cmsense     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA6P   abank_ctlp  PHI2B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA7N   abank_outn  PHI2     OUTN        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA7P   abank_outn  PHI2B    OUTN        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA8N   abank_ctln  PHI2     cmsense     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSA8P   abank_ctln  PHI2B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* bank B
+XCBP    bbank_outp  bbank_ctlp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCBN    bbank_outn  bbank_ctln sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XSB1N   bbank_outp  PHI2     vcmo        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB1P   bbank_outp  PHI2B    vcmo        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB2N   bbank_ctlp  PHI2     vbn         VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB2P   bbank_ctlp  PHI2B    vbn         VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB3N   bbank_outn  PHI2     vcmo        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB3P   bbank_outn  PHI2B    vcmo        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB4N   bbank_ctln  PHI2     vbn         VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB4P   bbank_ctln  PHI2B    vbn         VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB5N   bbank_outp  PHI1     OUTP        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB5P   bbank_outp  PHI1B    OUTP        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB6N   bbank_ctlp  PHI1     cmsense     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB6P   bbank_ctlp  PHI1B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB7N   bbank_outn  PHI1     OUTN        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB7P   bbank_outn  PHI1B    OUTN        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB8N   bbank_ctln  PHI1     cmsense     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
+XSB8P   bbank_ctln  PHI1B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+Ccmsense    cmsense     VSS      4f  $ wire
+Ccmfb       cmfb        VSS      2f  $ wire
+Cabank_outp abank_outp  VSS      2f  $ wire
+Cabank_outn abank_outn  VSS      2f  $ wire
+Cabank_ctlp abank_ctlp  VSS      2f  $ wire
+Cabank_ctln abank_ctln  VSS      2f  $ wire
+Cbbank_outp bbank_outp  VSS      2f  $ wire
+Cbbank_outn bbank_outn  VSS      2f  $ wire
+Cbbank_ctlp bbank_ctlp  VSS      2f  $ wire
+Cbbank_ctln bbank_ctln  VSS      2f  $ wire
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* IBIAS reference
+XMB0    ibias_mid   IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58  $ 10 uA, one finger of MT
+XMB0C   IBIAS       vcn      ibias_mid   VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58  $ same drain level as the tail
+
+* PMOS cascode gate. MP4X runs in triode and holds the folding sources at
+* about 0.22 V, MP4Y copies M5.
+XMB4    vcp         IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMP4X   vcp_mid     vcp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=3      l=1            ad=0.87    as=0.87    pd=6.58    ps=6.58
+XMP4Y   vcp         vcp      vcp_mid     VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+
+* NMOS cascode gate, fed by a copy of the stack above so that it needs
+* nothing from VBP
+XMP3X   vcn_high    vcp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=3      l=1            ad=0.87    as=0.87    pd=6.58    ps=6.58
+XMP3Y   vcn         vcp      vcn_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMN3Y   vcn         vcn      vcn_low     VSS  sky130_fd_pr__nfet_01v8       w=6      l=0.5          ad=1.74    as=1.74    pd=12.58   ps=12.58
+XMN3X   vcn_low     vcn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=1.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ triode, 0.25 V on the sinks
+
+* folding-source reference
+XMB1    vbp_low     IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMB1C   vbp         vcn      vbp_low     VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMP1    vbp_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58  $ one finger of M3
+XMP1C   vbp         vcp      vbp_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+
+* sink reference, also the CMFB refresh level
+XMP2    vbn_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
+XMP2C   vbn         vcp      vbn_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMN2C   vbn         vcn      vbn_low     VSS  sky130_fd_pr__nfet_01v8       w=6      l=0.5          ad=1.74    as=1.74    pd=12.58   ps=12.58
+XMN2    vbn_low     vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=6      l=1            ad=1.74    as=1.74    pd=12.58   ps=12.58  $ one finger of M9
+
+* Summing-node level. The replica of M1 sits on 0.24 V, so the tail keeps
+* about that much at every corner.
+XMP5    vcmi_high   vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
+XMP5C   VCMI        vcp      vcmi_high   VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMR1    VCMI        VCMI     vcmi_low    VSS  sky130_fd_pr__nfet_01v8       w=5      l=0.15         ad=1.45    as=1.45    pd=10.58   ps=10.58  $ one finger of M1
+XRR     vcmi_low    VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=50  $ 24 kohm
+
+* input cascode gate, 0.3 V above the tail replica
+XMP6    vci_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
+XMP6C   vci         vcp      vci_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMR2    vci         vci      vci_low     VSS  sky130_fd_pr__nfet_01v8       w=5      l=0.25         ad=1.45    as=1.45    pd=10.58   ps=10.58  $ one finger of M2
+XRC     vci_low     VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=110  $ 52 kohm
+
+* output common-mode target, 25 mV under VCM for the output PMOS
+XRM     VCM         vcmo     VSS  sky130_fd_pr__res_high_po w=0.69 l=21  $ 10 kohm
+XMB6    vcmo        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=1            ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 2.5 uA
+
+* decoupling
+XCDI    VCMI        VSS      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
+XCDB    vbn         VSS      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCDO    vcmo        VSS      sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+Cvbp        vbp         VSS      3f  $ wire
+Cvcp        vcp         VSS      3f  $ wire
+Cvcn        vcn         VSS      3f  $ wire
+Cvbn        vbn         VSS      3f  $ wire
+Cvci        vci         VSS      3f  $ wire
+Cvcmo       vcmo        VSS      3f  $ wire
+Cibias_mid  ibias_mid   VSS      3f  $ wire
+Cvbp_low    vbp_low     VSS      3f  $ wire
+Cvbp_high   vbp_high    VSS      3f  $ wire
+Cvcp_mid    vcp_mid     VSS      3f  $ wire
+Cvcn_high   vcn_high    VSS      3f  $ wire
+Cvcn_low    vcn_low     VSS      3f  $ wire
+Cvbn_high   vbn_high    VSS      3f  $ wire
+Cvbn_low    vbn_low     VSS      3f  $ wire
+Cvcmi_high  vcmi_high   VSS      3f  $ wire
+Cvcmi_low   vcmi_low    VSS      3f  $ wire
+Cvci_high   vci_high    VSS      3f  $ wire
+Cvci_low    vci_low     VSS      3f  $ wire
+CIBIAS      IBIAS       VSS      5f  $ wire
+CVCMI       VCMI        VSS      5f  $ wire
+
+.ends amp

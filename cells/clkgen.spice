@@ -1,0 +1,123 @@
+* ------------------------------------------------------------------------------
+* clkgen.spice      non-overlapping phases and their drivers
+* ------------------------------------------------------------------------------
+
+.subckt clkgen CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B LATCH VDD VSS
+
+* ------------------------------------------------------------------------------
+* Clock input
+* ------------------------------------------------------------------------------
+
+XMN1  clkb  CLK   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ one edge of 0.5 ns in
+XMP1  clkb  CLK   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN2  clkd  clkb  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP2  clkd  clkb  VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+
+* ------------------------------------------------------------------------------
+* Phase 1
+* ------------------------------------------------------------------------------
+
+* phi1 starts only once PHI2 is low, and the delay line behind the NOR sets
+* the non-overlap that follows the fall of PHI2.
+XMN3A n1    clkb  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ stack of two, so wider PMOS
+XMN3B n1    PHI2  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP3A s3    clkb  VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
+XMP3B n1    PHI2  s3    VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
+XMND11 d11   n1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long channel for delay
+XMPD11 d11   n1    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMND12 d12   d11   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
+XMPD12 d12   d11   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+
+* Predrivers
+XMN4  p1n   d12   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP4  p1n   d12   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN5  p1p   p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP5  p1p   p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+
+* Drivers for the MDAC switches, 100 to 200 fF of gate each
+XMN6  PHI1  p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
+XMP6  PHI1  p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMN7  PHI1B p1p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
+XMP7  PHI1B p1p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+
+* ------------------------------------------------------------------------------
+* Bottom-plate phase
+* ------------------------------------------------------------------------------
+
+* PHI1E falls straight from the clock input, ahead of PHI1 by the delay line,
+* and rises with PHI1 because the same line enables it.
+XMN8A p1en  clkd  s8    VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMN8B s8    p1p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP8A p1en  clkd  VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP8B p1en  p1p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMN9  p1ep  p1en  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP9  p1ep  p1en  VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN10 PHI1E p1en  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
+XMP10 PHI1E p1en  VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMN11 PHI1EB p1ep  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
+XMP11 PHI1EB p1ep  VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+
+* ------------------------------------------------------------------------------
+* Phase 2
+* ------------------------------------------------------------------------------
+
+XMN12A n2    clkd  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ stack of two, so wider PMOS
+XMN12B n2    PHI1  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP12A s12   clkd  VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
+XMP12B n2    PHI1  s12   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
+XMND21 d21   n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long channel for delay
+XMPD21 d21   n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMND22 d22   d21   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
+XMPD22 d22   d21   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+
+* Predrivers
+XMN13 p2n   d22   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP13 p2n   d22   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN14 p2p   p2n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP14 p2p   p2n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+
+* Drivers for the MDAC switches, 100 to 200 fF of gate each
+XMN15 PHI2  p2n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
+XMP15 PHI2  p2n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMN16 PHI2B p2p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
+XMP16 PHI2B p2p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+
+* ------------------------------------------------------------------------------
+* Comparator clock
+* ------------------------------------------------------------------------------
+
+* LATCH is taken ahead of the phase-2 delay line, so it rises just after
+* PHI1 falls and falls at the rise of CLK, before PHI1 returns.
+XMN17 ln    n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMP17 ln    n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN18 LATCH ln    VSS   VSS   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ six comparator clocks and wire
+XMP18 LATCH ln    VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58 
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+CW1   clkb   VSS 2f $ wire
+CW2   clkd   VSS 2f $ wire
+CW3   d11    VSS 2f $ wire
+CW4   d12    VSS 2f $ wire
+CW5   n1     VSS 2f $ wire
+CW6   p1n    VSS 2f $ wire
+CW7   p1p    VSS 2f $ wire
+CW8   p1en   VSS 2f $ wire
+CW9   p1ep   VSS 2f $ wire
+CW10  n2     VSS 2f $ wire
+CW11  d21    VSS 2f $ wire
+CW12  d22    VSS 2f $ wire
+CW13  p2n    VSS 2f $ wire
+CW14  p2p    VSS 2f $ wire
+CW15  ln     VSS 2f $ wire
+CW16  PHI1   VSS 10f $ wire
+CW17  PHI1B  VSS 10f $ wire
+CW18  PHI1E  VSS 10f $ wire
+CW19  PHI1EB VSS 10f $ wire
+CW20  PHI2   VSS 10f $ wire
+CW21  PHI2B  VSS 10f $ wire
+CW22  LATCH  VSS 10f $ wire
+
+.ends clkgen

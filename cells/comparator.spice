@@ -1,0 +1,91 @@
+* ------------------------------------------------------------------------------
+* comparator.spice      four-input StrongARM with NAND RS latch
+* ------------------------------------------------------------------------------
+
+.subckt comparator INP INN REFP REFN CLK Q QB VDD VSS
+
+* ------------------------------------------------------------------------------
+* Input pairs
+* ------------------------------------------------------------------------------
+
+* Side A carries INP and REFN, side B carries INN and REFP, so side A wins
+* and Q rises when INP - INN > REFP - REFN. The four devices set the offset.
+XM1   xa    INP   tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ offset, 4 devices in the sum
+XM2   xb    INN   tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+XM3   xb    REFP  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+XM4   xa    REFN  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+
+* A narrow tail makes the input devices draw their turn-on charge over about
+* a nanosecond. A fast tail let six comparators pull enough charge through a
+* 100 ohm source to move the +0.5 V threshold by 60 mV. Spread out, the
+* shift stays near 5 mV.
+XM5   tail  CLK   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ slow turn-on, decision under 1.8 ns
+
+* ------------------------------------------------------------------------------
+* Regenerative latch
+* ------------------------------------------------------------------------------
+
+XM6   outa  outb  xa    VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ latch offset against speed
+XM7   outb  outa  xb    VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matched to XM6
+XM8   outa  outb  VDD   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ latch offset against speed
+XM9   outb  outa  VDD   VDD   sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matched to XM8
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+
+* The drain nodes are reset too, so no charge from the last decision is left
+* to bias the next one.
+XM10  outa  CLK   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ reset within 2 ns
+XM11  outb  CLK   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ reset within 2 ns
+XM12  xa    CLK   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ reset within 2 ns
+XM13  xb    CLK   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ reset within 2 ns
+
+* ------------------------------------------------------------------------------
+* Output buffers
+* ------------------------------------------------------------------------------
+
+* The NAND inputs load outa and outb by an amount that follows the held
+* state, which gave the latch a memory of over 10 mV. Two inverters a side
+* keep that load off the regenerative nodes. The first one trips late, so the
+* common-mode dip of both nodes before regeneration does not reach the latch.
+XM14  sa    outa  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ low threshold
+XM15  sa    outa  VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ low threshold
+XM16  sb    outb  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ matched to XM14
+XM17  sb    outb  VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ matched to XM15
+XM18  ra    sa    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ drives one NAND input
+XM19  ra    sa    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives one NAND input
+XM20  rb    sb    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matched to XM18
+XM21  rb    sb    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matched to XM19
+
+* ------------------------------------------------------------------------------
+* RS latch
+* ------------------------------------------------------------------------------
+
+* ra and rb rest high in reset, so the NAND pair holds Q while CLK is low.
+XM22  Q     ra    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the logic input
+XM23  Q     QB    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ drives the logic input
+XM24  Q     ra    qs    VSS   sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stack of two
+XM25  qs    QB    VSS   VSS   sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ stack of two
+XM26  QB    rb    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of XM22
+XM27  QB    Q     VDD   VDD   sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of XM23
+XM28  QB    rb    qbs   VSS   sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of XM24
+XM29  qbs   Q     VSS   VSS   sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ mirror of XM25
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+CW1   tail  VSS 2f $ wire
+CW2   xa    VSS 2f $ wire
+CW3   xb    VSS 2f $ wire
+CW4   outa  VSS 3f $ wire
+CW5   outb  VSS 3f $ wire
+CW6   sa    VSS 1f $ wire
+CW7   sb    VSS 1f $ wire
+CW8   ra    VSS 1f $ wire
+CW9   rb    VSS 1f $ wire
+CW10  Q     VSS 3f $ wire
+CW11  QB    VSS 3f $ wire
+
+.ends comparator

@@ -1,0 +1,87 @@
+* ------------------------------------------------------------------------------
+* ladder.spice      sub-ADC threshold ladder, 16 poly segments
+* ------------------------------------------------------------------------------
+
+.subckt ladder VREFP VREFN TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P
++ TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N VSS
+
+* ------------------------------------------------------------------------------
+* String
+* ------------------------------------------------------------------------------
+
+* 2 kohm a segment, 32 kohm in all, about 20 uW across 0.8 V. The wide body
+* holds each tap within a fraction of a millivolt over mismatch.
+XR1  VREFN n1    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR2  n1    n2    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR3  n2    n3    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR4  n3    n4    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR5  n4    n5    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR6  n5    n6    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR7  n6    n7    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR8  n7    n8    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR9  n8    n9    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR10 n9    n10   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR11 n10   n11   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR12 n11   n12   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR13 n12   n13   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR14 n13   n14   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR15 n14   n15   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR16 n15   VREFP VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+
+* ------------------------------------------------------------------------------
+* Tap decoupling
+* ------------------------------------------------------------------------------
+
+* 1.9 pF on every tap absorbs the turn-on charge of the two comparator inputs
+* on it and holds their systematic offset within 6 mV. With the tap's own
+* 5 to 8 kohm it recovers in 15 ns at most, long before the next decision.
+XC3  n3  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5  n5  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC7  n7  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC9  n9  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC11 n11 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC13 n13 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ------------------------------------------------------------------------------
+* Tap routes
+* ------------------------------------------------------------------------------
+
+* Every tap node feeds two comparators, one on each reference input, through
+* its own met1 route (about 40 um, 50 ohm).
+RW0P TAP0P n3  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW0N TAP0N n13 sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW1P TAP1P n5  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW1N TAP1N n11 sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW2P TAP2P n7  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW2N TAP2N n9  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW3P TAP3P n9  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW3N TAP3N n7  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW4P TAP4P n11 sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW4N TAP4N n5  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW5P TAP5P n13 sky130_fd_pr__res_generic_m1 w=0.14 l=40
+RW5N TAP5N n3  sky130_fd_pr__res_generic_m1 w=0.14 l=40
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+
+CW3    n3    VSS 3f   $ wire
+CW5    n5    VSS 3f   $ wire
+CW7    n7    VSS 3f   $ wire
+CW9    n9    VSS 3f   $ wire
+CW11   n11   VSS 3f   $ wire
+CW13   n13   VSS 3f   $ wire
+CW0P   TAP0P VSS 5f   $ wire
+CW0N   TAP0N VSS 5f   $ wire
+CW1P   TAP1P VSS 5f   $ wire
+CW1N   TAP1N VSS 5f   $ wire
+CW2P   TAP2P VSS 5f   $ wire
+CW2N   TAP2N VSS 5f   $ wire
+CW3P   TAP3P VSS 5f   $ wire
+CW3N   TAP3N VSS 5f   $ wire
+CW4P   TAP4P VSS 5f   $ wire
+CW4N   TAP4N VSS 5f   $ wire
+CW5P   TAP5P VSS 5f   $ wire
+CW5N   TAP5N VSS 5f   $ wire
+
+.ends ladder

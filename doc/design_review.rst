@@ -1,0 +1,125 @@
+=============================================
+Nouvra first stage: design review of the plan
+=============================================
+
+1 Scope
+=======
+
+The plan of the stage was reviewed against its requirements before design
+work started. Each reviewer worked concrete cases through the plan by hand
+and reported only faults with a failing case. The plan was then fixed. A
+second reading of the plan added cases C1 and C2. The table below keeps each
+fault, its severity, the fix, and the test or run that covers it.
+
+2 Findings
+==========
+
+The findings are listed in the order in which they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At the ends of full scale the residue is +-0.8 V, so each output sits
+       at 0.5 V or 1.3 V. An amplifier budgeted for +-0.6 V keeps 46 dB at
+       1.7 V and misses the input by 2.6 LSB.
+     - high
+     - Residue range of +-0.8 V. Gain floors of 64 dB at 0.4 V per side at
+       typical and 55 dB at 1.7 V. A 0.8 V step settles to 0.4 mV at typical.
+     - The loop bench prints dc_gain_swing_db at 0.4 V per side at every
+       corner. The stage_cal ramp runs from -0.8 V to +0.8 V.
+   * - R2
+     - Keeping a bit while the step exceeds 8192 codes truncates, so the
+       calibrated error lies between 0 and +0.096 %, and reaches +0.106 %
+       with the back-end code.
+     - high
+     - The keep threshold is 8188 codes, the target less half a step, so the
+       search ends on the nearest code.
+     - tb_cal_search in Icarus (make logic-test) feeds balances between codes
+       from both sides and checks the nearest code. Two cases within one
+       back-end code of a rounding point are listed misses.
+   * - R3
+     - With one bridge unit and 5.5 fF on X, the range below the untrimmed
+       gain is 2.995 % at cap low. A one-unit bridge also has 0.22 % sigma.
+     - high
+     - Two-unit bridge. X totals 130 units, with a termination of 64 units
+       that absorbs the estimated 12 fF of wire and switch load.
+     - The trim bench at all four corners. make trim-mismatch records the
+       step over 30 mismatch samples.
+   * - R4
+     - The amplifier was sized on the nominal load. At ss the MIM caps are
+       22 % larger, tau rises to 6.2 ns and the settling error to 1.2 mV.
+     - medium
+     - The amplifier is sized at ss_hot with cap high, for at least 1.25 mS.
+     - The settle bench at ss_cold and ss_hot.
+   * - R5
+     - TRIM, FORCE and FCODE change at the rise of CLK and can reach the caps
+       while the next stage still samples, shifting the residue by about
+       200 codes. The 1 ns default bridge delay hides this.
+     - medium
+     - The controls pass through latches in the stage, transparent in phi1.
+     - stage_cal runs with d_cosim and bridge delays of 0.1 ns. The dac_race
+       deck changes FCODE and TRIM 0.2 ns after the rise of CLK.
+   * - R6
+     - The calibration target is VR of the quantizer, while the DAC switches
+       the stage pins, which carry the ladder current through 25 ohm. The
+       calibrated gain error becomes +0.125 %.
+     - medium
+     - The back-end quantizer spans +-(VREFP - VREFN) read at the stage pins.
+     - stage_cal drives each reference through 25 ohm.
+   * - R7
+     - In phi1 the output load is about a sixth of that in phi2, so a CM loop
+       with 45 degrees in phi2 has about 22 degrees in phi1.
+     - medium
+     - The CM loop is held to 45 degrees in both phases.
+     - The loop bench prints cm_pm_hold_deg and cm_pm_track_deg, and
+       cm_pm_deg as the worse of the two.
+   * - R8
+     - At reltol = 1e-4, with faults and a model run, CI on two cores passed
+       120 minutes.
+     - medium
+     - reltol = 1e-4 everywhere, stage_cal budgeted at 12 CPU minutes a
+       corner, planted faults only on short benches.
+     - make cputime records the CPU time of each bench at tt in
+       doc/runs/cputime.txt.
+   * - R9
+     - A 1 Gohm DC path on the floating summing node integrates to 0.77 mV rms
+       of its own noise from 1 Hz.
+     - low
+     - The noise bench uses a noiseless resistor and prints its band.
+     - The noise bench (band_hz).
+   * - C1
+     - The search could start before the stage is powered. A stage ready at
+       1.9 us with reset released as the supply arrives would clear bits 5,
+       4 and 3 and end near code 7, about 2.4 % high.
+     - high
+     - The wait after reset is 32 cycles (3.2 us), longer than the 2 us
+       start-up limit, behind a two-stage reset synchroniser.
+     - stage_cal ramps supply, references and bias from zero and releases
+       reset at 0.3 us. tb_cal_wait checks the wait count.
+   * - C2
+     - Noise on the calibration readings was missing from the gain budget.
+       At 300 uV input noise the difference of two 16-reading averages has
+       a sigma of 0.053 %, which with rounding and the quantizer exceeds
+       0.1 % at two sigma.
+     - medium
+     - AVG[3:0] selects 1 to 256 pairs of conversions. The budget holds the
+       reading noise as a fourth term, sigma 0.032 % at 16 pairs and 180 uV,
+       0.008 % at 256 pairs. Silicon uses 256.
+     - Not built yet: the model's calibration over many noisy seeds, listed
+       in signoff/pending.
+
+3 Checked and found sound
+=========================
+
+The sub-DAC decode, the direction of the search, the 8192-code target, kT/C
+over the corners, the power table, the comparator budget, the decision delay
+at ss_cold, the calibration input lying on a threshold, trim codes 0 and 63,
+reset during the search, start-up of the SC CMFB from any charge, and
+monotonicity of the binary trim were worked through and showed no fault.

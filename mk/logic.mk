@@ -1,0 +1,66 @@
+# ------------------------------------------------------------------------------
+# logic.mk      calibration logic library and tests
+# ------------------------------------------------------------------------------
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE  ?= ngspice
+
+LOGIC_RTL     := rtl/cal_logic.sv
+LOGIC_MODEL   := tests/logic/stage_behav.sv
+LOGIC_BENCHES := tb_cal_search tb_cal_wait tb_cal_reset
+LOGIC_DIR     := build/logic
+COSIM_TOP     := rtl/cal_cosim.sv
+COSIM_DIR     := build/cosim
+COSIM_LIB     := $(COSIM_DIR)/cal_cosim.so
+
+.PHONY: cosim logic-test
+
+# ------------------------------------------------------------------------------
+# Verilator library for d_cosim
+# ------------------------------------------------------------------------------
+
+cosim: $(COSIM_LIB)
+
+# vlnggen must start in an empty folder, because stale headers there take
+# precedence over the ones it generates. It names the library after the first
+# .v argument and gives a .sv source the bare name ".so", so the top is linked
+# in as cal_cosim.v. ngspice exits 0 even when the build fails, so the library
+# itself is checked.
+$(COSIM_LIB): $(COSIM_TOP) $(LOGIC_RTL)
+	rm -rf $(COSIM_DIR)/vlnggen $@
+	mkdir -p $(COSIM_DIR)/vlnggen
+	ln -s ../../../$(COSIM_TOP) $(COSIM_DIR)/vlnggen/cal_cosim.v
+	cd $(COSIM_DIR)/vlnggen && $(NGSPICE) vlnggen -- --top-module cal_cosim \
+	    cal_cosim.v ../../../$(LOGIC_RTL) < /dev/null > ../vlnggen.log 2>&1 || true
+	@test -f $(COSIM_DIR)/vlnggen/cal_cosim.so \
+	    || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no cal_cosim.so"; exit 1; }
+	mv $(COSIM_DIR)/vlnggen/cal_cosim.so $@
+
+# ------------------------------------------------------------------------------
+# Icarus testbenches
+# ------------------------------------------------------------------------------
+
+# A bench that fails to compile, crashes or stops short of its END line counts
+# as one more failure.
+logic-test:
+	@mkdir -p $(LOGIC_DIR)
+	@passed=0; failed=0; x_outputs=""; \
+	for bench in $(LOGIC_BENCHES); do \
+	    log=$(LOGIC_DIR)/$$bench.log; \
+	    $(IVERILOG) -g2012 -Wall -o $(LOGIC_DIR)/$$bench.vvp $(LOGIC_RTL) $(LOGIC_MODEL) \
+	        tests/logic/$$bench.sv > $$log 2>&1 \
+	        && timeout 600 $(VVP) -n $(LOGIC_DIR)/$$bench.vvp >> $$log 2>&1; \
+	    cat $$log; \
+	    passed=$$((passed + $$(grep -c '^PASS ' $$log))); \
+	    failed=$$((failed + $$(grep -c '^FAIL ' $$log))); \
+	    if ! grep -qx "END $$bench" $$log; then \
+	        echo "FAIL $$bench: did not run to its end"; failed=$$((failed + 1)); \
+	    fi; \
+	    count=$$(sed -n 's/^x_outputs = \([0-9][0-9]*\)$$/\1/p' $$log); \
+	    if [ -n "$$count" ]; then x_outputs=$$(( $${x_outputs:-0} + count )); fi; \
+	done; \
+	echo "failures = $$failed"; \
+	if [ -n "$$x_outputs" ]; then echo "x_outputs = $$x_outputs"; fi; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0

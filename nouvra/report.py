@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# report.py      trim code and errors from a stage_cal run
+# ------------------------------------------------------------------------------
+
+import re
+import sys
+
+FIGURES = (("trim_code", "trim code", ""), ("gain_error_pct", "gain error", "%"),
+           ("residue_error_mv", "peak residue error", "mV"))
+
+
+def summary(text):
+    """The stage_cal figures that `signoff sim` printed, as lines for a person."""
+    line = next((line for line in text.splitlines() if re.match(r"stage_cal \S+.*?: ", line)), None)
+    if line is None:
+        raise ValueError("no stage_cal result in the log")
+    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+    missing = [name for name, _, _ in FIGURES if name not in values]
+    if missing:
+        raise ValueError(f"stage_cal printed no {', '.join(missing)}: {line.strip()}")
+    return [f"{label:<20} {values[name]} {unit}".rstrip() for name, label, unit in FIGURES]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        text = open(argv[0]).read()
+        print("\n".join(summary(text)))
+    except (IndexError, OSError, ValueError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

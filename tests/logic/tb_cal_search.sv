@@ -1,0 +1,204 @@
+// -----------------------------------------------------------------------------
+// tb_cal_search.sv      trim search against the behavioural stage
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tb_cal_search;
+
+    localparam int WAIT_DEFAULT = 32;
+    localparam int SYNC_EDGES   = 2;
+    localparam int TRIALS       = 6;
+
+    logic        clk   = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [3:0]  avg   = 4'd0;
+    logic [13:0] code;
+    logic [5:0]  trim;
+    logic        force_dac;
+    logic [5:0]  fcode;
+    logic        done;
+
+    always #50 clk = ~clk;
+
+    // WAIT is left at its default on purpose
+    cal_logic dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .avg       (avg),
+        .code      (code),
+        .trim      (trim),
+        .force_dac (force_dac),
+        .fcode     (fcode),
+        .done      (done)
+    );
+
+    stage_behav stage (
+        .clk       (clk),
+        .trim      (trim),
+        .force_dac (force_dac),
+        .fcode     (fcode),
+        .code      (code)
+    );
+
+    // -------------------------------------------------------------------------
+    // Edge bookkeeping
+    // -------------------------------------------------------------------------
+
+    int  edge_count;
+    int  force_edge;
+    int  release_edge;
+    int  done_edge;
+    int  off_edge_changes;
+    time last_rise;
+
+    always @(posedge clk) begin
+        last_rise  = $time;
+        edge_count = edge_count + 1;
+    end
+
+    always @(posedge force_dac) if (rst_n) force_edge   = edge_count;
+    always @(negedge force_dac) if (rst_n) release_edge = edge_count;
+    always @(posedge done)      if (rst_n) done_edge    = edge_count;
+
+    always @(trim or force_dac or fcode or done)
+        if (rst_n === 1'b1 && $time != last_rise)
+            off_edge_changes = off_edge_changes + 1;
+
+    // -------------------------------------------------------------------------
+    // Checks
+    // -------------------------------------------------------------------------
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(string name, bit ok, string detail);
+        if (ok) begin
+            passed = passed + 1;
+            $display("PASS %s", name);
+        end else begin
+            failed = failed + 1;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    task automatic run_case(string name, real balance, int avg_pins, real sigma,
+                            real dither, int seed, int expected);
+        int         pairs;
+        int         limit;
+        int         length_errors;
+        logic [5:0] final_trim;
+        bit         held;
+
+        pairs = 1 << ((avg_pins > 8) ? 8 : avg_pins);
+        limit = WAIT_DEFAULT + SYNC_EDGES + 1 + TRIALS * (2 * pairs + 1) + 20;
+
+        // Reset and settings
+        @(negedge clk);
+        #10 rst_n = 1'b0;
+        avg           = 4'(avg_pins);
+        stage.balance = balance;
+        stage.sigma   = sigma;
+        stage.dither  = dither;
+        stage.seed    = seed;
+        repeat (3) @(posedge clk);
+        stage.clear();
+        #30;
+        edge_count       = 0;
+        force_edge       = -1;
+        release_edge     = -1;
+        done_edge        = -1;
+        off_edge_changes = 0;
+        rst_n            = 1'b1;
+
+        // Search
+        while (done !== 1'b1 && edge_count < limit)
+            @(posedge clk);
+        final_trim = trim;
+        held = 1'b1;
+        repeat (10) begin
+            @(posedge clk);
+            #1;
+            if (trim !== final_trim || done !== 1'b1 || force_dac !== 1'b0)
+                held = 1'b0;
+        end
+
+        // Result
+        check({name, " result"}, done === 1'b1 && final_trim == 6'(expected),
+              $sformatf("balance %.2f avg %0d gave trim %0d (done %b), expected %0d",
+                        balance, avg_pins, final_trim, done, expected));
+
+        // Conversions
+        length_errors = 0;
+        for (int i = 0; i < TRIALS; i++)
+            if (stage.run_length[i] != 2 * pairs + 1)
+                length_errors = length_errors + 1;
+        check({name, " conversions"},
+              stage.runs == TRIALS && length_errors == 0 && stage.pattern_errors == 0
+                  && stage.run_trim[0] == 6'd32,
+              $sformatf("%0d runs, first %0d long at trim %0d, %0d runs of wrong length, %0d codes out of order (expected %0d runs of %0d)",
+                        stage.runs, stage.run_length[0], stage.run_trim[0], length_errors,
+                        stage.pattern_errors, TRIALS, 2 * pairs + 1));
+
+        // Timing
+        check({name, " timing"},
+              force_edge == WAIT_DEFAULT + SYNC_EDGES + 1
+                  && done_edge == force_edge + TRIALS * (2 * pairs + 1)
+                  && release_edge == done_edge && off_edge_changes == 0 && held,
+              $sformatf("force at edge %0d, done at %0d, force off at %0d, %0d changes off the rising edge, held %b",
+                        force_edge, done_edge, release_edge, off_edge_changes, held));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+
+    initial begin
+        // Balance between codes, one pair per comparison
+        run_case("b31.3",     31.3, 0, 0.0, 0.0, 1, 31);
+        run_case("b31.7",     31.7, 0, 0.0, 0.0, 1, 32);
+        run_case("b32.0",     32.0, 0, 0.0, 0.0, 1, 32);
+        run_case("b5.3",       5.3, 0, 0.0, 0.0, 1, 5);
+        run_case("b5.7",       5.7, 0, 0.0, 0.0, 1, 6);
+        run_case("b16.4",     16.4, 0, 0.0, 0.0, 1, 16);
+        run_case("b16.6",     16.6, 0, 0.0, 0.0, 1, 17);
+        run_case("b47.2",     47.2, 0, 0.0, 0.0, 1, 47);
+        run_case("b60.4",     60.4, 0, 0.0, 0.0, 1, 60);
+        run_case("b60.6",     60.6, 0, 0.0, 0.0, 1, 61);
+        run_case("b0.2",       0.2, 0, 0.0, 0.0, 1, 0);
+        run_case("b0.7",       0.7, 0, 0.0, 0.0, 1, 1);
+        run_case("b62.3",     62.3, 0, 0.0, 0.0, 1, 62);
+        run_case("b62.9",     62.9, 0, 0.0, 0.0, 1, 63);
+
+        // Beyond the ends of the range
+        run_case("below",     -3.0, 0, 0.0, 0.0, 1, 0);
+        run_case("above",     66.0, 0, 0.0, 0.0, 1, 63);
+
+        // Averaging with seeded noise
+        run_case("avg0n20.0", 20.0, 0, 0.3, 0.0, 11, 20);
+        run_case("avg0n43.1", 43.1, 0, 0.3, 0.0, 12, 43);
+        run_case("avg4n44.25",44.25, 4, 1.0, 0.0, 21, 44);
+        run_case("avg4n9.75",  9.75, 4, 1.0, 0.0, 22, 10);
+        run_case("avg8n38.2", 38.2, 8, 4.0, 0.0, 31, 38);
+        run_case("avg8n12.8", 12.8, 8, 4.0, 0.0, 32, 13);
+
+        // A step offset that cancels only over the whole count
+        run_case("avg4d27.3", 27.3, 4, 0.0, 48.0, 41, 27);
+        run_case("avg8d50.7", 50.7, 8, 0.0, 48.0, 42, 51);
+
+        // Counts above 8 act as 8
+        run_case("avg12n3.3",  3.3, 12, 2.0, 0.0, 51, 3);
+        run_case("avg15b58.7", 58.7, 15, 0.0, 0.0, 52, 59);
+
+        $display("tb_cal_search: %0d passed, %0d failed", passed, failed);
+        $display("END tb_cal_search");
+        $finish;
+    end
+
+    initial begin
+        #50ms;
+        $display("FAIL watchdog: tb_cal_search did not finish");
+        $finish;
+    end
+
+endmodule

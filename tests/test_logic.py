@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# test_logic.py      calibration logic benches and d_cosim library
+# ------------------------------------------------------------------------------
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Smoke deck timing: first rising edge after reset release, clock period,
+# and edges of settling wait, reset synchroniser and trials at AVG = 1
+FIRST_EDGE_NS = 250.0
+PERIOD_NS     = 100.0
+FORCE_EDGE    = 32 + 2 + 1
+DONE_EDGE     = FORCE_EDGE + 6 * (2 * 2 + 1)
+PATH_NS       = 0.3
+
+
+def run(*command, timeout):
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return values
+
+
+def edge_time(edge):
+    return FIRST_EDGE_NS + (edge - 1) * PERIOD_NS + PATH_NS
+
+
+def test_icarus_benches():
+    result = run("make", "-s", "-f", "mk/logic.mk", "logic-test", timeout=1200)
+    lines = result.stdout.strip().splitlines()
+    assert lines, result.stderr
+
+    summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1])
+    assert summary, result.stdout[-2000:] + result.stderr
+    assert int(summary[1]) > 0
+
+    listed = {line.strip() for line in (ROOT / "tests/logic/misses.txt").read_text().splitlines()
+              if line.strip() and not line.startswith("#")}
+    failed = [line for line in lines if line.startswith("FAIL ")]
+    unlisted = [line for line in failed if line[5:].split(":")[0] not in listed]
+    assert "x_outputs = 0" in lines
+    assert int(summary[2]) == len(failed), result.stdout[-2000:]
+    assert not unlisted, "\n".join(unlisted)
+    for line in failed:
+        print(f"listed miss: {line}")
+
+
+@pytest.fixture(scope="module")
+def library():
+    result = run("make", "-f", "mk/logic.mk", "cosim", timeout=900)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr
+    path = ROOT / "build" / "cosim" / "cal_cosim.so"
+    assert path.is_file()
+    return path
+
+
+def test_cosim_smoke(library):
+    result = run("ngspice", "-b", "tests/cases/cosim_smoke.sp", timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert "Cannot open" not in result.stdout + result.stderr
+    values = figures(result.stdout)
+
+    assert values.get("trim_start") == 32
+    assert values.get("trim_second") == 16
+    assert values.get("trim_final") == 0
+    assert values.get("done") == 1
+    assert values.get("force_on_ns") == pytest.approx(edge_time(FORCE_EDGE), abs=0.5)
+    assert values.get("force_off_ns") == pytest.approx(edge_time(DONE_EDGE), abs=0.5)
+    assert values.get("done_ns") == pytest.approx(edge_time(DONE_EDGE), abs=0.5)

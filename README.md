@@ -1,0 +1,63 @@
+# Nouvra: calibrated 2.5-bit first pipeline stage
+
+Nouvra is the first stage of a column-shared 10-bit, 10 MS/s pipeline ADC for an image-sensor readout, on SKY130 at 1.8 V. It samples a 1.6 V differential input, resolves it to seven levels with six StrongARM comparators, and amplifies the residue by four in a flip-around MDAC around a folded-cascode amplifier. The feedback capacitance carries a 6-bit binary trim that joins the summing node through a two-unit bridge capacitor, so each step moves the gain by less than 0.1 % over a range of more than 3 %. At start-up a successive-approximation search in the calibration logic sets the trim from the measured DAC step, and holds the interstage gain error within 0.1 %.
+
+## 1 Block diagram
+
+The stage is one SPICE cell, `cells/stage1.spice`, that wires six leaf blocks. The calibration logic is SystemVerilog and sits outside the cell.
+
+```
+           VREFP VREFN VCM                          TRIM[5:0] FORCE FCODE[5:0]
+               |   |    |                                     |
+VINP/VINN --+--|---|----|--> mdac (Cs x3, Cf, bridge, trim) <-- dac_logic (phi1 latches,
+            |  |   |    |         |  summing node     ^         force mux, switch codes)
+            |  v   v    v         v                   |              ^
+            +-> ladder + 6 comparators --- T[5:0] ----+--------------+
+                                  amp (folded cascode, SC CMFB, bias) --> VOUTP/VOUTN
+CLK --> clkgen --> phi1, phi1e, phi2, LATCH         IBIAS --> amp bias, VCMI
+```
+
+The leaf cells are listed in the following table.
+
+| Cell | File | Contents |
+|---|---|---|
+| amp | cells/amp.spice | folded-cascode OTA, switched-capacitor CMFB, cascode bias from IBIAS, VCMI and VCMO |
+| mdac | cells/mdac.spice | Cs1 to Cs3 and Cf of 32 MIM units a side, bridge, 63-unit trim, bottom-plate CMOS switches and drivers |
+| comparator | cells/comparator.spice | StrongARM latch with four inputs and an RS latch |
+| ladder | cells/ladder.spice | 16 res_high_po segments from VREFP to VREFN |
+| dac_logic | cells/dac_logic.spice | phi1 latches for TRIM, FORCE and FCODE, force mux, three-level switch codes |
+| clkgen | cells/clkgen.spice | non-overlapping phases and the comparator clock |
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Set-up
+
+The project needs the `signoff` command of this machine, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+
+```
+python3 -m pip install -r requirements.txt
+make check
+```
+
+`make check` builds the Verilator library of the calibration logic, runs the tests (`make test`, pytest) and then `signoff run signoff/stage1.toml`. CI (`.ci/run`) runs the same target.
+
+## 4 Make targets
+
+The targets are listed in the following table.
+
+| Target | Action |
+|---|---|
+| `make typ` | whole stage at tt through calibration and the 64-point ramp, prints the trim code, gain error and peak residue error |
+| `make corner C=ss V=1.7 T=-20` | the same at one process (tt, ss, ff), supply and temperature |
+| `make test` | pytest: measurement code, calibration logic in Icarus, d_cosim smoke deck |
+| `make check` | tests, then the whole sign-off |
+| `make logic-test` | calibration logic testbenches in Icarus |
+| `make trim-mismatch` | trim step over 30 mismatch samples, recorded in doc/runs/ |
+| `make cputime` | CPU time of each bench at tt, recorded in doc/runs/ |
+| `make layout`, `make pex`, `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
+
+## 5 Layout of the repository
+
+Cells are in `cells/`, benches in `benches/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configuration and open items in `signoff/`. Design notes on each failure met on the way are in `doc/notes/`, and the review of the plan is `doc/design_review.rst`.
