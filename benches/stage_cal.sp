@@ -78,33 +78,40 @@ XCLN  loadn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Back-end: track-and-hold and 14-bit quantizer over +-(VREFP - VREFN)
 * ------------------------------------------------------------------------------
 
-* The back-end holds the residue at the fall of phi2, as the next stage's
-* bottom-plate sampling does. Reading the kit switch's own capacitor instead
-* adds its signal-dependent charge injection, +0.8 % of gain at tt.
-.model thold sw vt={vdd/2} vh=0.01 ron=1 roff=1e15
-STHP voutp backp xdut.phi2 0 thold
-STHN voutn backn xdut.phi2 0 thold
-CTHP backp 0 1f
-CTHN backn 0 1f
+* The back-end samples the residue at the rise of CLK, ahead of the fall of
+* phi2, as the next stage's bottom-plate switch does. Its second stage holds
+* that sample through the next phi1, so the word is steady at the capture edge.
+* Sampling on the fall of phi2 instead caught the MDAC switches turning off,
+* and reading the kit switch's own capacitor added its charge injection.
+.model track_low  sw vt={-vdd/2}   vh=0.01 ron=1 roff=1e15
+.model track_high sw vt={0.75*vdd} vh=0.01 ron=1 roff=1e15
+SH1P voutp hold1p 0 clk track_low
+SH1N voutn hold1n 0 clk track_low
+CH1P hold1p 0 1f
+CH1N hold1n 0 1f
+EH1P buf1p 0 hold1p 0 1
+EH1N buf1n 0 hold1n 0 1
+SH2P buf1p backp clk 0 track_high
+SH2N buf1n backn clk 0 track_high
+CH2P backp 0 1f
+CH2N backn 0 1f
 
-* Words are shown only while phi2 is low, when the back-end holds the residue,
-* so the bits do not chatter while it settles.
 BQ qword 0 V = max(0, min(16383, floor(8192*(1 + (v(backp) - v(backn))/(v(vrefp) - v(vrefn))))))
 .func bit(k) {floor(v(qword)/pwr(2, k)) - 2*floor(v(qword)/pwr(2, k + 1))}
-BQ13 q13 0 V = v(xdut.phi2) < vdd/2 ? bit(13) : 0
-BQ12 q12 0 V = v(xdut.phi2) < vdd/2 ? bit(12) : 0
-BQ11 q11 0 V = v(xdut.phi2) < vdd/2 ? bit(11) : 0
-BQ10 q10 0 V = v(xdut.phi2) < vdd/2 ? bit(10) : 0
-BQ9  q9  0 V = v(xdut.phi2) < vdd/2 ? bit(9)  : 0
-BQ8  q8  0 V = v(xdut.phi2) < vdd/2 ? bit(8)  : 0
-BQ7  q7  0 V = v(xdut.phi2) < vdd/2 ? bit(7)  : 0
-BQ6  q6  0 V = v(xdut.phi2) < vdd/2 ? bit(6)  : 0
-BQ5  q5  0 V = v(xdut.phi2) < vdd/2 ? bit(5)  : 0
-BQ4  q4  0 V = v(xdut.phi2) < vdd/2 ? bit(4)  : 0
-BQ3  q3  0 V = v(xdut.phi2) < vdd/2 ? bit(3)  : 0
-BQ2  q2  0 V = v(xdut.phi2) < vdd/2 ? bit(2)  : 0
-BQ1  q1  0 V = v(xdut.phi2) < vdd/2 ? bit(1)  : 0
-BQ0  q0  0 V = v(xdut.phi2) < vdd/2 ? bit(0)  : 0
+BQ13 q13 0 V = bit(13)
+BQ12 q12 0 V = bit(12)
+BQ11 q11 0 V = bit(11)
+BQ10 q10 0 V = bit(10)
+BQ9  q9  0 V = bit(9)
+BQ8  q8  0 V = bit(8)
+BQ7  q7  0 V = bit(7)
+BQ6  q6  0 V = bit(6)
+BQ5  q5  0 V = bit(5)
+BQ4  q4  0 V = bit(4)
+BQ3  q3  0 V = bit(3)
+BQ2  q2  0 V = bit(2)
+BQ1  q1  0 V = bit(1)
+BQ0  q0  0 V = bit(0)
 
 * ------------------------------------------------------------------------------
 * Calibration logic in d_cosim
@@ -147,13 +154,13 @@ RT0 ltrim0  trim0  100
 
 .tran 0.5n {tstop} 0 5n
 .control
-save clk vinp vinn backp backn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done
+save clk vinp vinn backp backn vrefp vrefn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done
 + vdd0 refp0 refn0 vcm0 vvdd#branch vrefp#branch vrefn#branch vvcm#branch
 run
 let power = -(v(vdd0)*i(vvdd) + v(refp0)*i(vrefp) + v(refn0)*i(vrefn) + v(vcm0)*i(vvcm))
 let energy = integ(power)
 linearize
 set wr_singlescale
-wrdata stage_cal.dat clk vinp vinn backp backn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done energy
+wrdata stage_cal.dat clk vinp vinn backp backn vrefp vrefn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done energy
 .endc
 .end

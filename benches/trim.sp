@@ -60,8 +60,9 @@ XCLN loadn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * DC paths of the floating nodes
 * ------------------------------------------------------------------------------
 
-* 10 Tohm across the feedback keeps its error at 100 Hz below 1e-6, since
-* it acts in quadrature with 300 fF (5 Gohm).
+* 10 Tohm across the feedback is far above the 54 Mohm of Cf at the 10 kHz
+* test frequency. Below about 1 kHz the off-state leakage of the X reset
+* switch at 85 C shunts the bridge and the trim reads low.
 RDCP outp sump 1e13
 RDCN outn sumn 1e13
 
@@ -94,7 +95,7 @@ while code < 64
   alter vt2 dc = $supply * (floor(code/4) - 2*floor(code/8))
   alter vt1 dc = $supply * (floor(code/2) - 2*floor(code/4))
   alter vt0 dc = $supply * (code - 2*floor(code/2))
-  ac lin 1 100 100
+  ac lin 1 10k 10k
   let gain = abs(v(outp) - v(outn))
   let trimcode = const.code
   wrdata trim.dat trimcode gain

@@ -14,7 +14,7 @@ GAIN = 4.0
 LSB = 1.6 / 1024                # V, one 10-bit LSB of the 1.6 V full scale
 BITS = ("t5", "t4", "t3", "t2", "t1", "t0")
 TRIM = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
-COLUMNS = ("time", "clk", "vinp", "vinn", "outp", "outn", *BITS, *TRIM, "done", "energy")
+COLUMNS = ("time", "clk", "vinp", "vinn", "outp", "outn", "vrefp", "vrefn", *BITS, *TRIM, "done", "energy")
 
 
 # ------------------------------------------------------------------------------
@@ -36,20 +36,20 @@ def gain_error_pct(vin, decision, residue):
     return (fit_slope(vin, decision, residue) / GAIN - 1) * 100
 
 
-def residue_error(vin, decision, residue):
+def residue_error(vin, decision, residue, vr=VR):
     """Largest deviation from 4 Vin - D VR after the mean is removed, in volts."""
     vin, decision, residue = _checked(vin, decision, residue)
-    error = residue - (GAIN * vin - decision * VR)
+    error = residue - (GAIN * vin - decision * vr)
     return np.max(np.abs(error - error.mean()))
 
 
-def ramp_faults(vin, decision, residue):
+def ramp_faults(vin, decision, residue, vr=VR):
     """Points whose reconstruction misses the input by more than one LSB after offset removal.
 
     The offset is the median error, so that one wrong decision does not move it.
     """
     vin, decision, residue = _checked(vin, decision, residue)
-    error = (decision * VR + residue) / GAIN - vin
+    error = (decision * vr + residue) / GAIN - vin
     return int(np.count_nonzero(np.abs(error - np.median(error)) > LSB))
 
 
@@ -93,6 +93,14 @@ def conversions(data, start, points, vdd):
     return vin, ones - 3, residue, (rises[0], rises[-1])
 
 
+def reference(data, window):
+    """Mean VREFP - VREFN at the stage pins over the window, the VR that the DAC and back-end share."""
+    inside = (data["time"] >= window[0]) & (data["time"] <= window[1])
+    if not np.any(inside):
+        raise MeasureError("no reference samples in the ramp window")
+    return float(np.mean(data["vrefp"][inside] - data["vrefn"][inside]))
+
+
 def trim_code(data, instant, vdd):
     bits = [int(at(data["time"], data[name], instant)[0] > vdd / 2) for name in TRIM]
     return int("".join(map(str, bits)), 2)
@@ -122,11 +130,13 @@ def main(argv=None):
         vin, decision, residue, window = conversions(data, args.start, args.points, args.vdd)
         if at(data["time"], data["done"], window[0])[0] < args.vdd / 2:
             raise MeasureError("calibration had not finished when the ramp started")
+        vr = reference(data, window)
         figures = {
             "trim_code": trim_code(data, window[0], args.vdd),
             "gain_error_pct": gain_error_pct(vin, decision, residue),
-            "residue_error_mv": residue_error(vin, decision, residue) * 1e3,
-            "ramp_faults": ramp_faults(vin, decision, residue),
+            "residue_error_mv": residue_error(vin, decision, residue, vr) * 1e3,
+            "ramp_faults": ramp_faults(vin, decision, residue, vr),
+            "reference_v": vr,
             "power_mw": average_power(data, window) * 1e3,
             "ramp_min_v": vin.min(),
             "ramp_max_v": vin.max(),

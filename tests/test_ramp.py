@@ -79,7 +79,8 @@ def synthetic_record(cycles=6, period=100e-9, vdd=1.8):
     garbage = -0.5
     out = np.where(phase < 0.5, held, garbage)
     bits = {name: np.where(phase >= 0.5, vdd * (index < 4), 0.0) for index, name in enumerate(ramp.BITS)}
-    data = {"time": time, "clk": clk, "vinp": 0.9 + vin / 2, "vinn": 0.9 - vin / 2, "outp": 0.9 + out / 2, "outn": 0.9 - out / 2}
+    data = {"time": time, "clk": clk, "vinp": 0.9 + vin / 2, "vinn": 0.9 - vin / 2, "outp": 0.9 + out / 2, "outn": 0.9 - out / 2,
+            "vrefp": np.full_like(time, 1.2995), "vrefn": np.full_like(time, 0.5005)}
     data |= bits | {name: np.zeros_like(time) for name in ramp.TRIM}
     data |= {"done": np.full_like(time, vdd), "energy": 1e-3 * time}
     return data
@@ -92,6 +93,18 @@ def test_conversions_sample_the_right_phases():
     assert decision == pytest.approx([1, 1, 1, 1])
     assert residue == pytest.approx([0.1, 0.2, 0.3, 0.4], abs=1e-6)
     assert window[0] == pytest.approx(100e-9, abs=0.2e-9)
+
+
+def test_reference_from_the_pins():
+    data = synthetic_record()
+    assert ramp.reference(data, (100e-9, 400e-9)) == pytest.approx(0.799, abs=1e-9)
+
+
+def test_residue_error_uses_the_pin_reference():
+    vin, decision, residue = ideal_ramp()
+    residue = 4 * vin - decision * 0.79875
+    assert ramp.residue_error(vin, decision, residue, 0.79875) == pytest.approx(0, abs=1e-12)
+    assert ramp.residue_error(vin, decision, residue) > 3e-3
 
 
 def test_power_from_energy():
