@@ -50,7 +50,8 @@ corner: cosim
 # ------------------------------------------------------------------------------
 
 trim-mismatch:
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30 | tee doc/runs/trim_mismatch.txt
+	echo "# written by make trim-mismatch on $$(date +%F)" > doc/runs/trim_mismatch.txt
+	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner tt --samples 30 -j 3 --out build/trim_mismatch | tee -a doc/runs/trim_mismatch.txt
 
 cputime:
 	$(PYTHON) -m nouvra.cputime $(CONFIG) | tee doc/runs/cputime.txt

@@ -60,11 +60,16 @@ XCLN loadn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * DC paths of the floating nodes
 * ------------------------------------------------------------------------------
 
-* 10 Tohm across the feedback is far above the 54 Mohm of Cf at the 10 kHz
-* test frequency. Below about 1 kHz the off-state leakage of the X reset
-* switch at 85 C shunts the bridge and the trim reads low.
-RDCP outp sump 1e13
-RDCN outn sumn 1e13
+* In hold the summing nodes keep the charge of the VCMI reset, so at DC
+* they are tied to VCMI through 1 Gohm, with 10 Gohm across the feedback to
+* close the differential loop. Both are hundreds of times the 4.5 Mohm of
+* Cf at the 100 kHz test frequency, and junction leakage of tens of pA at
+* 85 C moves the summing nodes by tens of mV at most. With only a feedback path
+* the leakage pulled them 0.45 V below VCMI at 85 C and starved the pair.
+RDCP outp sump 1e10
+RDCN outn sumn 1e10
+RCMP sump vcmi 1e9
+RCMN sumn vcmi 1e9
 
 * The static switches leave the CMFB charge undefined, so the sense node is
 * held one reference-to-target difference below the output common mode.
@@ -95,7 +100,7 @@ while code < 64
   alter vt2 dc = $supply * (floor(code/4) - 2*floor(code/8))
   alter vt1 dc = $supply * (floor(code/2) - 2*floor(code/4))
   alter vt0 dc = $supply * (code - 2*floor(code/2))
-  ac lin 1 10k 10k
+  ac lin 1 100k 100k
   let gain = abs(v(outp) - v(outn))
   let trimcode = const.code
   wrdata trim.dat trimcode gain

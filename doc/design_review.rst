@@ -51,7 +51,8 @@ The findings are listed in the order in which they were raised.
      - Two-unit bridge. X totals 130 units, with a termination of 64 units
        that absorbs the estimated 12 fF of wire and switch load.
      - The trim bench at all four corners. make trim-mismatch records the
-       step over 30 mismatch samples.
+       step over 30 mismatch samples in doc/runs/trim_mismatch.txt (largest
+       step 0.0996 % in that run).
    * - R4
      - The amplifier was sized on the nominal load. At ss the MIM caps are
        22 % larger, tau rises to 6.2 ns and the settling error to 1.2 mV.
@@ -87,7 +88,9 @@ The findings are listed in the order in which they were raised.
      - reltol = 1e-4 everywhere, stage_cal budgeted at 12 CPU minutes a
        corner, planted faults only on short benches.
      - make cputime records the CPU time of each bench at tt in
-       doc/runs/cputime.txt.
+       doc/runs/cputime.txt. In that record stage_cal took 39 CPU minutes
+       at tt, over its budget, and the overrun is listed in signoff/pending
+       (ci_time).
    * - R9
      - A 1 Gohm DC path on the floating summing node integrates to 0.77 mV rms
        of its own noise from 1 Hz.

@@ -22,6 +22,7 @@ def main(argv=None):
     with open(config, "rb") as stream:
         benches = [entry["name"] for entry in tomllib.load(stream).get("bench", [])]
     total, failed = 0.0, []
+    print(f"# written by make cputime (nouvra/cputime.py): signoff sim at tt, one sample, {config}")
     print(f"{'bench':<14} {'cpu_s':>9} {'wall_s':>9}")
     for name in benches:
         before, start = children_cpu(), time.monotonic()

@@ -30,7 +30,28 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-RESULTS_TABLE
+All figures in the following table come from the sign-off run of 2026-12-20 20:33 (`signoff run signoff/stage1.toml -j 8`, verdict SIGNOFF OPEN), recorded in `doc/runs/signoff_2026-12-20.md`, except the mismatch line of the trim step, which comes from `make trim-mismatch` of the same day (`doc/runs/trim_mismatch.txt`). Every block ran from its schematic at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless the row names fewer.
+
+| Figure | Limit | Result (worst, where) | Status |
+|---|---|---|---|
+| Gain error after calibration | within +-0.1 % | -0.052 % (ff_cold); +0.047 % at tt, trim code 30 | met |
+| Peak residue error, tt | at most 1.5 mV | 0.50 mV | met |
+| Ramp points more than one 10-bit LSB off | 0 | 0 at every corner | met |
+| Residue settling error, 0.4 V step | at most 0.5 mV | 0.044 mV (ss_hot) | met |
+| Differential loop phase margin, hold | at least 60 deg | 85.2 deg (ff_cold) | met |
+| Common-mode loop phase margin, worse phase | at least 45 deg | 73.5 deg (ss_cold) | met |
+| Comparator offset sigma, 30 samples at tt | at most 12 mV | 4.93 mV | met |
+| Input-referred noise, estimate from .noise | at most 300 uV | 144 uV (ss_hot) | met |
+| Power, tt | at most 1.5 mW | 0.842 mW | met |
+| Largest trim step | at most 0.1 % | 0.0991 % (ss_cold); 0.0996 % worst of 30 mismatch samples at tt | met |
+| Smallest trim step | at least 0 % | 0.0930 % (ff_cold) | met |
+| Trim range up and down | at least 3 % | 3.110 % and 3.016 % (ff_cold) | met |
+| Start-up to output common mode within 10 mV, tt | at most 2 us | 0.90 us | met |
+| Gain error before calibration, 30 samples at tt | no limit | mean -0.151 %, sigma 0.027 % | measured |
+| Self-checking logic bench | 0 failures | 2 listed misses, no model yet | open (signoff/pending) |
+| Model against transistors, SNDR, logic flow | as specified | not built yet | open (signoff/pending) |
+
+The stage_cal figures at each corner and the CPU time of each bench are in `doc/runs/`.
 
 ## 3 Set-up
 

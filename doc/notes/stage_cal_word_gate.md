@@ -4,4 +4,4 @@ The first complete stage_cal run at tt ended with trim code 0 and a gain error o
 
 The quantizer bits were gated by CLK, so that they would not chatter while the residue settled. The logic captures the word at the falling edge of CLK, which is exactly where the gate closed, and through equal bridge delays it read zeros. Every step then measured 0 codes.
 
-The bits are now gated by the stage's own phi2, which stays low for the non-overlap time after CLK falls, so the word is steady at the capture edge.
+The bits are no longer gated. The back-end's second hold stage changes only while CLK is high and holds from early in the falling edge, so the word is steady at the capture edge.
