@@ -9,7 +9,6 @@ import numpy as np
 
 from .waveform import MeasureError, at, crossings, read_columns
 
-VR = 0.8                        # V, VREFP - VREFN
 GAIN = 4.0
 LSB = 1.6 / 1024                # V, one 10-bit LSB of the 1.6 V full scale
 BITS = ("t5", "t4", "t3", "t2", "t1", "t0")
@@ -36,14 +35,17 @@ def gain_error_pct(vin, decision, residue):
     return (fit_slope(vin, decision, residue) / GAIN - 1) * 100
 
 
-def residue_error(vin, decision, residue, vr=VR):
-    """Largest deviation from 4 Vin - D VR after the mean is removed, in volts."""
+def residue_error(vin, decision, residue, vr):
+    """Largest deviation from 4 Vin - D VR after the mean is removed, in volts.
+
+    VR is read at the stage pins, not taken as the nominal 0.8 V.
+    """
     vin, decision, residue = _checked(vin, decision, residue)
     error = residue - (GAIN * vin - decision * vr)
     return np.max(np.abs(error - error.mean()))
 
 
-def ramp_faults(vin, decision, residue, vr=VR):
+def ramp_faults(vin, decision, residue, vr):
     """Points whose reconstruction misses the input by more than one LSB after offset removal.
 
     The offset is the median error, so that one wrong decision does not move it.

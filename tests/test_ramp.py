@@ -41,13 +41,13 @@ def test_residue_error_picks_larger_in_either_order():
         bent[big] += 1.2e-3
         bent[small] -= 0.7e-3
         mean = (1.2e-3 - 0.7e-3) / vin.size
-        assert ramp.residue_error(vin, decision, bent) == pytest.approx(1.2e-3 - mean, rel=1e-9)
+        assert ramp.residue_error(vin, decision, bent, VR) == pytest.approx(1.2e-3 - mean, rel=1e-9)
 
 
 def test_residue_error_negative_peak():
     vin, decision, residue = ideal_ramp()
     residue[5] -= 2e-3
-    assert ramp.residue_error(vin, decision, residue) == pytest.approx(2e-3 * (1 - 1 / vin.size), rel=1e-9)
+    assert ramp.residue_error(vin, decision, residue, VR) == pytest.approx(2e-3 * (1 - 1 / vin.size), rel=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -55,13 +55,13 @@ def test_ramp_faults_count(sign):
     vin, decision, residue = ideal_ramp()
     residue[[3, 20, 50]] += sign * 4 * 1.5 * ramp.LSB
     residue[30] += sign * 4 * 0.5 * ramp.LSB
-    assert ramp.ramp_faults(vin, decision, residue) == 3
+    assert ramp.ramp_faults(vin, decision, residue, VR) == 3
 
 
 def test_wrong_decision_is_a_fault():
     vin, decision, residue = ideal_ramp()
     decision[12] += 1
-    assert ramp.ramp_faults(vin, decision, residue) == 1
+    assert ramp.ramp_faults(vin, decision, residue, VR) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -100,11 +100,17 @@ def test_reference_from_the_pins():
     assert ramp.reference(data, (100e-9, 400e-9)) == pytest.approx(0.799, abs=1e-9)
 
 
+def test_reference_outside_the_record_fails():
+    data = synthetic_record()
+    with pytest.raises(MeasureError):
+        ramp.reference(data, (1.0, 2.0))
+
+
 def test_residue_error_uses_the_pin_reference():
     vin, decision, residue = ideal_ramp()
     residue = 4 * vin - decision * 0.79875
     assert ramp.residue_error(vin, decision, residue, 0.79875) == pytest.approx(0, abs=1e-12)
-    assert ramp.residue_error(vin, decision, residue) > 3e-3
+    assert ramp.residue_error(vin, decision, residue, 0.8) > 3e-3
 
 
 def test_power_from_energy():
@@ -131,7 +137,7 @@ def test_nan_fails():
     vin, decision, residue = ideal_ramp()
     residue[4] = np.nan
     with pytest.raises(MeasureError):
-        ramp.residue_error(vin, decision, residue)
+        ramp.residue_error(vin, decision, residue, VR)
 
 
 def test_missing_file_fails(tmp_path, capsys):
