@@ -1,6 +1,6 @@
-=============================================
-Nouvra first stage: design review of the plan
-=============================================
+==================================
+Nouvra first stage: design review
+==================================
 
 1 Scope
 =======
@@ -8,13 +8,20 @@ Nouvra first stage: design review of the plan
 The plan of the stage was reviewed against its requirements before design
 work started. Each reviewer worked concrete cases through the plan by hand
 and reported only faults with a failing case. The plan was then fixed. A
-second reading of the plan added cases C1 and C2. The table below keeps each
-fault, its severity, the fix, and the test or run that covers it.
+second reading of the plan added cases C1 and C2.
+
+The landed stage, with every block on its schematic, was reviewed next.
+Its netlists, benches, run records and CI were read, and some cases were run
+outside CI. That review added cases F1 to F12.
+
+The table below keeps each fault, its severity, the fix, and the test or run
+that covers it. A result is given only where that run has been made.
 
 2 Findings
 ==========
 
-The findings are listed in the order in which they were raised.
+The findings are listed in the order in which they were raised. Cases R and
+C were found on the plan, cases F on the landed stage.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +124,122 @@ The findings are listed in the order in which they were raised.
        0.008 % at 256 pairs. Silicon uses 256.
      - Not built yet: the model's calibration over many noisy seeds, listed
        in signoff/pending.
+   * - F1
+     - stage_cal took 39 CPU minutes at tt in the make cputime record of
+       2026-12-20, and the clean-clone CI run (.ci/run) of commit e7d31a7
+       took 47 minutes on eight cores. On a two-core machine that leaves
+       little of the 120-minute limit of CI, with the model, the drawn
+       amplifier and the faults still to come.
+     - high
+     - A stage_cal bench whose digital interface and back-end cost little,
+       with reltol = 1e-4 and every block on transistors. stage_cal is
+       budgeted at 20 CPU minutes a corner, CI at 150 CPU minutes before the
+       model and 180 after.
+     - make cputime over every bench, corner and sample, recorded in
+       doc/runs/cputime.txt. The overrun is listed in signoff/pending
+       (ci_time).
+   * - F2
+     - stage_cal loaded the stage through a 2/4 um next-stage switch, while
+       the settle, loop and noise benches used 4/8 um.
+     - low
+     - One next-stage switch in every bench.
+     - The settle, loop, noise and stage_cal benches at the four corners.
+   * - F3
+     - The largest trim step is 0.0991 % at ss_cold in the sign-off run of
+       2026-12-20, and 0.0996 % worst of 30 mismatch samples at tt in make
+       trim-mismatch of the same day, against 0.1 %. The mismatch record was
+       made at tt only.
+     - medium
+     - None to the design, because a range of +-3 % needs a mean step of
+       0.0952 % and the step varies by about 6 % across the codes. The
+       mismatch record is also made at ss_cold.
+     - The trim_step row at the four corners. make trim-mismatch at tt and
+       ss_cold, recorded in doc/runs/trim_mismatch.txt.
+   * - F4
+     - dac_logic wrote one latch thirteen times, in 250 device lines and
+       33 kB, where the MDAC uses small subcircuits for its repeated switches
+       and drivers.
+     - low
+     - Latch, force mux and decoder written once each as subcircuits, with
+       the same devices, sizes, junction areas, wire loads and ports.
+     - The flattened netlist was compared device for device with the
+       previous one and matched. dac_race printed the same values before and
+       after at the four corners (``signoff sim signoff/stage1.toml dac_race
+       --corner tt,ss_cold,ss_hot,ff_cold``, 2026-12-21). stage_cal at the
+       four corners.
+   * - F5
+     - The trim mismatch record (benches/trim_mismatch.toml) restated the
+       step and monotonic limits as rows of its own.
+     - low
+     - The record takes the locked trim_step and trim_monotonic rows.
+     - make trim-mismatch.
+   * - F6
+     - The make cputime record of 2026-12-20 timed stage_cal with the
+       back-end sampling at the fall of phi2, a deck that has since changed.
+     - low
+     - The record is made again once the faster stage_cal bench of F1 is in.
+     - make cputime (doc/runs/cputime.txt).
+   * - F7
+     - The settle deck held its input constant, so the next-stage capacitor
+       already held the final residue when phi2 started, and at ss_hot the
+       deck read 2 ns after the stage's own sample instant. The folding
+       sources carry 180 uA against a 200 uA tail, so a fully steered pair
+       starves the fold node during large steps.
+     - low
+     - The input is stepped so that the residue moves by 0.4 V from the
+       previous cycle, and the residue is read at the stage's own sample
+       instant. The fold-to-tail ratio is reconsidered when the amplifier is
+       drawn.
+     - The settling row (settle bench) at the four corners.
+   * - F8
+     - clkgen_check loaded every phase with 200 fF, while in the stage PHI1B
+       drives about 330 fF of switch gates and PHI1E about 17 fF. The
+       non-overlap of 1.30 ns at ff_cold in the sign-off run of 2026-12-20
+       is likely 0.1 to 0.2 ns smaller in the stage.
+     - low
+     - Each phase is loaded with the gates that it drives in the stage.
+     - The nonoverlap_min, nonoverlap_max and bottom_plate_lead rows
+       (clkgen_check) at the four corners.
+   * - F9
+     - comp_offset measured the +-0.1 V comparator, whose four input devices
+       all conduct. At the +-0.5 V taps (1.15 V and 0.65 V) one device a side
+       is nearly off, which raises the offset by about 1.4 times and makes
+       the threshold follow the input common mode.
+     - low
+     - The outer comparator is measured too, and the worse sigma is
+       reported.
+     - The comparator_offset row (comp_offset, 30 samples at tt).
+   * - F10
+     - The loop bench broke the CM loop across the CMFB gate resistor. The
+       pole of that resistor with the M10 gates, near 1.35 GHz, was left out
+       and is worth about 4 to 5 degrees at the crossover.
+     - low
+     - The CM loop is broken at a wire, so the resistor stays in the loop,
+       and both CM crossovers are printed.
+     - The cm_phase_margin row (loop bench) at the four corners.
+   * - F11
+     - The startup bench timed the output common mode to the final value of
+       its own run, not to VCMO. An SC CMFB with a static error would still
+       pass.
+     - low
+     - Start-up is timed to abs(CM - VCMO) < 10 mV, and the final difference
+       is printed.
+     - The startup row (startup bench).
+   * - F12
+     - The MDAC sample lags the input by a few nanoseconds, most at ss and
+       near mid-rail at 1.7 V where the CMOS sampling switches are weakest,
+       while the comparators decide on the input after CLK falls. An input
+       still moving fast at the sampling instant lands outside the
+       redundancy at ss. No bench stepped the input by more than 25 mV
+       between conversions, while a column-shared converter sees a new level
+       at each conversion.
+     - medium
+     - A short deck of the MDAC, amplifier and clock generator that steps the
+       input across full scale from one conversion to the next. The datasheet
+       states how settled the input must be at the sampling instant, and the
+       input bandwidth that follows.
+     - That deck, recorded at every corner outside CI, and the datasheet
+       (make datasheet, listed in signoff/pending).
 
 3 Checked and found sound
 =========================
