@@ -96,7 +96,19 @@ SH2N buf1n backn clk 0 track_high
 CH2P backp 0 1f
 CH2N backn 0 1f
 
-BQ qword 0 V = max(0, min(16383, floor(8192*(1 + (v(backp) - v(backn))/(v(vrefp) - v(vrefn))))))
+* reference span, held with the residue
+EREF refspan 0 vrefp vrefn 1
+SR1  refspan hold1r 0 clk track_low
+CR1  hold1r 0 1f
+ER1  buf1r 0 hold1r 0 1
+SR2  buf1r backr clk 0 track_high
+CR2  backr 0 1f
+
+* The word is held at zero while FORCE is low, because the logic reads it
+* only during the search. A live word toggles its low bits at every
+* reference ripple, and each toggle is a bridge event and a breakpoint.
+BQ qword 0 V = v(lforce) < {vdd/2} ? 0 :
++ max(0, min(16383, floor(8192*(1 + (v(backp) - v(backn))/v(backr)))))
 .func bit(k) {floor(v(qword)/pwr(2, k)) - 2*floor(v(qword)/pwr(2, k + 1))}
 BQ13 q13 0 V = bit(13)
 BQ12 q12 0 V = bit(12)
@@ -154,6 +166,11 @@ RT0 ltrim0  trim0  100
 
 .tran 0.5n {tstop} 0 5n
 .control
+
+* Any XSPICE device lowers trtol for the whole circuit from 7 to 1, which
+* doubled the timepoints of the analog stage. xtrtol restores the default
+* that every other testbench runs with.
+set xtrtol=7
 save clk vinp vinn backp backn vrefp vrefn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done
 + vdd0 refp0 refn0 vcm0 vvdd#branch vrefp#branch vrefn#branch vvcm#branch
 run
