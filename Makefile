@@ -2,12 +2,17 @@
 # Makefile      build, simulate and sign off the Nouvra stage
 # ------------------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 SIGNOFF  ?= signoff
 CONFIG   := signoff/stage1.toml
 PYTHON   ?= python3
 C        ?= tt
 V        ?= 1.8
 T        ?= 27
+J        ?= 8
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # corner names of the configuration by process
 corner_tt := tt
@@ -53,8 +58,8 @@ trim-mismatch:
 	echo "# written by make trim-mismatch on $$(date +%F)" > doc/runs/trim_mismatch.txt
 	$(SIGNOFF) sim benches/trim_mismatch.toml trim --corner tt --samples 30 -j 3 --out build/trim_mismatch | tee -a doc/runs/trim_mismatch.txt
 
-cputime:
-	$(PYTHON) -m nouvra.cputime $(CONFIG) | tee doc/runs/cputime.txt
+cputime: cosim
+	$(PYTHON) -m nouvra.cputime $(CONFIGS) -j $(J) --whole | tee doc/runs/cputime.txt
 
 # ------------------------------------------------------------------------------
 # Parts not built yet

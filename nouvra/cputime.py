@@ -1,41 +1,164 @@
 # ------------------------------------------------------------------------------
-# cputime.py      CPU time of each bench at tt
+# cputime.py      CPU time of every bench, corner and sample
 # ------------------------------------------------------------------------------
 
-import resource
+import argparse
+import os
 import subprocess
 import sys
-import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
 
-CORNERS = 4
+
+class PlanError(Exception):
+    """The configuration cannot be read into runs."""
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+@dataclass(frozen=True)
+class Run:
+    config: str
+    bench: str
+    corner: str | None          # None for a bench that no corner bears on
+    samples: int                # 0 for the nominal run
 
+    @property
+    def label(self):
+        where = self.corner or "once"
+        return f"{self.bench} {where}" + (f" x{self.samples}" if self.samples else "")
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+def load(path, seen=()):
+    """A configuration with its included files merged, lists of tables joined."""
+    path = Path(path)
+    if path in seen:
+        raise PlanError(f"{path} includes itself")
+    try:
+        with open(path, "rb") as stream:
+            data = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlanError(f"cannot read {path}: {error}") from None
+    includes = data.pop("include", [])
+    merged = {}
+    for name in [includes] if isinstance(includes, str) else includes:
+        for key, value in load(name, seen + (path,)).items():
+            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    for key, value in data.items():
+        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    return merged
+
+
+def plan(config, data):
+    """Every simulation that a whole sign-off of the configuration makes for its rows."""
+    corners = [corner["name"] for corner in data.get("corner", [])]
+    if not corners:
+        raise PlanError(f"{config} has no corners")
+    typical = next((corner["name"] for corner in data["corner"] if corner.get("process") == "tt"), corners[0])
+    rows = data.get("spec", [])
+    runs = []
+    for bench in data.get("bench", []):
+        name = bench["name"]
+        if "no_corners" in bench:
+            runs.append(Run(config, name, None, 0))
+            continue
+        mine = [row for row in rows if row.get("figure", "").split(".")[0] == name]
+        nominal = set() if mine else set(corners)
+        sampled = {}
+        for row in mine:
+            unknown = set(row.get("corners", [])) - set(corners)
+            if unknown:
+                raise PlanError(f"row {row.get('name')} names unknown corners {sorted(unknown)}")
+            if row.get("samples"):
+                for corner in row.get("corners", [typical]):
+                    sampled[corner] = max(sampled.get(corner, 0), int(row["samples"]))
+            else:
+                nominal.update(row.get("corners", corners))
+        for corner in corners:
+            if corner in nominal:
+                runs.append(Run(config, name, corner, 0))
+            if corner in sampled:
+                runs.append(Run(config, name, corner, sampled[corner]))
+    return runs
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def timed(command, cwd=None):
+    """User plus system CPU seconds of a command and all that it waited for, and its exit code."""
+    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime, process.returncode
+
+
+def command(run, out):
+    words = ["signoff", "sim", run.config, run.bench, "--out", out, "-j", "1"]
+    if run.corner:
+        words += ["--corner", run.corner, "--samples", str(run.samples)]
+    return words
+
+
+def estimate(seconds, cores):
+    """Wall time on a number of cores: the work shared out, but never less than the longest run."""
+    if not seconds:
+        raise PlanError("no run was timed")
+    return max(sum(seconds) / cores, max(seconds))
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    config = argv[0] if argv else "signoff/stage1.toml"
-    with open(config, "rb") as stream:
-        benches = [entry["name"] for entry in tomllib.load(stream).get("bench", [])]
-    total, failed = 0.0, []
-    print(f"# written by make cputime (nouvra/cputime.py): signoff sim at tt, one sample, {config}")
-    print(f"{'bench':<14} {'cpu_s':>9} {'wall_s':>9}")
-    for name in benches:
-        before, start = children_cpu(), time.monotonic()
-        done = subprocess.run(["signoff", "sim", config, name, "--corner", "tt", "--samples", "0",
-                               "--out", f"build/cputime/{name}"],
-                              capture_output=True, text=True)
-        cpu, wall = children_cpu() - before, time.monotonic() - start
-        total += cpu
-        if done.returncode:
-            failed.append(name)
-        print(f"{name:<14} {cpu:9.1f} {wall:9.1f}" + "  (a row missed or the run failed)" * bool(done.returncode))
-    print(f"{'total at tt':<14} {total:9.1f}")
-    print(f"all {CORNERS} corners on two cores, estimated: {total * CORNERS / 2 / 60:.0f} minutes")
+    parser = argparse.ArgumentParser(prog="python3 -m nouvra.cputime")
+    parser.add_argument("configs", nargs="+", help="signoff configurations")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="runs at once, one core each")
+    parser.add_argument("--whole", action="store_true", help="also time each configuration's whole signoff run")
+    args = parser.parse_args(argv)
+    try:
+        runs = [run for config in args.configs for run in plan(config, load(config))]
+    except (PlanError, KeyError) as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+
+    def one(run):
+        out = f"build/cputime/{Path(run.config).stem}/{run.bench}_{run.corner or 'once'}_{run.samples}"
+        return timed(command(run, out))
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(one, runs))
+
+    print(f"# written by make cputime (nouvra/cputime.py): signoff sim of every bench at each corner and")
+    print(f"# sample set that its rows name, one core a run, {' '.join(args.configs)}")
+    print(f"{'run':<28} {'cpu_s':>9}")
+    for run, (seconds, code) in zip(runs, results):
+        flag = f"  (exit {code}: a row missed or the run failed)" if code else ""
+        print(f"{run.label:<28} {seconds:9.1f}{flag}")
+    seconds = [result[0] for result in results]
+    benches = {}
+    for run, value in zip(runs, seconds):
+        benches[(run.config, run.bench)] = benches.get((run.config, run.bench), 0) + value
+    print()
+    print(f"{'bench, all its runs':<28} {'cpu_min':>9}")
+    for (config, bench), value in benches.items():
+        print(f"{bench:<28} {value / 60:9.1f}")
+    print(f"{'benches in all':<28} {sum(seconds) / 60:9.1f}")
+    print(f"on two cores, estimated: {estimate(seconds, 2) / 60:.0f} minutes; "
+          f"on eight: {estimate(seconds, 8) / 60:.0f} minutes (longest run {max(seconds) / 60:.1f})")
+
+    if args.whole:
+        print()
+        for config in args.configs:
+            value, code = timed(["signoff", "run", config, "-j", str(args.jobs)])
+            flag = f"  (exit {code})" if code else ""
+            print(f"whole signoff run {config}: {value / 60:.1f} CPU minutes{flag}")
     return 0
 
 

@@ -1,0 +1,145 @@
+# ------------------------------------------------------------------------------
+# test_cputime.py      run plan and CPU timing of make cputime
+# ------------------------------------------------------------------------------
+
+import sys
+
+import pytest
+
+from nouvra import cputime
+from nouvra.cputime import PlanError, Run
+
+LIMITS = """
+[[corner]]
+name    = "tt"
+process = "tt"
+
+[[corner]]
+name    = "ss_cold"
+process = "ss"
+
+[[corner]]
+name    = "ff_cold"
+process = "ff"
+
+[[spec]]
+name   = "gain"
+figure = "whole.gain"
+
+[[spec]]
+name    = "power"
+figure  = "whole.power"
+corners = ["tt"]
+
+[[spec]]
+name      = "offset"
+figure    = "offset.offset_mv"
+samples   = 30
+statistic = "sigma"
+
+[[spec]]
+name    = "area"
+figure  = "amp.area_um2"
+stretch = true
+"""
+
+CONFIG = """
+include = "limits.toml"
+
+[[bench]]
+name = "whole"
+deck = "whole.sp"
+
+[[bench]]
+name = "offset"
+deck = "offset.sp"
+
+[[bench]]
+name = "spare"
+deck = "spare.sp"
+
+[[bench]]
+name       = "logic"
+command    = "true"
+no_corners = "logic only"
+"""
+
+
+@pytest.fixture
+def config(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "stage.toml").write_text(CONFIG)
+    return "stage.toml"
+
+
+def test_plan_follows_rows_and_includes(config):
+    runs = cputime.plan(config, cputime.load(config))
+    assert runs == [
+        Run(config, "whole", "tt", 0), Run(config, "whole", "ss_cold", 0), Run(config, "whole", "ff_cold", 0),
+        Run(config, "offset", "tt", 30),
+        Run(config, "spare", "tt", 0), Run(config, "spare", "ss_cold", 0), Run(config, "spare", "ff_cold", 0),
+        Run(config, "logic", None, 0),
+    ]
+
+
+def test_sampled_row_at_its_own_corners(config, tmp_path):
+    text = LIMITS.replace('statistic = "sigma"', 'statistic = "sigma"\ncorners   = ["ss_cold", "ff_cold"]')
+    (tmp_path / "limits.toml").write_text(text)
+    runs = [run for run in cputime.plan(config, cputime.load(config)) if run.bench == "offset"]
+    assert runs == [Run(config, "offset", "ss_cold", 30), Run(config, "offset", "ff_cold", 30)]
+
+
+def test_command_of_each_kind():
+    nominal = cputime.command(Run("s.toml", "whole", "tt", 0), "out")
+    assert nominal[-4:] == ["--corner", "tt", "--samples", "0"]
+    sampled = cputime.command(Run("s.toml", "offset", "tt", 30), "out")
+    assert sampled[-4:] == ["--corner", "tt", "--samples", "30"]
+    assert "--corner" not in cputime.command(Run("s.toml", "logic", None, 0), "out")
+
+
+@pytest.mark.parametrize("seconds, two, eight", [([600, 60, 60], 600, 600), ([100, 400, 300, 500], 650, 500)])
+def test_estimate_shares_work_but_not_below_longest(seconds, two, eight):
+    assert cputime.estimate(seconds, 2) == two
+    assert cputime.estimate(list(reversed(seconds)), 2) == two
+    assert cputime.estimate(seconds, 8) == eight
+
+
+def test_estimate_of_nothing_fails():
+    with pytest.raises(PlanError):
+        cputime.estimate([], 2)
+
+
+def test_timed_counts_the_child_cpu():
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4: pass"
+    seconds, code = cputime.timed([sys.executable, "-c", burn])
+    assert code == 0
+    assert 0.35 < seconds < 0.7
+
+
+def test_timed_reports_the_exit_code():
+    assert cputime.timed([sys.executable, "-c", "raise SystemExit(3)"])[1] == 3
+
+
+def test_garbled_config_fails(config, tmp_path):
+    (tmp_path / "limits.toml").write_text("[[corner]\nname = ")
+    with pytest.raises(PlanError):
+        cputime.load(config)
+    assert cputime.main([config]) == 1
+
+
+def test_missing_config_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cputime.main(["absent.toml"]) == 1
+
+
+def test_config_without_corners_fails(config, tmp_path):
+    (tmp_path / "limits.toml").write_text("")
+    with pytest.raises(PlanError):
+        cputime.plan(config, cputime.load(config))
+
+
+def test_row_at_unknown_corner_fails(config, tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS.replace('corners = ["tt"]', 'corners = ["sf_hot"]'))
+    with pytest.raises(PlanError):
+        cputime.plan(config, cputime.load(config))
