@@ -16,20 +16,20 @@ XM2N    foldp       vci      drainp      VSS  sky130_fd_pr__nfet_01v8       w=40
 XMT     tail        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=80     l=1     nf=20  ad=23.2    as=23.2    pd=160.58  ps=160.58  $ 20 fingers of the reference, 200 uA
 
 * folding sources
-XM3P    foldp       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=315    l=1     nf=18  ad=91.35   as=91.35   pd=630.58  ps=630.58  $ 180 uA, saturated at 0.22 V
-XM3N    foldn       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=315    l=1     nf=18  ad=91.35   as=91.35   pd=630.58  ps=630.58
+XM3P    foldp       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=385    l=1     nf=22  ad=111.65  as=111.65  pd=770.58  ps=770.58  $ 220 uA, 20 uA above the tail, saturated at 0.22 V
+XM3N    foldn       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=385    l=1     nf=22  ad=111.65  as=111.65  pd=770.58  ps=770.58
 
 * output cascodes
-XM5P    OUTP        vcp      foldp       VDD  sky130_fd_pr__pfet_01v8       w=114.4  l=0.5   nf=8   ad=33.176  as=33.176  pd=229.38  ps=229.38  $ 80 uA, low Vdsat for 1.3 V out
-XM5N    OUTN        vcp      foldn       VDD  sky130_fd_pr__pfet_01v8       w=114.4  l=0.5   nf=8   ad=33.176  as=33.176  pd=229.38  ps=229.38
-XM7P    OUTP        vcn      sinkp       VSS  sky130_fd_pr__nfet_01v8       w=48     l=0.5   nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58  $ 80 uA, low Vdsat for 0.5 V out
-XM7N    OUTN        vcn      sinkn       VSS  sky130_fd_pr__nfet_01v8       w=48     l=0.5   nf=8   ad=13.92   as=13.92   pd=96.58   ps=96.58
+XM5P    OUTP        vcp      foldp       VDD  sky130_fd_pr__pfet_01v8       w=257.4  l=0.75  nf=12  ad=74.646  as=74.646  pd=515.38  ps=515.38  $ 120 uA, low Vdsat for 1.3 V out
+XM5N    OUTN        vcp      foldn       VDD  sky130_fd_pr__pfet_01v8       w=257.4  l=0.75  nf=12  ad=74.646  as=74.646  pd=515.38  ps=515.38
+XM7P    OUTP        vcn      sinkp       VSS  sky130_fd_pr__nfet_01v8       w=108    l=0.75  nf=12  ad=31.32   as=31.32   pd=216.58  ps=216.58  $ 120 uA, low Vdsat for 0.5 V out
+XM7N    OUTN        vcn      sinkn       VSS  sky130_fd_pr__nfet_01v8       w=108    l=0.75  nf=12  ad=31.32   as=31.32   pd=216.58  ps=216.58
 
 * output sinks, fixed and CMFB parts
-XM9P    sinkp       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58  $ 40 uA
-XM9N    sinkn       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58
-XM10P   sinkp       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58  $ 40 uA, same density as M9
-XM10N   sinkn       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=24     l=1     nf=4   ad=6.96    as=6.96    pd=48.58   ps=48.58
+XM9P    sinkp       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA
+XM9N    sinkn       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
+XM10P   sinkp       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA, same density as M9
+XM10N   sinkn       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
 
 Ctail       tail        VSS      5f  $ wire
 Cdrainp     drainp      VSS      3f  $ wire
@@ -120,37 +120,37 @@ XMB0C   IBIAS       vcn      ibias_mid   VSS  sky130_fd_pr__nfet_01v8       w=4 
 * about 0.22 V, MP4Y copies M5.
 XMB4    vcp         IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMP4X   vcp_mid     vcp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=3      l=1            ad=0.87    as=0.87    pd=6.58    ps=6.58
-XMP4Y   vcp         vcp      vcp_mid     VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMP4Y   vcp         vcp      vcp_mid     VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 
 * NMOS cascode gate, fed by a copy of the stack above so that it needs
 * nothing from VBP
 XMP3X   vcn_high    vcp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=3      l=1            ad=0.87    as=0.87    pd=6.58    ps=6.58
-XMP3Y   vcn         vcp      vcn_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
-XMN3Y   vcn         vcn      vcn_low     VSS  sky130_fd_pr__nfet_01v8       w=6      l=0.5          ad=1.74    as=1.74    pd=12.58   ps=12.58
+XMP3Y   vcn         vcp      vcn_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
+XMN3Y   vcn         vcn      vcn_low     VSS  sky130_fd_pr__nfet_01v8       w=9      l=0.75         ad=2.61    as=2.61    pd=18.58   ps=18.58
 XMN3X   vcn_low     vcn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=1.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ triode, 0.25 V on the sinks
 
 * folding-source reference
 XMB1    vbp_low     IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMB1C   vbp         vcn      vbp_low     VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMP1    vbp_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58  $ one finger of M3
-XMP1C   vbp         vcp      vbp_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMP1C   vbp         vcp      vbp_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 
 * sink reference, also the CMFB refresh level
 XMP2    vbn_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
-XMP2C   vbn         vcp      vbn_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
-XMN2C   vbn         vcn      vbn_low     VSS  sky130_fd_pr__nfet_01v8       w=6      l=0.5          ad=1.74    as=1.74    pd=12.58   ps=12.58
-XMN2    vbn_low     vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=6      l=1            ad=1.74    as=1.74    pd=12.58   ps=12.58  $ one finger of M9
+XMP2C   vbn         vcp      vbn_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
+XMN2C   vbn         vcn      vbn_low     VSS  sky130_fd_pr__nfet_01v8       w=9      l=0.75         ad=2.61    as=2.61    pd=18.58   ps=18.58
+XMN2    vbn_low     vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=9      l=1.5          ad=2.61    as=2.61    pd=18.58   ps=18.58  $ one finger of M9
 
 * Summing-node level. The replica of M1 sits on 0.24 V, so the tail keeps
 * about that much at every corner.
 XMP5    vcmi_high   vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
-XMP5C   VCMI        vcp      vcmi_high   VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMP5C   VCMI        vcp      vcmi_high   VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 XMR1    VCMI        VCMI     vcmi_low    VSS  sky130_fd_pr__nfet_01v8       w=5      l=0.15         ad=1.45    as=1.45    pd=10.58   ps=10.58  $ one finger of M1
 XRR     vcmi_low    VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=50  $ 24 kohm
 
 * input cascode gate, 0.3 V above the tail replica
 XMP6    vci_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
-XMP6C   vci         vcp      vci_high    VDD  sky130_fd_pr__pfet_01v8       w=14.3   l=0.5          ad=4.147   as=4.147   pd=29.18   ps=29.18
+XMP6C   vci         vcp      vci_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 XMR2    vci         vci      vci_low     VSS  sky130_fd_pr__nfet_01v8       w=5      l=0.25         ad=1.45    as=1.45    pd=10.58   ps=10.58  $ one finger of M2
 XRC     vci_low     VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=110  $ 52 kohm
 
