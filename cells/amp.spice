@@ -31,16 +31,6 @@ XM9N    sinkn       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54
 XM10P   sinkp       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA, same density as M9
 XM10N   sinkn       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
 
-Ctail       tail        VSS      5f  $ wire
-Cdrainp     drainp      VSS      3f  $ wire
-Cdrainn     drainn      VSS      3f  $ wire
-Cfoldp      foldp       VSS      8f  $ wire
-Cfoldn      foldn       VSS      8f  $ wire
-Csinkp      sinkp       VSS      4f  $ wire
-Csinkn      sinkn       VSS      4f  $ wire
-COUTP       OUTP        VSS      10f  $ wire
-COUTN       OUTN        VSS      10f  $ wire
-
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
@@ -97,17 +87,6 @@ XSB7P   bbank_outn  PHI1B    OUTN        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1 
 XSB8N   bbank_ctln  PHI1     cmsense     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
 XSB8P   bbank_ctln  PHI1B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
 
-Ccmsense    cmsense     VSS      4f  $ wire
-Ccmfb       cmfb        VSS      2f  $ wire
-Cabank_outp abank_outp  VSS      2f  $ wire
-Cabank_outn abank_outn  VSS      2f  $ wire
-Cabank_ctlp abank_ctlp  VSS      2f  $ wire
-Cabank_ctln abank_ctln  VSS      2f  $ wire
-Cbbank_outp bbank_outp  VSS      2f  $ wire
-Cbbank_outn bbank_outn  VSS      2f  $ wire
-Cbbank_ctlp bbank_ctlp  VSS      2f  $ wire
-Cbbank_ctln bbank_ctln  VSS      2f  $ wire
-
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
@@ -162,26 +141,5 @@ XMB6    vcmo        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=1 
 XCDI    VCMI        VSS      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
 XCDB    vbn         VSS      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCDO    vcmo        VSS      sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-
-Cvbp        vbp         VSS      3f  $ wire
-Cvcp        vcp         VSS      3f  $ wire
-Cvcn        vcn         VSS      3f  $ wire
-Cvbn        vbn         VSS      3f  $ wire
-Cvci        vci         VSS      3f  $ wire
-Cvcmo       vcmo        VSS      3f  $ wire
-Cibias_mid  ibias_mid   VSS      3f  $ wire
-Cvbp_low    vbp_low     VSS      3f  $ wire
-Cvbp_high   vbp_high    VSS      3f  $ wire
-Cvcp_mid    vcp_mid     VSS      3f  $ wire
-Cvcn_high   vcn_high    VSS      3f  $ wire
-Cvcn_low    vcn_low     VSS      3f  $ wire
-Cvbn_high   vbn_high    VSS      3f  $ wire
-Cvbn_low    vbn_low     VSS      3f  $ wire
-Cvcmi_high  vcmi_high   VSS      3f  $ wire
-Cvcmi_low   vcmi_low    VSS      3f  $ wire
-Cvci_high   vci_high    VSS      3f  $ wire
-Cvci_low    vci_low     VSS      3f  $ wire
-CIBIAS      IBIAS       VSS      5f  $ wire
-CVCMI       VCMI        VSS      5f  $ wire
 
 .ends amp
