@@ -53,14 +53,14 @@ rinn    vcm     vinn    100
 xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + low low low low low low high low low low low low
 + phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
-xamp sumn sump outp_a outn_a vcm ibias vcmi phi1 phi1b phi2 phi2b vdd 0 amp
+xamp sumn sump outp_a outn_a vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmgate vdd 0 amp
 
-* next-stage sampling capacitor behind its switch
-xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* next-stage sampling capacitor behind its switch, as in stage_cal
+xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnp nextp vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xnsn outn phi2 nextn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsn outn phi2 nextn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * DC paths of the floating summing nodes, in parallel with Cf. The
@@ -82,9 +82,11 @@ vtn     outn    outn_a  dc 0 ac 0
 itp     0       outp_a  dc 0 ac 0
 itn     0       outn_a  dc 0 ac 0
 
-* Common-mode loop, broken across the CMFB gate resistor inside the amplifier
-vtc     xamp.cmfb xamp.cmsense dc 0 ac 0
-itc     0       xamp.cmsense   dc 0 ac 0
+* Common-mode loop, broken at the wire from the CMFB gate resistor to the M10
+* gates. The amplifier brings both ends out as ports, which every other
+* testbench and the stage join.
+vtc     cmgate  cmfb    dc 0 ac 0
+itc     0       cmfb    dc 0 ac 0
 
 * The static switches leave the CMFB charges undefined at DC. This path holds
 * the sense node where the refresh holds it in clocked operation, one
@@ -96,7 +98,7 @@ vshift  hold_ref hold_avg 0
 rhold   hold_ref xamp.cmsense 1e8
 
 .save v(vdd) v(vcmi) v(xamp.vbn) v(xamp.vcmo) v(outp) v(outn) v(outp_a) v(outn_a)
-.save v(sump) v(sumn) v(xamp.cmsense) v(xamp.cmfb) i(vtp) i(vtn) i(vtc)
+.save v(sump) v(sumn) v(xamp.cmsense) v(cmfb) v(cmgate) i(vtp) i(vtn) i(vtc)
 
 .control
 op
@@ -141,7 +143,7 @@ alter itn ac = 0
 
 alter vtc ac = 1
 ac dec 20 1 10g
-let tv = -v(xamp.cmsense) / v(xamp.cmfb)
+let tv = -v(cmfb) / v(cmgate)
 alter vtc ac = 0
 alter itc ac = 1
 ac dec 20 1 10g
@@ -153,6 +155,7 @@ let tph = 180 / pi * cph(t)
 meas ac cm_hold_ugf_hz when tdb=0 from=1e3
 meas ac cm_hold_phase_deg find tph at=cm_hold_ugf_hz
 let cm_hold = 180 + cm_hold_phase_deg
+let cm_hold_ugf = cm_hold_ugf_hz / 1e6
 alter itc ac = 0
 
 * ------------------------------------------------------------------------------
@@ -167,7 +170,7 @@ alter vphi2 dc = 0
 alter vphi2b dc = $supply
 alter vtc ac = 1
 ac dec 20 1 10g
-let tv = -v(xamp.cmsense) / v(xamp.cmfb)
+let tv = -v(cmfb) / v(cmgate)
 alter vtc ac = 0
 alter itc ac = 1
 ac dec 20 1 10g
@@ -179,6 +182,7 @@ let tph = 180 / pi * cph(t)
 meas ac cm_track_ugf_hz when tdb=0 from=1e3
 meas ac cm_track_phase_deg find tph at=cm_track_ugf_hz
 let cm_track = 180 + cm_track_phase_deg
+let cm_track_ugf = cm_track_ugf_hz / 1e6
 alter itc ac = 0
 
 * ------------------------------------------------------------------------------
@@ -211,6 +215,8 @@ echo "pm_deg = $&ac2.pm"
 echo "ugf_mhz = $&ac2.ugf"
 echo "cm_pm_hold_deg = $&ac4.cm_hold"
 echo "cm_pm_track_deg = $&ac6.cm_track"
+echo "cm_ugf_hold_mhz = $&ac4.cm_hold_ugf"
+echo "cm_ugf_track_mhz = $&ac6.cm_track_ugf"
 echo "cm_pm_deg = $&cm_worst"
 echo "dc_gain_db = $&ac1.dm_gain_db"
 echo "dc_gain_swing_db = $&swing_gain_db"

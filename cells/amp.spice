@@ -2,7 +2,7 @@
 * amp.spice      folded-cascode residue amplifier, SC CMFB and bias
 * ------------------------------------------------------------------------------
 
-.subckt amp INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B VDD VSS
+.subckt amp INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMGATE VDD VSS
 
 * ------------------------------------------------------------------------------
 * Core
@@ -28,8 +28,8 @@ XM7N    OUTN        vcn      sinkn       VSS  sky130_fd_pr__nfet_01v8       w=10
 * output sinks, fixed and CMFB parts
 XM9P    sinkp       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA
 XM9N    sinkn       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
-XM10P   sinkp       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA, same density as M9
-XM10N   sinkn       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
+XM10P   sinkp       CMGATE   VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA, same density as M9
+XM10N   sinkn       CMGATE   VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
@@ -43,9 +43,10 @@ XM10N   sinkn       cmfb     VSS         VSS  sky130_fd_pr__nfet_01v8       w=54
 XCSP    OUTP        cmsense  sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ 34 fF, half of the CMFB load
 XCSN    OUTN        cmsense  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* Gate resistor. Its two ends are the break point of the CM loop in the
-* loop testbench, so both nets keep their names in layout.
-XRG     cmsense     cmfb     VSS  sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 390 ohm, pole above 2 GHz
+* Gate resistor. CMFB and CMGATE are one net in use, joined outside the
+* cell, so the loop testbench can break the CM loop at that wire with the
+* resistor inside the loop.
+XRG     cmsense     CMFB     VSS  sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 390 ohm, pole above 2 GHz
 
 * bank A
 XCAP    abank_outp  abank_ctlp sky130_fd_pr__cap_mim_m3_1 w=4 l=4

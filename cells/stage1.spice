@@ -34,5 +34,5 @@ XLOG T5 T4 T3 T2 T1 T0 FORCE FCODE5 FCODE4 FCODE3 FCODE2 FCODE1 FCODE0
 XMDAC VINP VINN VREFP VREFN VCM VCMI SUMP SUMN VOUTP VOUTN
 + DACP2 DACP1 DACP0 DACN2 DACN1 DACN0 TRIMQ5 TRIMQ4 TRIMQ3 TRIMQ2 TRIMQ1 TRIMQ0
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B VDD VSS mdac
-XAMP SUMN SUMP VOUTP VOUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B VDD VSS amp
+XAMP SUMN SUMP VOUTP VOUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMFB VDD VSS amp
 .ends stage1
