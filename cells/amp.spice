@@ -46,7 +46,7 @@ XCSN    OUTN        cmsense  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Gate resistor. CMFB and CMGATE are one net in use, joined outside the
 * cell, so the loop testbench can break the CM loop at that wire with the
 * resistor inside the loop.
-XRG     cmsense     CMFB     VSS  sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 390 ohm, pole above 2 GHz
+XRG     cmsense     CMFB     VSS  sky130_fd_pr__res_high_po w=1.41 l=0.52  $ 390 ohm, pole above 2 GHz, drawn body 0.36 um
 
 * bank A
 XCAP    abank_outp  abank_ctlp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
