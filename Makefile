@@ -4,7 +4,11 @@
 
 SIGNOFF  ?= signoff
 CONFIG   := signoff/stage1.toml
+AMP      := signoff/amp.toml
 PYTHON   ?= python3
+MAGIC    ?= magic
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KPYTHON  ?= $(or $(PYTHON_EXE),python3)
 C        ?= tt
 V        ?= 1.8
 T        ?= 27
@@ -29,18 +33,19 @@ all: cosim
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
+	$(SIGNOFF) run $(AMP)
 	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------
 # Whole stage on transistors
 # ------------------------------------------------------------------------------
 
-typ: cosim
+typ: cosim layout
 	$(SIGNOFF) sim $(CONFIG) stage_cal --corner tt | tee build/typ.log
 	@$(PYTHON) -m nouvra.report build/typ.log
 
-corner: cosim
+corner: cosim layout
 	@test -n "$(corner_$(C))" || { echo "C must be tt, ss or ff"; exit 2; }
 	$(SIGNOFF) sim $(CONFIG) stage_cal --corner $(corner_$(C)) --at vdd=$(V) --at temp=$(T) | tee build/corner.log
 	@$(PYTHON) -m nouvra.report build/corner.log
@@ -57,10 +62,28 @@ cputime:
 	$(PYTHON) -m nouvra.cputime $(CONFIG) | tee doc/runs/cputime.txt
 
 # ------------------------------------------------------------------------------
+# Layout of the amplifier
+# ------------------------------------------------------------------------------
+
+# Magic returns 0 after a script error, so the GDS is removed first and must
+# be there afterwards.
+layout:
+	rm -f build/layout/amp.gds
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/amp.tcl < /dev/null > build/layout/amp.log 2>&1
+	@test -s build/layout/amp.gds || { tail -20 build/layout/amp.log; echo "layout: no GDS written"; exit 1; }
+	$(KPYTHON) layout/amp_png.py build/layout/amp.gds doc/amp_layout.png
+
+pex: cosim layout
+	$(SIGNOFF) extract $(AMP) amp
+	$(SIGNOFF) sim $(CONFIG) stage_cal --corner tt --out build/pex | tee build/pex.log
+	@$(PYTHON) -m nouvra.report build/pex.log
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-layout pex model-cal datasheet:
+model-cal datasheet:
 	@echo "$@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

@@ -1,0 +1,580 @@
+# ------------------------------------------------------------------------------
+# amp.tcl      layout of the residue amplifier, CMFB and bias
+# ------------------------------------------------------------------------------
+
+# Run from the project root, with the kit's magicrc:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/amp.tcl
+
+snap internal
+set out [expr {[info exists env(AMP_GDS)] ? $env(AMP_GDS) : "build/layout/amp.gds"}]
+
+# ------------------------------------------------------------------------------
+# Grid and sizes, um
+# ------------------------------------------------------------------------------
+
+set bar_w      0.32
+set power_w    0.60
+set bar_pitch  0.62
+set row_gap    1.20
+set trunk_w    0.40
+set power_tw   1.20
+set trunk_gap  0.50
+set stub_w     0.23
+
+set ports  {INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMGATE VDD VSS}
+set probes {cmsense vbn vcmo}
+set power  {VDD VSS}
+
+# ------------------------------------------------------------------------------
+# Painting
+# ------------------------------------------------------------------------------
+
+proc snap5 {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+# placement grid, so that every centre and edge below falls on 5 nm
+proc grid {v} { return [expr {round($v / 0.01) * 0.01}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap5 [expr {min($x1, $x2)}]]
+    set xb [snap5 [expr {max($x1, $x2)}]]
+    set ya [snap5 [expr {min($y1, $y2)}]]
+    set yb [snap5 [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1_at {x y} {
+    square m1 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2_at {x y} { square via2 $x $y 0.28 ; square m3 $x $y 0.36 }
+
+# m4 down to m2
+proc stack4_at {x y} {
+    square m3 $x $y 0.56
+    square via3 $x $y 0.32
+    square via2 $x $y 0.28
+}
+
+# ------------------------------------------------------------------------------
+# Device cells from the kit's generators
+# ------------------------------------------------------------------------------
+
+# Every cell is drawn once about its own origin. The geometry that the
+# routing needs is computed from the generator's rules, and checked by DRC
+# and LVS on every build.
+proc mos_geometry {type wf l nf} {
+    set pmos [string match p* $type]
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set dx [expr {($nf > 1 && $l < 0.185) ? 0.48 : $l + 0.29}]
+    set topgap [expr {$pmos ? 0.32 : 0.275}]
+    if {$alternate} {
+        set yc 0.0
+        set fh [expr {$wf + 2 * ($topgap + 0.165)}]
+    } else {
+        set yc [expr {$pmos ? -0.18 : -0.155}]
+        set fh [expr {$wf + $topgap + 0.165 + 0.13}]
+    }
+    set corex [expr {$nf * $dx + 0.29}]
+    set gx [expr {$corex + 0.85}]
+    set gy [expr {$fh + 0.69}]
+    return [dict create pmos $pmos alternate $alternate dx $dx yc $yc \
+        topgap $topgap wf $wf nf $nf l $l hx [expr {$gx / 2 + 0.265}] \
+        hy [expr {$gy / 2 + 0.265}] ringx [expr {-$gx / 2}] ringy [expr {$gy / 2 - 0.1}]]
+}
+
+proc mos_cell {type wf l nf} {
+    set name [string map {. p} "${type}_w${wf}_l${l}_n${nf}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name
+        set kit sky130_fd_pr__[dict get {n nfet_01v8 p pfet_01v8 nl nfet_01v8_lvt pl pfet_01v8_lvt} $type]
+        set values [list w $wf l $l nf $nf botc 0 viagl 100]
+        sky130::${kit}_draw [dict merge [sky130::${kit}_defaults] $values]
+    }
+    return $name
+}
+
+proc cap_cell {size} {
+    set name [string map {. p} "mim_${size}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+            [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+    }
+    return $name
+}
+
+proc res_cell {wcode l nx} {
+    set name [string map {. p} "res_${wcode}_l${l}_x${nx}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name
+        set kit sky130_fd_pr__res_high_po_$wcode
+        set values [list l $l nx $nx snake [expr {$nx > 1}] viagl 100]
+        sky130::${kit}_draw [dict merge [sky130::${kit}_defaults] $values]
+    }
+    return $name
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+# A row is a list of tiles placed left to right. Each terminal lands on a
+# horizontal metal 2 bar of its net: over the diffusion ("over" rows), or in
+# the zones below and above the row, reached by metal 1 stubs (metal 4 from
+# the MIM plates). Nets that leave the row continue on metal 3 trunks in the
+# channel at the left.
+
+set bars {}
+set placed {}
+set row_top 0.0
+
+proc tile_size {tile} {
+    lassign $tile kind
+    switch $kind {
+        mos {
+            lassign $tile kind type wf l nf
+            set g [mos_geometry $type $wf $l $nf]
+            return [list [dict get $g hx] [dict get $g hy]]
+        }
+        cap {
+            lassign $tile kind size
+            return [list [expr {$size / 2.0 + 0.93}] [expr {$size / 2.0 + 0.2}]]
+        }
+        res {
+            lassign $tile kind wcode l nx
+            set hw [dict get {0p69 0.69 1p41 1.41} $wcode]
+            set hx [expr {$nx * $hw / 2.0 + ($nx - 1) * 0.24 + 0.83}]
+            set hy [expr {$l / 2.0 + ($nx > 1 ? 3.51 : 2.91)}]
+            return [list $hx $hy]
+        }
+    }
+}
+
+# terminal: net zone layer x y1 y2
+proc tile_terminals {tile x0 y0 mode power} {
+    lassign $tile kind
+    set terms {}
+    switch $kind {
+        mos {
+            lassign $tile kind type wf l nf columns gates
+            set g [mos_geometry $type $wf $l $nf]
+            set dx [dict get $g dx]
+            set yc [expr {$y0 + [dict get $g yc]}]
+            set ylo [expr {$yc - $wf / 2.0}]
+            set yhi [expr {$yc + $wf / 2.0}]
+            set padgap [dict get $g topgap]
+            for {set j 0} {$j <= $nf} {incr j} {
+                set x [expr {$x0 + ($j - $nf / 2.0) * $dx}]
+                set net [lindex $columns $j]
+                if {$net eq "-"} { continue }
+                lappend terms [list $net $mode m1 $x $ylo $yhi]
+            }
+            if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
+            for {set k 0} {$k < $nf} {incr k} {
+                set x [expr {$x0 + ($k - ($nf - 1) / 2.0) * $dx}]
+                set net [lindex $gates $k]
+                if {$net eq "-"} { continue }
+                if {$net eq "="} {
+                    if {[dict get $g alternate] && $k % 2 == 0} {
+                        set cx [expr {$x - $dx / 2}]
+                        lappend terms [list - tie m1 $cx $ylo [expr {$ylo - $padgap}] $x]
+                    } else {
+                        set cx [expr {$x + $dx / 2}]
+                        lappend terms [list - tie m1 $cx $yhi [expr {$yhi + $padgap}] $x]
+                    }
+                    continue
+                }
+                if {[dict get $g alternate] && $k % 2 == 0} {
+                    set y [expr {$ylo - $padgap}]
+                    lappend terms [list $net below m1 $x $y $y]
+                } else {
+                    set y [expr {$yhi + $padgap}]
+                    lappend terms [list $net above m1 $x $y $y]
+                }
+            }
+            set rx [expr {$x0 + [dict get $g ringx]}]
+            set ry [dict get $g ringy]
+            lappend terms [list $power ring m1 $rx [expr {$y0 - $ry}] [expr {$y0 + $ry}]]
+        }
+        cap {
+            lassign $tile kind size top bottom
+            lappend terms [list $top above m4 [expr {$x0 - 0.73}] $y0 $y0]
+            lappend terms [list $bottom below m4 [expr {$x0 + $size / 2.0 + 0.67}] $y0 $y0]
+        }
+        res {
+            lassign $tile kind wcode l nx top bottom
+            set end [expr {$nx > 1 ? ($nx - 1) * 0.585 : 0.0}]
+            set yend [expr {$l / 2.0 + ($nx > 1 ? 1.6 : 1.0)}]
+            lappend terms [list $top above m1 [expr {$x0 + $end}] [expr {$y0 + $yend}] [expr {$y0 + $yend}]]
+            lappend terms [list $bottom below m1 [expr {$x0 - $end}] [expr {$y0 - $yend}] [expr {$y0 - $yend}]]
+            lassign [tile_size $tile] hx hy
+            set rx [expr {$x0 - $hx + 0.265}]
+            lappend terms [list VSS ring m1 $rx [expr {$y0 - $hy + 0.4}] [expr {$y0 + $hy - 0.4}]]
+        }
+    }
+    return $terms
+}
+
+proc tile_cell {tile} {
+    lassign $tile kind
+    switch $kind {
+        mos { lassign $tile kind type wf l nf ; return [mos_cell $type $wf $l $nf] }
+        cap { lassign $tile kind size ; return [cap_cell $size] }
+        res { lassign $tile kind wcode l nx ; return [res_cell $wcode $l $nx] }
+    }
+}
+
+# Lay one row above the last. mode is "over" (S/D on bars across the
+# diffusion, every tile of the row the same finger width) or "below".
+proc row {name mode power tiles {center ""}} {
+    global bars placed row_top bar_pitch row_gap bar_w power_w stub_w
+
+    # Wells of neighbouring tiles overlap and merge. MIM plates keep 1.5 um
+    # apart, and their via stacks 2 um off, for the MIM spacing rules.
+    set kind [lindex $tiles 0 0]
+    set tile_gap [dict get {mos -0.02 res 0.4 cap 1.5} $kind]
+    set zone_gap [dict get {mos 0.9 res 0.9 cap 2.0} $kind]
+
+    # widths and heights
+    set width 0.0
+    set height 0.0
+    foreach tile $tiles {
+        lassign [tile_size $tile] hx hy
+        set width [expr {$width + 2 * $hx + $tile_gap}]
+        set height [expr {max($height, $hy)}]
+    }
+    set width [expr {$width - $tile_gap}]
+    set x [expr {$center eq "" ? 0.0 : $center - $width / 2.0}]
+
+    # terminals at a trial height, to count the zone bars
+    set terms {}
+    set y0 0.0
+    set xs {}
+    foreach tile $tiles {
+        lassign [tile_size $tile] hx hy
+        set xc [grid [expr {$x + $hx}]]
+        lappend xs $xc
+        set x [expr {$x + 2 * $hx + $tile_gap}]
+        set ring [expr {$mode eq "over" ? "over" : "below"}]
+        foreach t [tile_terminals $tile $xc $y0 $mode $power] {
+            lassign $t net zone
+            if {$zone eq "ring"} { set t [lreplace $t 1 1 $ring] }
+            lappend terms $t
+        }
+    }
+    set below {}
+    set above {}
+    set over {}
+    foreach t $terms {
+        lassign $t net zone
+        if {$zone eq "tie"} { continue }
+        if {[lsearch -exact [set $zone] $net] < 0} { lappend $zone $net }
+    }
+
+    # row height
+    set yrow [grid [expr {$row_top + $zone_gap + [llength $below] * $bar_pitch + $height}]]
+    set ybelow [grid [expr {$yrow - $height - $zone_gap}]]
+    set yabove [grid [expr {$yrow + $height + $zone_gap}]]
+    set row_top [expr {$yabove + [llength $above] * $bar_pitch + $row_gap}]
+
+    # bar heights by zone
+    set bary [dict create]
+    set i 0
+    foreach net $below {
+        dict set bary below,$net [expr {$ybelow - $i * $bar_pitch}]
+        incr i
+    }
+    set i 0
+    foreach net $above {
+        dict set bary above,$net [expr {$yabove + $i * $bar_pitch}]
+        incr i
+    }
+    if {[llength $over] > 0} {
+        set tile [lindex $tiles 0]
+        set g [mos_geometry [lindex $tile 1] [lindex $tile 2] [lindex $tile 3] [lindex $tile 4]]
+        set wf [dict get $g wf]
+        set yc [expr {$yrow + [dict get $g yc]}]
+        set n [llength $over]
+        set step [expr {($wf - 0.8) / max($n - 1, 1)}]
+        set i 0
+        foreach net $over {
+            dict set bary over,$net [grid [expr {$yc - $wf / 2.0 + 0.4 + $i * $step}]]
+            incr i
+        }
+    }
+
+    puts "row $name: y $yrow, x [lindex $xs 0] to [lindex $xs end]"
+
+    # tiles
+    foreach tile $tiles xc $xs {
+        set cell [tile_cell $tile]
+        load amp
+        box values 0 0 0 0
+        getcell $cell child 0 0 parent ${xc}um ${yrow}um
+        lappend placed [list $name $cell $xc $yrow]
+    }
+    load amp
+
+    # terminals to bars
+    set extent [dict create]
+    foreach tile $tiles xc $xs {
+        foreach t [tile_terminals $tile $xc $yrow $mode $power] {
+            lassign $t net zone layer tx y1 y2 padx
+            if {$zone eq "tie"} {
+                # dummy gate tied to its outer column
+                rect m1 [expr {$tx - 0.115}] $y1 [expr {$tx + 0.115}] $y2
+                set side [expr {$padx > $tx ? 1 : -1}]
+                rect m1 [expr {$tx - 0.115 * $side}] [expr {$y2 - 0.115}] [expr {$tx + 0.2 * $side}] [expr {$y2 + 0.115}]
+                continue
+            }
+            if {$zone eq "ring"} { set zone [expr {$mode eq "over" ? "over" : "below"}] }
+            set yb [dict get $bary $zone,$net]
+            if {[lindex $tile 0] eq "res" && [lindex $tile 3] > 1 && $net ne "-" && $layer eq "m1" && $y1 == $y2} {
+                # The kit leaves the ends of a snaked resistor on local interconnect
+                square viali $tx $y1 0.17
+                square m1 $tx $y1 0.29
+            }
+            if {$layer eq "m4"} {
+                rect m4 [expr {$tx - 0.24}] $y1 [expr {$tx + 0.24}] $yb
+                square m4 $tx $yb 0.48
+                stack4_at $tx $yb
+            } elseif {$zone eq "over"} {
+                via1_at $tx $yb
+            } else {
+                set yend [expr {$zone eq "below" ? min($y1, $y2) + 0.1 : max($y1, $y2) - 0.1}]
+                rect m1 [expr {$tx - $stub_w / 2}] $yend [expr {$tx + $stub_w / 2}] $yb
+                via1_at $tx $yb
+            }
+            set key $zone,$net
+            if {[dict exists $extent $key]} {
+                lassign [dict get $extent $key] lo hi
+                dict set extent $key [list [expr {min($lo, $tx)}] [expr {max($hi, $tx)}]]
+            } else {
+                dict set extent $key [list $tx $tx]
+            }
+        }
+    }
+    dict for {key span} $extent {
+        lassign [split $key ,] zone net
+        lappend bars [list $net [dict get $bary $key] {*}$span]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+
+# Every net with more than one bar, and every port or probed net, gets a
+# metal 3 trunk. The others are finished by their bar alone.
+proc channel {} {
+    global bars ports probes power bar_w power_w trunk_w power_tw trunk_gap
+
+    set count [dict create]
+    foreach b $bars { dict incr count [lindex $b 0] }
+    set nets {}
+    foreach net [lsort [dict keys $count]] {
+        if {[dict get $count $net] > 1 || $net in $ports || $net in $probes} {
+            lappend nets $net
+        }
+    }
+
+    set x -1.5
+    set trunkx [dict create]
+    foreach net $nets {
+        set w [expr {$net in $power ? $power_tw : $trunk_w}]
+        dict set trunkx $net [expr {$x - $w / 2}]
+        set x [expr {$x - $w - $trunk_gap}]
+    }
+
+    foreach b $bars {
+        lassign $b net y lo hi
+        set w [expr {$net in $power ? $power_w : $bar_w}]
+        if {[dict exists $trunkx $net]} {
+            set tx [dict get $trunkx $net]
+            rect m2 [expr {$tx - 0.3}] [expr {$y - $w / 2}] [expr {$hi + 0.2}] [expr {$y + $w / 2}]
+            via2_at $tx $y
+            lappend spans($net) $y
+        } else {
+            rect m2 [expr {$lo - 0.2}] [expr {$y - $w / 2}] [expr {$hi + 0.2}] [expr {$y + $w / 2}]
+        }
+    }
+
+    foreach net $nets {
+        set tx [dict get $trunkx $net]
+        set w [expr {$net in $power ? $power_tw : $trunk_w}]
+        set lo [tcl::mathfunc::min {*}$spans($net)]
+        set hi [tcl::mathfunc::max {*}$spans($net)]
+        if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
+        puts "trunk $net: x $tx, y $lo to $hi"
+        rect m3 [expr {$tx - $w / 2}] [expr {$lo - 0.3}] [expr {$tx + $w / 2}] [expr {$hi + 0.3}]
+        box values [snap5 [expr {$tx - 0.1}]]um [snap5 $hi]um [snap5 [expr {$tx + 0.1}]]um [snap5 [expr {$hi + 0.2}]]um
+        label $net c m3
+        if {$net in $ports} {
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+    return $x
+}
+
+# ------------------------------------------------------------------------------
+# Matched groups
+# ------------------------------------------------------------------------------
+
+# Columns of a shared-source array of two-finger units, drain in the middle
+# of each unit. pattern holds one letter a unit, A or B.
+proc shared_columns {pattern source drain_a drain_b} {
+    set columns [list $source]
+    foreach unit [split $pattern ""] {
+        lappend columns [expr {$unit eq "A" ? $drain_a : $drain_b}] $source
+    }
+    return $columns
+}
+
+# Separate two-finger units, one tile each
+proc unit_tiles {pattern tile_a tile_b} {
+    set tiles {}
+    foreach unit [split $pattern ""] {
+        lappend tiles [expr {$unit eq "A" ? $tile_a : $tile_b}]
+    }
+    return $tiles
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan, bottom to top
+# ------------------------------------------------------------------------------
+
+load amp
+set axis 28.0
+
+# decoupling
+row decap below VSS {
+    {cap 12 VCMI VSS}
+    {cap 8 vbn VSS}
+    {cap 6 vcmo VSS}
+}
+
+# resistors
+row resistors below VSS {
+    {res 1p41 0.52 1 cmsense CMFB}
+    {res 0p69 21 1 VCM vcmo}
+    {res 0p69 10 5 vcmi_low VSS}
+    {res 0p69 22 5 vci_low VSS}
+}
+
+# bias references and replicas, NMOS
+row nbias_low below VSS {
+    {mos n 4 1 1 {VSS ibias_mid} IBIAS}
+    {mos n 4 1 1 {VSS vcp} IBIAS}
+    {mos n 4 1 1 {VSS vbp_low} IBIAS}
+    {mos n 1 1 1 {VSS vcmo} IBIAS}
+    {mos n 1 1.5 1 {VSS vcn_low} vcn}
+    {mos n 9 1.5 1 {VSS vbn_low} vbn}
+}
+row nbias_high below VSS {
+    {mos n 4 0.5 1 {ibias_mid IBIAS} vcn}
+    {mos n 4 0.5 1 {vbp_low vbp} vcn}
+    {mos n 9 0.75 1 {vcn_low vcn} vcn}
+    {mos n 9 0.75 1 {vbn_low vbn} vcn}
+    {mos n 5 0.15 1 {vcmi_low VCMI} VCMI}
+    {mos n 5 0.25 1 {vci_low vci} vci}
+}
+
+# tail, 20 fingers
+row tail over VSS [list [list mos n 4 1 20 [shared_columns AAAAAAAAAA VSS tail tail] IBIAS]]
+
+# Input pair: units ABBA ABBA about the centre, A = M1P, with a dummy
+# finger at each end tied to the tail.
+row pair over VSS [list [list mos n 5 0.15 18 \
+    [list tail {*}[shared_columns ABBAABBA tail drainn drainp] tail] \
+    {= INP INP INN INN INN INN INP INP INP INP INN INN INN INN INP INP =}]]
+
+# input cascodes
+row cascode_in over VSS [unit_tiles ABBAABBA \
+    {mos n 5 0.25 2 {drainn foldn drainn} vci} \
+    {mos n 5 0.25 2 {drainp foldp drainp} vci}]
+
+# sinks, fixed and CMFB
+row sinks over VSS [list \
+    [list mos n 9 1.5 12 [shared_columns ABBAAB VSS sinkp sinkn] vbn] \
+    [list mos n 9 1.5 12 [shared_columns ABBAAB VSS sinkp sinkn] CMGATE]]
+
+# NMOS output cascodes
+row cascode_n over VSS [unit_tiles ABBAABBAABBA \
+    {mos n 9 0.75 2 {sinkp OUTP sinkp} vcn} \
+    {mos n 9 0.75 2 {sinkn OUTN sinkn} vcn}]
+
+# CMFB, mirrored about the axis: OUTP side on the left
+row cmfb_caps below VSS {
+    {cap 4 OUTP cmsense}
+    {cap 4 abank_outp abank_ctlp}
+    {cap 4 bbank_outp bbank_ctlp}
+    {cap 4 bbank_outn bbank_ctln}
+    {cap 4 abank_outn abank_ctln}
+    {cap 4 OUTN cmsense}
+} $axis
+# Switches of one bank, OUTP side first and mirrored on the OUTN side. The
+# bank is refreshed to VCMO and VBN in one phase and shares its charge with
+# the outputs and the sense node in the other.
+proc bank_row {name power device bank refresh share} {
+    set tiles {}
+    foreach {terminals gate} [list \
+        [list ${bank}_outp vcmo] $refresh  [list ${bank}_ctlp vbn] $refresh \
+        [list ${bank}_outp OUTP] $share    [list ${bank}_ctlp cmsense] $share \
+        [list cmsense ${bank}_ctln] $share [list OUTN ${bank}_outn] $share \
+        [list vbn ${bank}_ctln] $refresh   [list vcmo ${bank}_outn] $refresh] {
+        lappend tiles [list mos {*}$device $terminals $gate]
+    }
+    row $name below $power $tiles $::axis
+}
+bank_row bank_a_n VSS {nl 1 0.15 1} abank PHI1 PHI2
+bank_row bank_a_p VDD {pl 1 0.35 1} abank PHI1B PHI2B
+bank_row bank_b_n VSS {nl 1 0.15 1} bbank PHI2 PHI1
+bank_row bank_b_p VDD {pl 1 0.35 1} bbank PHI2B PHI1B
+
+# PMOS output cascodes
+row cascode_p over VDD [unit_tiles ABBAABBAABBA \
+    {mos p 21.45 0.75 2 {foldp OUTP foldp} vcp} \
+    {mos p 21.45 0.75 2 {foldn OUTN foldn} vcp}]
+
+# folding sources, 44 fingers
+row folding over VDD [list [list mos p 17.5 1 44 \
+    [shared_columns ABBAABBAABBAABBAABBAAB VDD foldp foldn] vbp]]
+
+# bias references and replicas, PMOS
+row pbias_low below VDD {
+    {mos p 21.45 0.75 1 {vbp_high vbp} vcp}
+    {mos p 21.45 0.75 1 {vbn_high vbn} vcp}
+    {mos p 21.45 0.75 1 {vcmi_high VCMI} vcp}
+    {mos p 21.45 0.75 1 {vci_high vci} vcp}
+    {mos p 21.45 0.75 1 {vcn_high vcn} vcp}
+    {mos p 21.45 0.75 1 {vcp_mid vcp} vcp}
+}
+row pbias_high below VDD {
+    {mos p 17.5 1 1 {VDD vbp_high} vbp}
+    {mos p 17.5 1 1 {VDD vbn_high} vbp}
+    {mos p 17.5 1 1 {VDD vcmi_high} vbp}
+    {mos p 17.5 1 1 {VDD vci_high} vbp}
+    {mos p 3 1 1 {VDD vcn_high} vcp}
+    {mos p 3 1 1 {VDD vcp_mid} vcp}
+}
+
+set channel_left [channel]
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+load amp
+select top cell
+set bbox [box values]
+puts "amp bounding box (internal units): $bbox"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
