@@ -6,7 +6,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/amp.tcl
 
 snap internal
-set out [expr {[info exists env(AMP_GDS)] ? $env(AMP_GDS) : "build/layout/amp.gds"}]
+set out build/layout/amp.gds
 
 # ------------------------------------------------------------------------------
 # Grid and sizes, um
@@ -132,7 +132,6 @@ proc res_cell {wcode l nx} {
 # channel at the left.
 
 set bars {}
-set placed {}
 set row_top 0.0
 
 proc tile_size {tile} {
@@ -172,15 +171,12 @@ proc tile_terminals {tile x0 y0 mode power} {
             set padgap [dict get $g topgap]
             for {set j 0} {$j <= $nf} {incr j} {
                 set x [expr {$x0 + ($j - $nf / 2.0) * $dx}]
-                set net [lindex $columns $j]
-                if {$net eq "-"} { continue }
-                lappend terms [list $net $mode m1 $x $ylo $yhi]
+                lappend terms [list [lindex $columns $j] $mode m1 $x $ylo $yhi]
             }
             if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
             for {set k 0} {$k < $nf} {incr k} {
                 set x [expr {$x0 + ($k - ($nf - 1) / 2.0) * $dx}]
                 set net [lindex $gates $k]
-                if {$net eq "-"} { continue }
                 if {$net eq "="} {
                     if {[dict get $g alternate] && $k % 2 == 0} {
                         set cx [expr {$x - $dx / 2}]
@@ -234,7 +230,7 @@ proc tile_cell {tile} {
 # Lay one row above the last. mode is "over" (S/D on bars across the
 # diffusion, every tile of the row the same finger width) or "below".
 proc row {name mode power tiles {center ""}} {
-    global bars placed row_top bar_pitch row_gap bar_w power_w stub_w
+    global bars row_top bar_pitch row_gap bar_w power_w stub_w
 
     # Wells of neighbouring tiles overlap and merge. MIM plates keep 1.5 um
     # apart, and their via stacks 2 um off, for the MIM spacing rules.
@@ -318,7 +314,6 @@ proc row {name mode power tiles {center ""}} {
         load amp
         box values 0 0 0 0
         getcell $cell child 0 0 parent ${xc}um ${yrow}um
-        lappend placed [list $name $cell $xc $yrow]
     }
     load amp
 
@@ -334,13 +329,13 @@ proc row {name mode power tiles {center ""}} {
                 rect m1 [expr {$tx - 0.115 * $side}] [expr {$y2 - 0.115}] [expr {$tx + 0.2 * $side}] [expr {$y2 + 0.115}]
                 continue
             }
-            if {$zone eq "ring"} { set zone [expr {$mode eq "over" ? "over" : "below"}] }
-            set yb [dict get $bary $zone,$net]
-            if {[lindex $tile 0] eq "res" && [lindex $tile 3] > 1 && $net ne "-" && $layer eq "m1" && $y1 == $y2} {
+            if {[lindex $tile 0] eq "res" && [lindex $tile 3] > 1 && $zone ne "ring"} {
                 # The kit leaves the ends of a snaked resistor on local interconnect
                 square viali $tx $y1 0.17
                 square m1 $tx $y1 0.29
             }
+            if {$zone eq "ring"} { set zone [expr {$mode eq "over" ? "over" : "below"}] }
+            set yb [dict get $bary $zone,$net]
             if {$layer eq "m4"} {
                 rect m4 [expr {$tx - 0.24}] $y1 [expr {$tx + 0.24}] $yb
                 square m4 $tx $yb 0.48
@@ -420,7 +415,6 @@ proc channel {} {
             port make [expr {[lsearch $ports $net] + 1}]
         }
     }
-    return $x
 }
 
 # ------------------------------------------------------------------------------
@@ -565,7 +559,7 @@ row pbias_high below VDD {
     {mos p 3 1 1 {VDD vcp_mid} vcp}
 }
 
-set channel_left [channel]
+channel
 
 # ------------------------------------------------------------------------------
 # Output
