@@ -57,11 +57,11 @@ xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 xamp sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b vdd 0 amp
 
 * next-stage sampling capacitor behind its switch
-xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsp outp phi2  nextp 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnp nextp vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xnsn outn phi2 nextn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsn outn phi2  nextn 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * DC paths of the floating summing nodes, in parallel with Cf, noiseless. The
