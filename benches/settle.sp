@@ -1,7 +1,12 @@
-* settle.sp      residue settling of the MDAC and amplifier at 10 MS/s
+settle: residue settling of the MDAC and amplifier for a 0.4 V step at 10 MS/s
+* ------------------------------------------------------------------------------
+* settle.sp      residue settling at the stage's own sample instant
+* ------------------------------------------------------------------------------
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/mdac.spice
 .include ../cells/amp.spice
+.include ../cells/clkgen.spice
 
 .param vdd=1.8
 .options reltol=1e-4
@@ -20,35 +25,35 @@ rrefn   vrefn_s vrefn   50
 ibias   vdd     ibias   10u
 
 * ------------------------------------------------------------------------------
-* Clock phases
+* Clock and phases
 * ------------------------------------------------------------------------------
 
-* Four cycles of 100 ns with 0.2 ns edges and 2 ns of non-overlap. The last
-* phi2 never falls, so the residue runs on to its final value.
-vphi1    phi1_s 0 pwl(0n {vdd} 48n {vdd} 48.2n 0 100n 0 100.2n {vdd} 148n {vdd} 148.2n 0 200n 0 200.2n {vdd} 248n {vdd} 248.2n 0 300n 0 300.2n {vdd} 348n {vdd} 348.2n 0)
-vphi1b   phi1b_s 0 pwl(0n 0 48n 0 48.2n {vdd} 100n {vdd} 100.2n 0 148n 0 148.2n {vdd} 200n {vdd} 200.2n 0 248n 0 248.2n {vdd} 300n {vdd} 300.2n 0 348n 0 348.2n {vdd})
-vphi1e   phi1e_s 0 pwl(0n {vdd} 47n {vdd} 47.2n 0 100n 0 100.2n {vdd} 147n {vdd} 147.2n 0 200n 0 200.2n {vdd} 247n {vdd} 247.2n 0 300n 0 300.2n {vdd} 347n {vdd} 347.2n 0)
-vphi1eb  phi1eb_s 0 pwl(0n 0 47n 0 47.2n {vdd} 100n {vdd} 100.2n 0 147n 0 147.2n {vdd} 200n {vdd} 200.2n 0 247n 0 247.2n {vdd} 300n {vdd} 300.2n 0 347n 0 347.2n {vdd})
-vphi2    phi2_s 0 pwl(0n 0 50.2n 0 50.4n {vdd} 97.8n {vdd} 98n 0 150.2n 0 150.4n {vdd} 197.8n {vdd} 198n 0 250.2n 0 250.4n {vdd} 297.8n {vdd} 298n 0 350.2n 0 350.4n {vdd})
-vphi2b   phi2b_s 0 pwl(0n {vdd} 50.2n {vdd} 50.4n 0 97.8n 0 98n {vdd} 150.2n {vdd} 150.4n 0 197.8n 0 198n {vdd} 250.2n {vdd} 250.4n 0 297.8n 0 298n {vdd} 350.2n {vdd} 350.4n 0)
-rphi1    phi1_s phi1 100
-rphi1b   phi1b_s phi1b 100
-rphi1e   phi1e_s phi1e 100
-rphi1eb  phi1eb_s phi1eb 100
-rphi2    phi2_s phi2 100
-rphi2b   phi2b_s phi2b 100
+* Four cycles of 100 ns, phi1 while CLK is high. CLK stays low after the
+* fourth fall, so the last phi2 never ends and the residue runs on to its
+* final value.
+vclk    clk_s   0 pwl(0 0 0.2n {vdd} 49.8n {vdd} 50n 0 99.8n 0 100n {vdd} 149.8n {vdd} 150n 0
++ 199.8n 0 200n {vdd} 249.8n {vdd} 250n 0 299.8n 0 300n {vdd} 349.8n {vdd} 350n 0)
+rclk    clk_s   clk     50
+
+xgen clk phi1 phi1b phi1e phi1eb phi2 phi2b latch vdd 0 clkgen
+
+* ------------------------------------------------------------------------------
+* Input and controls
+* ------------------------------------------------------------------------------
+
+* The input is at zero for three conversions and steps to 0.1 V in the first
+* nanosecond of the fourth track phase, so the residue moves from 0 to 0.4 V
+* against a next-stage capacitor that still holds the previous cycle's zero.
+vinp    vinp_s  0       pwl(0 0.9 300n 0.9 301n 0.95)
+rinp    vinp_s  vinp    100
+vinn    vinn_s  0       pwl(0 0.9 300n 0.9 301n 0.85)
+rinn    vinn_s  vinn    100
 
 * sub-DAC at zero, trim at code 32
 vlow    low_s   0       0
 rlow    low_s   low     100
 vhigh   high_s  0       {vdd}
 rhigh   high_s  high    100
-
-* 0.1 V differential input, so the residue is 0.4 V
-vinp    vinp_s  0       0.95
-rinp    vinp_s  vinp    100
-vinn    vinn_s  0       0.85
-rinn    vinn_s  vinn    100
 
 * ------------------------------------------------------------------------------
 * Stage and next-stage load
@@ -59,21 +64,52 @@ xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
 xamp sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b vdd 0 amp
 
-xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The next stage's switch takes the stage's own phi2, so it samples exactly
+* at the fall of phi2.
+xnsp outp phi2  nextp 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnp nextp vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xnsn outn phi2 nextn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsn outn phi2  nextn 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-.save v(outp) v(outn)
+* phase loads of the logic, as in dac_logic
+xlp1n ph1n phi1 0   0   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlp1p ph1n phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xlp2n dpn  phi2 0   0   sky130_fd_pr__nfet_01v8 w=4.5  l=0.15 ad=1.305  as=1.305  pd=9.58 ps=9.58
+xlp2p dpn  phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58
+
+* ------------------------------------------------------------------------------
+* Measurement
+* ------------------------------------------------------------------------------
 
 * The CMFB sense node starts near its settled level, so that the output
 * common mode is in place by the last cycle.
 .ic v(xamp.cmsense)=0.72
-.tran 0.2n 797.8n
-.meas tran residue_sample find par('v(outp)-v(outn)') at=397.8n
-.meas tran residue_final find par('v(outp)-v(outn)') at=797.8n
-.meas tran error_mv param='abs(residue_sample - residue_final) * 1000'
+
+* The held cycle has no phi2 fall of its own. Its sample instant is its
+* phi2 rise plus the phi2 width of the clocked cycle before it, each edge
+* taken at half the supply. Reading on a real fall would add the charge
+* that the switches inject as they open, which the held cycle lacks.
+.control
+save v(outp) v(outn) v(phi2) v(vdd)
+tran 0.1n 850n 0 0.2n
+let vdiff = v(outp) - v(outn)
+meas tran vsupply avg v(vdd) from=0 to=850n
+let half = vsupply / 2
+meas tran rise_clocked when v(phi2)=$&half rise=3
+meas tran fall_clocked when v(phi2)=$&half fall=1 td=$&rise_clocked
+meas tran rise_held    when v(phi2)=$&half rise=4
+let width  = fall_clocked - rise_clocked
+let sample = rise_held + width
+let final  = sample + 400n
+meas tran residue_sample find vdiff at=$&sample
+meas tran residue_final  find vdiff at=$&final
+let error = abs(residue_sample - residue_final) * 1000
+let phase_ns = width * 1e9
+echo "error_mv = $&error"
+echo "residue_v = $&residue_final"
+echo "phi2_width_ns = $&phase_ns"
+.endc
 
 .end
