@@ -65,11 +65,11 @@ xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
 xamp sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b vdd 0 amp
 
-xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsp outp phi2  nextp 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsp outp phi2b nextp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnp nextp vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xnsn outn phi2 nextn 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnsn outn phi2  nextn 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsn outn phi2b nextn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ------------------------------------------------------------------------------
@@ -78,26 +78,30 @@ xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * The output common mode is read 0.3 ns before the end of every phi2, where
 * the next stage samples, since the phase edges kick it by more than 10 mV.
-* The final value is the last of 30 samples.
+* It is compared with VCMO at the same instant, since VCMO follows the
+* supply ramp. A run that never settles within 10 mV reports its last phi2.
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(xamp.vcmo)
 tran 0.5n 3000n
+let cm_error = (v(outp) + v(outn)) / 2 - v(xamp.vcmo)
 let cm = (v(outp) + v(outn)) / 2
-linearize cm
-let final = cm[5995]
+linearize cm_error cm
 let settled = 0
 let k = 0
 while k < 30
   let index = 195 + 200 * k
-  if abs(cm[index] - final) gt 0.01
+  if abs(cm_error[index]) ge 0.01
     let settled = (k + 1) * 100n + 97.5n
   end
   let k = k + 1
 end
 let time_us = settled * 1e6
+let final_mv = cm_error[5995] * 1000
+let final_v = cm[5995]
 echo "time_us = $&time_us"
-echo "cm_final_v = $&final"
+echo "cm_error_mv = $&final_mv"
+echo "cm_final_v = $&final_v"
 .endc
 
 .end
