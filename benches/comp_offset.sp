@@ -1,4 +1,4 @@
-comp_offset: comparator offset against its own ladder taps
+comp_offset: offset of the inner and outer comparators against their ladder taps
 * ------------------------------------------------------------------------------
 * comp_offset.sp      comparator offset, decision time and power
 * ------------------------------------------------------------------------------
@@ -15,6 +15,7 @@ comp_offset: comparator offset against its own ladder taps
 * ------------------------------------------------------------------------------
 
 VDDC  vddc  0 {vdd}
+VDDC5 vddc5 0 {vdd}
 VDDL  vddl  0 {vdd}
 VREFP refp0 0 1.3
 VREFN refn0 0 0.5
@@ -22,36 +23,50 @@ RREFP refp0 vrefp 50
 RREFN refn0 vrefn 50
 
 * ------------------------------------------------------------------------------
-* Clock and input
+* Clock and inputs
 * ------------------------------------------------------------------------------
 
 VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)
 RCLK clk0 clk 50
 
-* Both input waveforms are written by the control section.
-VINP inp0 0 PWL(0 0.9 1u 0.9)
-VINN inn0 0 PWL(0 0.9 1u 0.9)
-RINP inp0 inp 100
-RINN inn0 inn 100
+* Each comparator has its own input pair. The waveforms are written by the
+* control section.
+VINP  inp0  0 PWL(0 0.9 1u 0.9)
+VINN  inn0  0 PWL(0 0.9 1u 0.9)
+RINP  inp0  inp  100
+RINN  inn0  inn  100
+VINP5 inp50 0 PWL(0 0.9 1u 0.9)
+VINN5 inn50 0 PWL(0 0.9 1u 0.9)
+RINP5 inp50 inp5 100
+RINN5 inn50 inn5 100
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Devices under test
 * ------------------------------------------------------------------------------
 
 XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
 + tap5n tap4n tap3n tap2n tap1n tap0n 0 ladder
 
-XCMP inp inn tap3p tap3n clk q qb vddc 0 comparator
+* The +0.1 V comparator has all four input devices conducting. At the
+* +0.5 V taps (1.15 V and 0.65 V) one device on each side is nearly off,
+* which makes that comparator's offset the larger of the two.
+XCMP  inp  inn  tap3p tap3n clk q  qb  vddc  0 comparator
+XCMP5 inp5 inn5 tap5p tap5n clk q5 qb5 vddc5 0 comparator
 
 * Logic inputs of the next stage
-XLP  ql q  vddl vddl sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XLN  ql q  0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XLPB qbl qb vddl vddl sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XLNB qbl qb 0    0    sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-CQ   q  0 5f
-CQB  qb 0 5f
+.subckt logic_load Q QB VDD VSS
+XLP  ql  Q  VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XLN  ql  Q  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLPB qbl QB VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XLNB qbl QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+CQ   Q  VSS 5f
+CQB  QB VSS 5f
+.ends logic_load
 
-.save v(inp) v(inn) v(clk) v(q) v(vddc) i(VDDC)
+XLOAD  q  qb  vddl 0 logic_load
+XLOAD5 q5 qb5 vddl 0 logic_load
+
+.save v(inp) v(inn) v(inp5) v(inn5) v(clk) v(q) v(q5) v(vddc) i(VDDC) i(VDDC5)
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -60,57 +75,86 @@ CQB  qb 0 5f
 .control
 let vcm    = 0.9
 let vth    = 0.1
+let vth5   = 0.5
 let span   = 0.04
 let step   = 0.2e-3
 let period = 100e-9
 let tramp  = 2 * span / step * period
 
 * Ramp run
-* The input rises 40 mV either side of the threshold at 0.2 mV a clock period,
-* and each rising clock edge decides on the input of that instant.
-let pa = vcm + (vth - span) / 2
-let pb = vcm + (vth + span) / 2
-let na = vcm - (vth - span) / 2
-let nb = vcm - (vth + span) / 2
-alter @vinp[pwl] = [ 0 $&pa $&tramp $&pb ]
-alter @vinn[pwl] = [ 0 $&na $&tramp $&nb ]
+* Each input rises 40 mV either side of its threshold at 0.2 mV a clock
+* period, and each rising clock edge decides on the input of that instant.
+let pa  = vcm + (vth - span) / 2
+let pb  = vcm + (vth + span) / 2
+let na  = vcm - (vth - span) / 2
+let nb  = vcm - (vth + span) / 2
+let pa5 = vcm + (vth5 - span) / 2
+let pb5 = vcm + (vth5 + span) / 2
+let na5 = vcm - (vth5 - span) / 2
+let nb5 = vcm - (vth5 + span) / 2
+alter @vinp[pwl]  = [ 0 $&pa  $&tramp $&pb  ]
+alter @vinn[pwl]  = [ 0 $&na  $&tramp $&nb  ]
+alter @vinp5[pwl] = [ 0 $&pa5 $&tramp $&pb5 ]
+alter @vinn5[pwl] = [ 0 $&na5 $&tramp $&nb5 ]
 tran 0.1n $&tramp 0 20n
-meas tran vsupply avg v(vddc) from=100n to=$&tramp
-meas tran idd     avg i(vddc) from=1u   to=$&tramp
+meas tran vsupply avg v(vddc)  from=100n to=$&tramp
+meas tran idd     avg i(vddc)  from=1u   to=$&tramp
+meas tran idd5    avg i(vddc5) from=1u   to=$&tramp
 let half = vsupply / 2
-meas tran vpflip find v(inp) when v(q)=$&half rise=1 td=200n
-meas tran vnflip find v(inn) when v(q)=$&half rise=1 td=200n
+meas tran vpflip  find v(inp)  when v(q)=$&half  rise=1 td=200n
+meas tran vnflip  find v(inn)  when v(q)=$&half  rise=1 td=200n
+meas tran vpflip5 find v(inp5) when v(q5)=$&half rise=1 td=200n
+meas tran vnflip5 find v(inn5) when v(q5)=$&half rise=1 td=200n
 
 * The flip lies between the last low and the first high decision, so the
 * middle of that step is taken.
-let flip   = vpflip - vnflip - step / 2
-let offset = (flip - vth) * 1000
-let power  = -idd * vsupply * 1e6
+let flip    = vpflip - vnflip - step / 2
+let flip5   = vpflip5 - vnflip5 - step / 2
+let offset  = (flip - vth) * 1000
+let offset5 = (flip5 - vth5) * 1000
+let power   = -idd * vsupply * 1e6
+let power5  = -idd5 * vsupply * 1e6
 
 * Step run
-* Three decisions 10 mV below the flip settle the latch, then Q rises at the
-* edge of 350 ns and falls at the edge of 450 ns. A comparator that remembers
-* its last decision by more than 10 mV misses one of these edges and fails.
-let od = 0.01
-let pl = vcm + (flip - od) / 2
-let ph = vcm + (flip + od) / 2
-let nl = vcm - (flip - od) / 2
-let nh = vcm - (flip + od) / 2
-alter @vinp[pwl] = [ 0 $&pl 320n $&pl 321n $&ph 420n $&ph 421n $&pl ]
-alter @vinn[pwl] = [ 0 $&nl 320n $&nl 321n $&nh 420n $&nh 421n $&nl ]
-set half   = $&half
-set offset = $&offset
-set power  = $&power
+* Three decisions 10 mV below the flip settle each latch, then Q rises at
+* the edge of 350 ns and falls at the edge of 450 ns. A comparator that
+* remembers its last decision by more than 10 mV misses one of these edges
+* and fails.
+let od  = 0.01
+let pl  = vcm + (flip - od) / 2
+let ph  = vcm + (flip + od) / 2
+let nl  = vcm - (flip - od) / 2
+let nh  = vcm - (flip + od) / 2
+let pl5 = vcm + (flip5 - od) / 2
+let ph5 = vcm + (flip5 + od) / 2
+let nl5 = vcm - (flip5 - od) / 2
+let nh5 = vcm - (flip5 + od) / 2
+alter @vinp[pwl]  = [ 0 $&pl  320n $&pl  321n $&ph  420n $&ph  421n $&pl  ]
+alter @vinn[pwl]  = [ 0 $&nl  320n $&nl  321n $&nh  420n $&nh  421n $&nl  ]
+alter @vinp5[pwl] = [ 0 $&pl5 320n $&pl5 321n $&ph5 420n $&ph5 421n $&pl5 ]
+alter @vinn5[pwl] = [ 0 $&nl5 320n $&nl5 321n $&nh5 420n $&nh5 421n $&nl5 ]
+set half    = $&half
+set offset  = $&offset
+set offset5 = $&offset5
+set power   = $&power
+set power5  = $&power5
 tran 0.01n 500n 0 0.05n
 meas tran tclkr when v(clk)=$half rise=4
-meas tran tqr   when v(q)=$half   rise=1 td=340n
 meas tran tclkf when v(clk)=$half rise=5
+meas tran tqr   when v(q)=$half   rise=1 td=340n
 meas tran tqf   when v(q)=$half   fall=1 td=440n
-let decision = max(tqr - tclkr, tqf - tclkf) * 1e9
+meas tran tqr5  when v(q5)=$half  rise=1 td=340n
+meas tran tqf5  when v(q5)=$half  fall=1 td=440n
+let decision  = max(tqr - tclkr, tqf - tclkf) * 1e9
+let decision5 = max(tqr5 - tclkr, tqf5 - tclkf) * 1e9
 
-echo "offset_mv = $offset"
-echo "decision_ns = $&decision"
-echo "power_uw = $power"
+* offset_mv is the outer comparator, whose sigma over mismatch is the larger
+echo "offset_mv = $offset5"
+echo "offset_inner_mv = $offset"
+echo "decision_ns = $&decision5"
+echo "decision_inner_ns = $&decision"
+echo "power_uw = $power5"
+echo "power_inner_uw = $power"
 .endc
 
 .end
