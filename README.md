@@ -75,7 +75,10 @@ The targets are listed in the following table.
 | `make test` | pytest: measurement code, calibration logic in Icarus, d_cosim smoke deck |
 | `make check` | tests, then the whole sign-off |
 | `make logic-test` | calibration logic testbenches in Icarus |
-| `make trim-mismatch` | trim step over 30 mismatch samples, recorded in doc/runs/ |
+| `make trim-mismatch` | trim step over 30 mismatch samples at tt and ss_cold, recorded in doc/runs/ |
+| `make cal-mismatch` | stage_cal over 8 mismatch samples at tt, gain error and trim code of each, recorded in doc/runs/ |
+| `make input-step` | sampled input after full-scale column steps at the four locked corners, recorded in doc/runs/ |
+| `make crossings` | every bench at the corner crossings outside the locked set, stage_cal at the passive ones, recorded in doc/runs/ |
 | `make cputime` | CPU time of each bench at tt, recorded in doc/runs/ |
 | `make layout`, `make pex`, `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
 
