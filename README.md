@@ -21,7 +21,7 @@ The leaf cells are listed in the following table.
 
 | Cell | File | Contents |
 |---|---|---|
-| amp | cells/amp.spice | folded-cascode OTA, switched-capacitor CMFB, cascode bias from IBIAS, VCMI and VCMO |
+| amp | cells/amp.spice | folded-cascode OTA, switched-capacitor CMFB, cascode bias from IBIAS, VCMI and VCMO, drawn in layout/amp.tcl (section 3) |
 | mdac | cells/mdac.spice | Cs1 to Cs3 and Cf of 32 MIM units a side, bridge, 63-unit trim, bottom-plate CMOS switches and drivers |
 | comparator | cells/comparator.spice | StrongARM latch with four inputs and an RS latch |
 | ladder | cells/ladder.spice | 16 res_high_po segments from VREFP to VREFN |
@@ -53,7 +53,55 @@ All figures in the following table come from the sign-off run of 2026-12-20 20:3
 
 The stage_cal figures at each corner and the CPU time of each bench are in `doc/runs/`.
 
-## 3 Set-up
+## 3 Drawn amplifier
+
+The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by one Magic Tcl script (`layout/amp.tcl`) from the kit's device generators. `make layout` writes `build/layout/amp.gds` and the picture `doc/amp_layout.png`. The devices stand in rows by matching group, and each row keeps the size and finger count of cells/amp.spice. Every device terminal runs on metal 1 to a horizontal metal 2 bar of its net, laid across the diffusion or in a zone just above or below the row. Bars of nets that leave their row end on vertical metal 3 trunks in the channel at the left, where every port and the probed nets cmsense, vbn and vcmo are labelled.
+
+The rows are listed in the following table, from the bottom of the cell.
+
+| Row | Devices | Arrangement |
+|---|---|---|
+| decap | CDI, CDB, CDO | MIM caps on VCMI, VBN and VCMO |
+| resistors | RG, RM, RR, RC | res_high_po, RR and RC snaked in five segments |
+| nbias_low, nbias_high | NMOS references, cascodes and replicas | one tile a device, each in its own tap ring |
+| tail | MT | 20 fingers with a shared source |
+| pair | M1P, M1N | 18 fingers: two-finger units ABBA ABBA about the centre, a dummy finger at each end tied to the tail |
+| cascode_in | M2P, M2N | two-finger units ABBA ABBA |
+| sinks | M9P/M9N, M10P/M10N | two arrays of 12 fingers, units ABBAAB with shared sources |
+| cascode_n | M7P, M7N | two-finger units ABBA ABBA ABBA |
+| cmfb_caps, bank_a_n/p, bank_b_n/p | sense and bank capacitors, 32 switches | OUTP side on the left, mirrored about the output axis |
+| cascode_p | M5P, M5N | two-finger units ABBA ABBA ABBA |
+| folding | M3P, M3N | 44 fingers, units ABBA repeated, shared source |
+| pbias_low, pbias_high | PMOS references, cascodes and replicas | one tile a device, wells merged |
+
+CMFB and CMGATE are the two ends of the wire from the CMFB gate resistor to the M10 gates. They are one net in use: the stage and every testbench join them, and the loop testbench breaks the common-mode loop there, so the break survives extraction and LVS. Each stage bench simulates the amplifier as extracted by `signoff extract` (capacitance only), because signoff/stage1.toml gives the amplifier its layout.
+
+The drawn amplifier passed its own sign-off on 2026-12-21 06:18 (`signoff run signoff/amp.toml -j 2`, verdict SIGNOFF PASS, recorded in `doc/runs/amp_signoff_2026-12-21.md`), with the results in the following table. In that configuration the loop testbench uses the MDAC's schematic as the feedback network around the extracted amplifier.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS against cells/amp.spice | match |
+| Hold-phase phase margin, extracted, four corners | 82.0 deg (ff_cold) to 98.3 deg, limit 60 deg |
+| Area, bounding box | 36,128 um2 (105.2 um x 343.3 um) |
+| Planted fault, one pair finger on INN | caught by lvs |
+
+The following table compares the extracted amplifier with its schematic at the four locked corners, each entry as extracted / schematic. The figures come from `signoff sim signoff/stage1.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold`, once as it stands and once with `--schematic`, on 2026-12-21. The settle and noise testbenches still load the stage through the 4/0.15 and 8/0.35 um next-stage switch, and only loop uses the 2/0.15 and 4/0.35 um switch of stage_cal.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| loop pm_deg | 84.6 / 85.1 | 98.3 / 99.6 | 90.2 / 90.9 | 82.0 / 82.5 | at least 60 |
+| loop cm_pm_deg | 92.7 / 83.8 | 88.1 / 79.1 | 89.4 / 80.8 | 94.9 / 86.1 | at least 45 |
+| loop dc_gain_db | 73.8 / 73.8 | 74.8 / 74.9 | 73.0 / 73.2 | 73.7 / 73.5 | 72 (architecture) |
+| loop dc_gain_swing_db | 70.3 / 70.3 | 70.8 / 71.0 | 64.0 / 64.1 | 71.7 / 71.5 | 64 at tt, 55 at 1.7 V |
+| settle error_mv | 0.021 / 0.015 | 0.026 / 0.021 | 0.072 / 0.052 | 0.026 / 0.023 | at most 0.5 |
+| noise input_uv (estimate from .noise) | 141 / 143 | 133 / 136 | 148 / 150 | 140 / 141 | at most 300 |
+| trim step_max_pct | 0.0989 / 0.0989 | 0.0991 / 0.0991 | 0.0991 / 0.0991 | 0.0987 / 0.0987 | at most 0.1 |
+| trim range_down_pct | 3.022 / 3.022 | 3.027 / 3.027 | 3.027 / 3.027 | 3.016 / 3.016 | at least 3 |
+
+The whole stage with the extracted amplifier ran through calibration and the 64-point ramp at tt in `make pex` on 2026-12-21 (about 35 minutes on one core). It gave trim code 30, a gain error of +0.050 %, a peak residue error of 0.34 mV, no ramp faults and 0.989 mW, against +0.047 %, 0.50 mV and 0.842 mW on the schematic of the sign-off run of 2026-12-20, before the folding sources were raised to 220 uA (doc/notes/amp_fold_ratio.md). stage_cal on the extracted amplifier was not run at the other three corners.
+
+## 4 Set-up
 
 The project needs the `signoff` command of this machine, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
@@ -62,9 +110,9 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` builds the Verilator library of the calibration logic, runs the tests (`make test`, pytest) and then `signoff run signoff/stage1.toml`. CI (`.ci/run`) runs the same target.
+`make check` builds the Verilator library of the calibration logic, runs the tests (`make test`, pytest), draws the amplifier (`make layout`) and then runs `signoff run signoff/amp.toml` and `signoff run signoff/stage1.toml`, so that every run judges the layout of its own commit. CI (`.ci/run`) runs the same target. Magic, KLayout with its Python module (`$PYTHON_EXE`) and netgen are needed for the layout.
 
-## 4 Make targets
+## 5 Make targets
 
 The targets are listed in the following table.
 
@@ -73,12 +121,14 @@ The targets are listed in the following table.
 | `make typ` | whole stage at tt through calibration and the 64-point ramp, prints the trim code, gain error and peak residue error |
 | `make corner C=ss V=1.7 T=-20` | the same at one process (tt, ss, ff), supply and temperature |
 | `make test` | pytest: measurement code, calibration logic in Icarus, d_cosim smoke deck |
-| `make check` | tests, then the whole sign-off |
+| `make check` | tests, the layout, then the whole sign-off of the drawn amplifier and of the stage |
 | `make logic-test` | calibration logic testbenches in Icarus |
 | `make trim-mismatch` | trim step over 30 mismatch samples, recorded in doc/runs/ |
 | `make cputime` | CPU time of each bench at tt, recorded in doc/runs/ |
-| `make layout`, `make pex`, `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
+| `make layout` | draws the amplifier (layout/amp.tcl) into build/layout/amp.gds and renders doc/amp_layout.png |
+| `make pex` | extracts the amplifier (`signoff extract`), then runs stage_cal at tt on it and prints the trim code, gain error and peak residue error marked as extracted |
+| `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
-Cells are in `cells/`, benches in `benches/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configuration and open items in `signoff/`. Design notes on each failure met on the way are in `doc/notes/`, and the review of the plan is `doc/design_review.rst`.
+Cells are in `cells/`, benches in `benches/`, the layout script of the amplifier in `layout/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configurations (`stage1.toml` for the stage, `amp.toml` for the drawn amplifier) and the open items in `signoff/`. The planted layout fault is `tests/faults/pair_finger_swapped.patch`. Design notes on each failure met on the way are in `doc/notes/`, and the review of the plan is `doc/design_review.rst`.

@@ -1,6 +1,6 @@
-# Sign-off run of the drawn amplifier, 2026-12-21 05:49
+# Sign-off run of the drawn amplifier, 2026-12-21 06:18
 
-Written by `signoff run signoff/amp.toml -j 1` on the layout of commit fcabc21 (build/signoff/amp/spec/table.md, copied unchanged below). Verdict SIGNOFF PASS: lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals had nothing to judge. DRC ran the kit's KLayout deck and Magic's full rules, without density and antenna rules. The loop testbench ran at the four locked corners on the extracted amplifier, with the MDAC's schematic as its feedback network.
+Written by `signoff run signoff/amp.toml -j 2` on the layout of commit 9086f90 (build/signoff/amp/spec/table.md, copied unchanged below). Verdict SIGNOFF PASS: lock, drc, lvs, pex, spec and faults passed, and lef, rebuilt and goals had nothing to judge. An earlier run at 05:49 (`-j 1`, commit fcabc21, whose layout script wrote the same GDS) gave the same figures. DRC ran the kit's KLayout deck and Magic's full rules, without density and antenna rules. The loop testbench ran at the four locked corners on the extracted amplifier, with the MDAC's schematic as its feedback network.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
