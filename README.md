@@ -30,7 +30,7 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-20 20:33 (`signoff run signoff/stage1.toml -j 8`, verdict SIGNOFF OPEN), recorded in `doc/runs/signoff_2026-12-20.md`, except the mismatch line of the trim step, which comes from `make trim-mismatch` of the same day (`doc/runs/trim_mismatch.txt`). Every block ran from its schematic at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless the row names fewer.
+All figures in the following table come from the sign-off run of 2026-12-20 20:33 (`signoff run signoff/stage1.toml -j 8`, verdict SIGNOFF OPEN), recorded in `doc/runs/signoff_2026-12-20.md`, except the mismatch figures of the trim step, which come from `make trim-mismatch` of 2026-12-21 (`doc/runs/trim_mismatch.md`). Every block ran from its schematic at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless the row names fewer.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
@@ -43,7 +43,7 @@ All figures in the following table come from the sign-off run of 2026-12-20 20:3
 | Comparator offset sigma, 30 samples at tt | at most 12 mV | 4.93 mV | met |
 | Input-referred noise, estimate from .noise | at most 300 uV | 144 uV (ss_hot) | met |
 | Power, tt | at most 1.5 mW | 0.842 mW | met |
-| Largest trim step | at most 0.1 % | 0.0991 % (ss_cold); 0.0996 % worst of 30 mismatch samples at tt | met |
+| Largest trim step | at most 0.1 % | 0.0991 % (ss_cold); 0.0998 % worst of 30 mismatch samples at ss_cold, 0.0996 % at tt | met |
 | Smallest trim step | at least 0 % | 0.0930 % (ff_cold) | met |
 | Trim range up and down | at least 3 % | 3.110 % and 3.016 % (ff_cold) | met |
 | Start-up to output common mode within 10 mV, tt | at most 2 us | 0.90 us | met |
