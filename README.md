@@ -79,6 +79,7 @@ The targets are listed in the following table.
 | `make cal-mismatch` | stage_cal over 8 mismatch samples at tt, gain error and trim code of each, recorded in doc/runs/ |
 | `make input-step` | sampled input after full-scale column steps at the four locked corners, recorded in doc/runs/ |
 | `make crossings` | every bench at the corner crossings outside the locked set, stage_cal at the passive ones, recorded in doc/runs/ |
+| `make crossings-short` | the same without stage_cal |
 | `make cputime` | CPU time of each bench at tt, recorded in doc/runs/ |
 | `make layout`, `make pex`, `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
 
