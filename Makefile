@@ -117,7 +117,7 @@ crossings-short:
 	    --out build/crossings/short
 
 cputime: cosim
-	$(PYTHON) -m nouvra.cputime $(CONFIGS) -j $(J) --whole | tee doc/runs/cputime.txt
+	$(PYTHON) -m nouvra.cputime $(CONFIGS) -j $(J) | tee doc/runs/cputime.txt
 
 # ------------------------------------------------------------------------------
 # Layout of the amplifier

@@ -9,6 +9,7 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from datetime import date
 from pathlib import Path
 
 
@@ -105,6 +106,23 @@ def command(run, out):
     return words
 
 
+def fault_runs(data, runs):
+    """The timed runs that each [[fault]] on a spec row repeats, by fault; None where it is not a row."""
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+    faults = {}
+    for fault in data.get("fault", []):
+        name = fault.get("name") or Path(fault.get("patch", "unnamed")).stem
+        fails = fault.get("fails", "")
+        row = rows.get(fails[len("spec:"):]) if fails.startswith("spec:") else None
+        if row is None:
+            faults[name] = None
+            continue
+        bench = row["figure"].split(".")[0]
+        corners = row.get("corners") or [corner["name"] for corner in data["corner"]]
+        faults[name] = [run for run in runs if run.bench == bench and run.corner in corners and not run.samples]
+    return faults
+
+
 def estimate(seconds, cores):
     """Wall time on a number of cores: the work shared out, but never less than the longest run."""
     if not seconds:
@@ -123,7 +141,12 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true", help="also time each configuration's whole signoff run")
     args = parser.parse_args(argv)
     try:
-        runs = [run for config in args.configs for run in plan(config, load(config))]
+        runs, faults = [], {}
+        for config in args.configs:
+            data = load(config)
+            mine = plan(config, data)
+            runs += mine
+            faults.update(fault_runs(data, mine))
     except (PlanError, KeyError) as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1
@@ -135,8 +158,9 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(one, runs))
 
-    print(f"# written by make cputime (nouvra/cputime.py): signoff sim of every bench at each corner and")
-    print(f"# sample set that its rows name, one core a run, {' '.join(args.configs)}")
+    print(f"# written by make cputime (nouvra/cputime.py) on {date.today()}: signoff sim of every bench at")
+    print(f"# each corner and sample set that its rows name, one core a run, {args.jobs} runs at once,")
+    print(f"# {' '.join(args.configs)}")
     print(f"{'run':<28} {'cpu_s':>9}")
     for run, (seconds, code) in zip(runs, results):
         flag = f"  (exit {code}: a row missed or the run failed)" if code else ""
@@ -150,8 +174,21 @@ def main(argv=None):
     for (config, bench), value in benches.items():
         print(f"{bench:<28} {value / 60:9.1f}")
     print(f"{'benches in all':<28} {sum(seconds) / 60:9.1f}")
-    print(f"on two cores, estimated: {estimate(seconds, 2) / 60:.0f} minutes; "
-          f"on eight: {estimate(seconds, 8) / 60:.0f} minutes (longest run {max(seconds) / 60:.1f})")
+
+    timed_runs = dict(zip(runs, seconds))
+    repeated = []
+    print()
+    print(f"{'fault, from its row runs':<28} {'cpu_min':>9}")
+    for name, again in faults.items():
+        if again is None:
+            print(f"{name:<28} {'not timed':>9}  (a drawn check, not a spec row)")
+            continue
+        repeated += [timed_runs[run] for run in again]
+        print(f"{name:<28} {sum(timed_runs[run] for run in again) / 60:9.1f}")
+    every = seconds + repeated
+    print(f"{'benches and faults':<28} {sum(every) / 60:9.1f}")
+    print(f"on two cores, estimated: {estimate(every, 2) / 60:.0f} minutes; "
+          f"on eight: {estimate(every, 8) / 60:.0f} minutes (longest run {max(every) / 60:.1f})")
 
     if args.whole:
         print()

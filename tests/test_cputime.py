@@ -62,6 +62,15 @@ deck = "spare.sp"
 name       = "logic"
 command    = "true"
 no_corners = "logic only"
+
+[[fault]]
+patch = "tests/faults/short_bridge.patch"
+fails = "spec:power"
+
+[[fault]]
+name  = "swapped_finger"
+patch = "tests/faults/swapped_finger.patch"
+fails = "lvs"
 """
 
 
@@ -88,6 +97,20 @@ def test_sampled_row_at_its_own_corners(config, tmp_path):
     (tmp_path / "limits.toml").write_text(text)
     runs = [run for run in cputime.plan(config, cputime.load(config)) if run.bench == "offset"]
     assert runs == [Run(config, "offset", "ss_cold", 30), Run(config, "offset", "ff_cold", 30)]
+
+
+def test_fault_repeats_its_row_runs(config):
+    data = cputime.load(config)
+    runs = cputime.plan(config, data)
+    faults = cputime.fault_runs(data, runs)
+    assert faults == {"short_bridge": [Run(config, "whole", "tt", 0)], "swapped_finger": None}
+
+
+def test_fault_on_a_row_of_every_corner(config, tmp_path):
+    (tmp_path / "stage.toml").write_text(CONFIG.replace("spec:power", "spec:gain"))
+    data = cputime.load(config)
+    again = cputime.fault_runs(data, cputime.plan(config, data))["short_bridge"]
+    assert [run.corner for run in again] == ["tt", "ss_cold", "ff_cold"]
 
 
 def test_command_of_each_kind():
