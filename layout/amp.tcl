@@ -133,6 +133,7 @@ proc res_cell {wcode l nx} {
 
 set bars {}
 set row_top 0.0
+set terminal_x [dict create]
 
 proc tile_size {tile} {
     lassign $tile kind
@@ -228,9 +229,9 @@ proc tile_cell {tile} {
 }
 
 # Lay one row above the last. mode is "over" (S/D on bars across the
-# diffusion, every tile of the row the same finger width) or "below".
+# diffusion, every tile of the row the same device type) or "below".
 proc row {name mode power tiles {center ""}} {
-    global bars row_top bar_pitch row_gap bar_w power_w stub_w
+    global bars row_top bar_pitch row_gap bar_w power_w stub_w terminal_x
 
     # Wells of neighbouring tiles overlap and merge. MIM plates keep 1.5 um
     # apart, and their via stacks 2 um off, for the MIM spacing rules.
@@ -292,11 +293,17 @@ proc row {name mode power tiles {center ""}} {
         dict set bary above,$net [expr {$yabove + $i * $bar_pitch}]
         incr i
     }
+    # Bars over the diffusion lie within the narrowest finger, which every
+    # tile of the row centres on the same line.
     if {[llength $over] > 0} {
-        set tile [lindex $tiles 0]
-        set g [mos_geometry [lindex $tile 1] [lindex $tile 2] [lindex $tile 3] [lindex $tile 4]]
-        set wf [dict get $g wf]
-        set yc [expr {$yrow + [dict get $g yc]}]
+        set wf ""
+        foreach tile $tiles {
+            set g [mos_geometry [lindex $tile 1] [lindex $tile 2] [lindex $tile 3] [lindex $tile 4]]
+            if {$wf eq "" || [dict get $g wf] < $wf} { set wf [dict get $g wf] }
+            set ycs([dict get $g yc]) 1
+        }
+        if {[array size ycs] != 1} { error "row $name: tiles off one centre line" }
+        set yc [expr {$yrow + [lindex [array names ycs] 0]}]
         set n [llength $over]
         set step [expr {($wf - 0.8) / max($n - 1, 1)}]
         set i 0
@@ -347,6 +354,7 @@ proc row {name mode power tiles {center ""}} {
                 rect m1 [expr {$tx - $stub_w / 2}] $yend [expr {$tx + $stub_w / 2}] $yb
                 via1_at $tx $yb
             }
+            dict lappend terminal_x $name,$net $tx
             set key $zone,$net
             if {[dict exists $extent $key]} {
                 lassign [dict get $extent $key] lo hi
@@ -367,14 +375,16 @@ proc row {name mode power tiles {center ""}} {
 # ------------------------------------------------------------------------------
 
 # Every net with more than one bar, and every port or probed net, gets a
-# metal 3 trunk. The others are finished by their bar alone.
-proc channel {} {
+# metal 3 trunk. The others are finished by their bar alone. Nets in local
+# (net x) get their trunk at x beside their devices instead of in the channel.
+proc channel {{local {}}} {
     global bars ports probes power bar_w power_w trunk_w power_tw trunk_gap
 
     set count [dict create]
     foreach b $bars { dict incr count [lindex $b 0] }
     set nets {}
     foreach net [lsort [dict keys $count]] {
+        if {[dict exists $local $net]} { continue }
         if {[dict get $count $net] > 1 || $net in $ports || $net in $probes} {
             lappend nets $net
         }
@@ -391,7 +401,12 @@ proc channel {} {
     foreach b $bars {
         lassign $b net y lo hi
         set w [expr {$net in $power ? $power_w : $bar_w}]
-        if {[dict exists $trunkx $net]} {
+        if {[dict exists $local $net]} {
+            set tx [dict get $local $net]
+            rect m2 [expr {min($lo, $tx) - 0.2}] [expr {$y - $w / 2}] [expr {max($hi, $tx) + 0.2}] [expr {$y + $w / 2}]
+            via2_at $tx $y
+            lappend spans($net) $y
+        } elseif {[dict exists $trunkx $net]} {
             set tx [dict get $trunkx $net]
             rect m2 [expr {$tx - 0.3}] [expr {$y - $w / 2}] [expr {$hi + 0.2}] [expr {$y + $w / 2}]
             via2_at $tx $y
@@ -414,6 +429,13 @@ proc channel {} {
         if {$net in $ports} {
             port make [expr {[lsearch $ports $net] + 1}]
         }
+    }
+
+    dict for {net tx} $local {
+        set lo [tcl::mathfunc::min {*}$spans($net)]
+        set hi [tcl::mathfunc::max {*}$spans($net)]
+        puts "local trunk $net: x $tx, y $lo to $hi"
+        rect m3 [expr {$tx - $trunk_w / 2}] [expr {$lo - 0.3}] [expr {$tx + $trunk_w / 2}] [expr {$hi + 0.3}]
     }
 }
 
