@@ -11,25 +11,28 @@
 * input pair and its cascodes
 XM1P    drainn      INP      tail        VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.15  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58  $ 1.7 mS at 100 uA, ss 85 C
 XM1N    drainp      INN      tail        VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.15  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58
-XM2P    foldn       vci      drainn      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58  $ hides the pair's gds from the fold
-XM2N    foldp       vci      drainp      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58
-XMT     tail        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=80     l=1     nf=20  ad=23.2    as=23.2    pd=160.58  ps=160.58  $ 20 fingers of the reference, 200 uA
+XM2P    foldn       vci      drainn      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=2   ad=11.6    as=11.6    pd=80.58   ps=80.58  $ hides the pair's gds from the fold
+XM2N    foldp       vci      drainp      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=2   ad=11.6    as=11.6    pd=80.58   ps=80.58
+XMT     tail        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=160    l=1     nf=4   ad=46.4    as=46.4    pd=320.58  ps=320.58  $ 200 uA, 20 times MB0, low Vdsat for ff at 85 C
 
-* folding sources
-XM3P    foldp       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=385    l=1     nf=22  ad=111.65  as=111.65  pd=770.58  ps=770.58  $ 220 uA, 20 uA above the tail, saturated at 0.22 V
-XM3N    foldn       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=385    l=1     nf=22  ad=111.65  as=111.65  pd=770.58  ps=770.58
+* Folding sources, 222 uA. A 49.9 um finger carries about 2.4 % less than
+* the 17.5 um reference MP1 at equal density, and the wide NMOS fingers of
+* the tail and sinks about 1 % more, so the width is 3.7 % over 22 times MP1.
+* That leaves the sinks within 5 uA of 12 times MN2 at every corner.
+XM3P    foldp       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=399.2  l=1     nf=8   ad=115.77  as=115.77  pd=798.98  ps=798.98
+XM3N    foldn       vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=399.2  l=1     nf=8   ad=115.77  as=115.77  pd=798.98  ps=798.98
 
 * output cascodes
-XM5P    OUTP        vcp      foldp       VDD  sky130_fd_pr__pfet_01v8       w=257.4  l=0.75  nf=12  ad=74.646  as=74.646  pd=515.38  ps=515.38  $ 120 uA, low Vdsat for 1.3 V out
-XM5N    OUTN        vcp      foldn       VDD  sky130_fd_pr__pfet_01v8       w=257.4  l=0.75  nf=12  ad=74.646  as=74.646  pd=515.38  ps=515.38
-XM7P    OUTP        vcn      sinkp       VSS  sky130_fd_pr__nfet_01v8       w=108    l=0.75  nf=12  ad=31.32   as=31.32   pd=216.58  ps=216.58  $ 120 uA, low Vdsat for 0.5 V out
-XM7N    OUTN        vcn      sinkn       VSS  sky130_fd_pr__nfet_01v8       w=108    l=0.75  nf=12  ad=31.32   as=31.32   pd=216.58  ps=216.58
+XM5P    OUTP        vcp      foldp       VDD  sky130_fd_pr__pfet_01v8       w=257.4  l=0.75  nf=4   ad=74.646  as=74.646  pd=515.38  ps=515.38  $ 120 uA, low Vdsat for 1.3 V out
+XM5N    OUTN        vcp      foldn       VDD  sky130_fd_pr__pfet_01v8       w=257.4  l=0.75  nf=4   ad=74.646  as=74.646  pd=515.38  ps=515.38
+XM7P    OUTP        vcn      sinkp       VSS  sky130_fd_pr__nfet_01v8       w=108    l=0.75  nf=2   ad=31.32   as=31.32   pd=216.58  ps=216.58  $ 120 uA, low Vdsat for 0.5 V out
+XM7N    OUTN        vcn      sinkn       VSS  sky130_fd_pr__nfet_01v8       w=108    l=0.75  nf=2   ad=31.32   as=31.32   pd=216.58  ps=216.58
 
-* output sinks, fixed and CMFB parts
-XM9P    sinkp       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA
-XM9N    sinkn       vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
-XM10P   sinkp       CMGATE   VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58  $ 60 uA, same density as M9
-XM10N   sinkn       CMGATE   VSS         VSS  sky130_fd_pr__nfet_01v8       w=54     l=1.5   nf=6   ad=15.66   as=15.66   pd=108.58  ps=108.58
+* Output sinks, all driven by the CMFB. The CMFB moves their gates from VBN
+* by the common-mode error, so every microampere that the sinks must take
+* beyond 12 times MN2 costs about 0.6 mV of error.
+XM10P   sinkp       CMGATE   VSS         VSS  sky130_fd_pr__nfet_01v8       w=108    l=1.5   nf=4   ad=31.32   as=31.32   pd=216.58  ps=216.58  $ 120 uA, density of MN2
+XM10N   sinkn       CMGATE   VSS         VSS  sky130_fd_pr__nfet_01v8       w=108    l=1.5   nf=4   ad=31.32   as=31.32   pd=216.58  ps=216.58
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
@@ -48,9 +51,13 @@ XCSN    OUTN        cmsense  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * resistor inside the loop.
 XRG     cmsense     CMFB     VSS  sky130_fd_pr__res_high_po w=1.41 l=0.52  $ 390 ohm, pole above 2 GHz, drawn body 0.36 um
 
+* Bank capacitors, 65 fF. The plate on the sense side is the top plate,
+* because stray capacitance there divides the correction that reaches the
+* M10 gates. The bank size also sets how fast start-up charges those gates.
+
 * bank A
-XCAP    abank_outp  abank_ctlp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCAN    abank_outn  abank_ctln sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCAP    abank_ctlp  abank_outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCAN    abank_ctln  abank_outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 XSA1N   abank_outp  PHI1     vcmo        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58  $ lvt for 1.7 V at mid-rail
 XSA1P   abank_outp  PHI1B    vcmo        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
 XSA2N   abank_ctlp  PHI1     vbn         VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
@@ -69,8 +76,8 @@ XSA8N   abank_ctln  PHI2     cmsense     VSS  sky130_fd_pr__nfet_01v8_lvt   w=1 
 XSA8P   abank_ctln  PHI2B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
 
 * bank B
-XCBP    bbank_outp  bbank_ctlp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCBN    bbank_outn  bbank_ctln sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCBP    bbank_ctlp  bbank_outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+XCBN    bbank_ctln  bbank_outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 XSB1N   bbank_outp  PHI2     vcmo        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
 XSB1P   bbank_outp  PHI2B    vcmo        VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58
 XSB2N   bbank_ctlp  PHI2     vbn         VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58
@@ -93,12 +100,12 @@ XSB8P   bbank_ctln  PHI1B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1 
 * ------------------------------------------------------------------------------
 
 * IBIAS reference
-XMB0    ibias_mid   IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58  $ 10 uA, one finger of MT
+XMB0    ibias_mid   IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 10 uA, width bin of the MT fingers
 XMB0C   IBIAS       vcn      ibias_mid   VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58  $ same drain level as the tail
 
 * PMOS cascode gate. MP4X runs in triode and holds the folding sources at
 * about 0.22 V, MP4Y copies M5.
-XMB4    vcp         IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMB4    vcp         IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58
 XMP4X   vcp_mid     vcp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=3      l=1            ad=0.87    as=0.87    pd=6.58    ps=6.58
 XMP4Y   vcp         vcp      vcp_mid     VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 
@@ -110,7 +117,7 @@ XMN3Y   vcn         vcn      vcn_low     VSS  sky130_fd_pr__nfet_01v8       w=9 
 XMN3X   vcn_low     vcn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=1.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ triode, 0.25 V on the sinks
 
 * folding-source reference
-XMB1    vbp_low     IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=4      l=1            ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMB1    vbp_low     IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58
 XMB1C   vbp         vcn      vbp_low     VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMP1    vbp_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58  $ one finger of M3
 XMP1C   vbp         vcp      vbp_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
@@ -119,7 +126,7 @@ XMP1C   vbp         vcp      vbp_high    VDD  sky130_fd_pr__pfet_01v8       w=21
 XMP2    vbn_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58
 XMP2C   vbn         vcp      vbn_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 XMN2C   vbn         vcn      vbn_low     VSS  sky130_fd_pr__nfet_01v8       w=9      l=0.75         ad=2.61    as=2.61    pd=18.58   ps=18.58
-XMN2    vbn_low     vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=9      l=1.5          ad=2.61    as=2.61    pd=18.58   ps=18.58  $ one finger of M9
+XMN2    vbn_low     vbn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=9      l=1.5          ad=2.61    as=2.61    pd=18.58   ps=18.58  $ density of M10
 
 * Summing-node level. The replica of M1 sits on 0.24 V, so the tail keeps
 * about that much at every corner.
@@ -136,7 +143,7 @@ XRC     vci_low     VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=110  $ 52 k
 
 * output common-mode target, 25 mV under VCM for the output PMOS
 XRM     VCM         vcmo     VSS  sky130_fd_pr__res_high_po w=0.69 l=21  $ 10 kohm
-XMB6    vcmo        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=1            ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 2.5 uA
+XMB6    vcmo        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=2      l=1            ad=0.58    as=0.58    pd=4.58    ps=4.58  $ 2.5 uA
 
 * decoupling
 XCDI    VCMI        VSS      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF

@@ -486,10 +486,10 @@ row resistors below VSS {
 
 # bias references and replicas, NMOS
 row nbias_low below VSS {
-    {mos n 4 1 1 {VSS ibias_mid} IBIAS}
-    {mos n 4 1 1 {VSS vcp} IBIAS}
-    {mos n 4 1 1 {VSS vbp_low} IBIAS}
-    {mos n 1 1 1 {VSS vcmo} IBIAS}
+    {mos n 8 1 1 {VSS ibias_mid} IBIAS}
+    {mos n 8 1 1 {VSS vcp} IBIAS}
+    {mos n 8 1 1 {VSS vbp_low} IBIAS}
+    {mos n 2 1 1 {VSS vcmo} IBIAS}
     {mos n 1 1.5 1 {VSS vcn_low} vcn}
     {mos n 9 1.5 1 {VSS vbn_low} vbn}
 }
@@ -502,8 +502,9 @@ row nbias_high below VSS {
     {mos n 5 0.25 1 {vci_low vci} vci}
 }
 
-# tail, 20 fingers
-row tail over VSS [list [list mos n 4 1 20 [shared_columns AAAAAAAAAA VSS tail tail] IBIAS]]
+# tail, 4 fingers, and the input cascodes, one finger each
+row tail over VSS [list [list mos n 40 1 4 [shared_columns AA VSS tail tail] IBIAS] \
+    {*}[unit_tiles ABBA {mos n 20 0.25 1 {drainn foldn} vci} {mos n 20 0.25 1 {drainp foldp} vci}]]
 
 # Input pair: units ABBA ABBA about the centre, A = M1P, with a dummy
 # finger at each end tied to the tail.
@@ -511,28 +512,17 @@ row pair over VSS [list [list mos n 5 0.15 18 \
     [list tail {*}[shared_columns ABBAABBA tail drainn drainp] tail] \
     {= INP INP INN INN INN INN INP INP INP INP INN INN INN INN INP INP =}]]
 
-# input cascodes
-row cascode_in over VSS [unit_tiles ABBAABBA \
-    {mos n 5 0.25 2 {drainn foldn drainn} vci} \
-    {mos n 5 0.25 2 {drainp foldp drainp} vci}]
-
-# sinks, fixed and CMFB
-row sinks over VSS [list \
-    [list mos n 9 1.5 12 [shared_columns ABBAAB VSS sinkp sinkn] vbn] \
-    [list mos n 9 1.5 12 [shared_columns ABBAAB VSS sinkp sinkn] CMGATE]]
-
-# NMOS output cascodes
-row cascode_n over VSS [unit_tiles ABBAABBAABBA \
-    {mos n 9 0.75 2 {sinkp OUTP sinkp} vcn} \
-    {mos n 9 0.75 2 {sinkn OUTN sinkn} vcn}]
+# sinks, all on the CMFB gate, and the NMOS output cascodes, one finger each
+row sinks over VSS [list [list mos n 27 1.5 8 [shared_columns ABBA VSS sinkp sinkn] CMGATE] \
+    {*}[unit_tiles ABBA {mos n 54 0.75 1 {sinkp OUTP} vcn} {mos n 54 0.75 1 {sinkn OUTN} vcn}]]
 
 # CMFB, mirrored about the axis: OUTP side on the left
 row cmfb_caps below VSS {
     {cap 4 OUTP cmsense}
-    {cap 4 abank_outp abank_ctlp}
-    {cap 4 bbank_outp bbank_ctlp}
-    {cap 4 bbank_outn bbank_ctln}
-    {cap 4 abank_outn abank_ctln}
+    {cap 5.6 abank_ctlp abank_outp}
+    {cap 5.6 bbank_ctlp bbank_outp}
+    {cap 5.6 bbank_ctln bbank_outn}
+    {cap 5.6 abank_ctln abank_outn}
     {cap 4 OUTN cmsense}
 } $axis
 # Switches of one bank, OUTP side first and mirrored on the OUTN side. The
@@ -554,14 +544,9 @@ bank_row bank_a_p VDD {pl 1 0.35 1} abank PHI1B PHI2B
 bank_row bank_b_n VSS {nl 1 0.15 1} bbank PHI2 PHI1
 bank_row bank_b_p VDD {pl 1 0.35 1} bbank PHI2B PHI1B
 
-# PMOS output cascodes
-row cascode_p over VDD [unit_tiles ABBAABBAABBA \
-    {mos p 21.45 0.75 2 {foldp OUTP foldp} vcp} \
-    {mos p 21.45 0.75 2 {foldn OUTN foldn} vcp}]
-
-# folding sources, 44 fingers
-row folding over VDD [list [list mos p 17.5 1 44 \
-    [shared_columns ABBAABBAABBAABBAABBAAB VDD foldp foldn] vbp]]
+# folding sources, 16 fingers, and the PMOS output cascodes
+row folding over VDD [list [list mos p 49.9 1 16 [shared_columns ABBAABBA VDD foldp foldn] vbp] \
+    {*}[unit_tiles ABBA {mos p 64.35 0.75 2 {foldp OUTP foldp} vcp} {mos p 64.35 0.75 2 {foldn OUTN foldn} vcp}]]
 
 # bias references and replicas, PMOS
 row pbias_low below VDD {
@@ -581,7 +566,14 @@ row pbias_high below VDD {
     {mos p 3 1 1 {VDD vcp_mid} vcp}
 }
 
-channel
+# The bank plates on the sense side are top plates, and their trunks stand at
+# the caps. Every femtofarad from such a plate to a fixed node divides the
+# CMFB's correction, so none of them runs to the channel.
+set local [dict create]
+foreach net {abank_ctlp bbank_ctlp bbank_ctln abank_ctln} {
+    dict set local $net [lindex [dict get $terminal_x cmfb_caps,$net] 0]
+}
+channel $local
 
 # ------------------------------------------------------------------------------
 # Output
