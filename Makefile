@@ -27,7 +27,7 @@ corner_ff := ff_cold
 
 include mk/logic.mk
 
-.PHONY: all test check typ corner trim-mismatch cal-mismatch input-step crossings crossings-short cputime
+.PHONY: all test check typ corner trim-mismatch cal-mismatch input-step crossings cputime
 .PHONY: layout pex model-cal datasheet clean
 
 all: cosim
@@ -73,13 +73,13 @@ crossings beyond the four locked corners, and stage_cal at the two passive cross
 The corners are defined in benches/crossings.toml, and the locked rows judge every figure. \
 Slow and cold at 1.7 V is the locked corner ss_cold, so that crossing is taken at 1.9 V.
 
-trim-mismatch:
+trim-mismatch: layout
 	$(RECORD) head doc/runs/trim_mismatch.md $@ "Trim step over mismatch" \
 	    "The trim bench over 30 fixed-seed mismatch samples at tt and ss_cold (benches/trim_mismatch.toml). The limits are those of the locked trim rows."
 	$(RECORD) run doc/runs/trim_mismatch.md "Trim bench, tt and ss_cold" build/trim_mismatch -- \
 	    $(SIGNOFF) sim benches/trim_mismatch.toml trim --corner tt,ss_cold --samples 30 -j $(JOBS) --out build/trim_mismatch
 
-cal-mismatch: cosim
+cal-mismatch: cosim layout
 	$(RECORD) head doc/runs/cal_mismatch.md $@ "Calibration over mismatch" \
 	    "stage_cal over $(CAL_SEEDS) fixed-seed mismatch samples at tt (benches/cal_mismatch.toml), with the calibrated gain error and trim code of each sample."
 	status=0; \
@@ -90,13 +90,13 @@ cal-mismatch: cosim
 	    || status=1; \
 	exit $$status
 
-input-step: cosim
+input-step: cosim layout
 	$(RECORD) head doc/runs/input_step.md $@ "Sampled input after column steps" \
 	    "The input_step deck (benches/input_step.toml) at the four locked corners: the whole stage converting a new column level every cycle, with full-scale steps both ways."
 	$(RECORD) run doc/runs/input_step.md "input_step, locked corners" build/input_step -- \
 	    $(SIGNOFF) sim benches/input_step.toml input_step --corner $(LOCKED) -j $(JOBS) --out build/input_step
 
-crossings: cosim
+crossings: cosim layout
 	$(RECORD) head doc/runs/crossings.md $@ "Corner crossings" "$(CROSSINGS_TEXT)"
 	status=0; \
 	$(RECORD) run doc/runs/crossings.md "Short benches at the crossings" build/crossings/short -- \
@@ -107,16 +107,7 @@ crossings: cosim
 	    --out build/crossings/stage_cal || status=1; \
 	exit $$status
 
-# The short benches alone, while stage_cal is being reworked.
-crossings-short:
-	$(RECORD) head doc/runs/crossings.md $@ "Corner crossings" "$(CROSSINGS_TEXT)"
-	$(RECORD) note doc/runs/crossings.md "stage_cal at the passive crossings" \
-	    "Not run by make crossings-short. make crossings runs it."
-	$(RECORD) run doc/runs/crossings.md "Short benches at the crossings" build/crossings/short -- \
-	    $(SIGNOFF) sim benches/crossings.toml $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-	    --out build/crossings/short
-
-cputime: cosim
+cputime: cosim layout
 	$(PYTHON) -m nouvra.cputime $(CONFIGS) -j $(J) | tee doc/runs/cputime.txt
 
 # ------------------------------------------------------------------------------

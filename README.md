@@ -127,7 +127,6 @@ The targets are listed in the following table.
 | `make cal-mismatch` | stage_cal over 8 mismatch samples at tt, gain error and trim code of each, recorded in doc/runs/ |
 | `make input-step` | sampled input after full-scale column steps at the four locked corners, recorded in doc/runs/ |
 | `make crossings` | every bench at the corner crossings outside the locked set, stage_cal at the passive ones, recorded in doc/runs/ |
-| `make crossings-short` | the same without stage_cal |
 | `make cputime` | CPU time of every bench at each corner and sample set, with the faults and the two-core estimate, recorded in doc/runs/cputime.txt |
 | `make layout` | draws the amplifier (layout/amp.tcl) into build/layout/amp.gds and renders doc/amp_layout.png |
 | `make pex` | extracts the amplifier (`signoff extract`), then runs stage_cal at tt on it and prints the trim code, gain error and peak residue error marked as extracted |
