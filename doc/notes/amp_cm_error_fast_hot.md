@@ -1,6 +1,6 @@
 # Static common-mode error at ff, 1.7 V, 85 C
 
-At the crossing of fast transistors, 1.7 V, 85 C and low passives (ff_hot_lv in benches/crossings.toml), the startup testbench on the extracted amplifier of commit 4ae805d gave time_us = 3.0975 and cm_error_mv = 11.62 (`signoff sim benches/crossings.toml startup --corner ff_hot_lv`, 2026-12-21). The output common mode settled within 1 us but never came within 10 mV of VCMO. The same run with `--schematic` gave 8.8 mV. The currents and gate voltages below come from those runs' decks, rerun by hand with more nodes saved.
+At the crossing of fast transistors, 1.7 V, 85 C and low passives (ff_hot_lv in benches/crossings.toml), the startup testbench on the extracted amplifier of commit 4ae805d gave time_us = 3.0975 and cm_error_mv = 11.62 (`signoff sim benches/crossings.toml startup --corner ff_hot_lv`, 2026-12-21). The output common mode settled within 1 us but never came within 10 mV of VCMO. The same run with `--schematic` gave 8.8 mV. The currents and gate voltages below come from those runs' decks, rerun by hand with more nodes saved. Such hand runs must keep signoff's .spiceinit, because the deck run without it (no `ngbehavior=hsa`) gave -0.9 mV where signoff gave +13.6 mV on the amplifier before the 220 uA resize.
 
 ## Cause
 

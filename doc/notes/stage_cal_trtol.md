@@ -12,7 +12,7 @@ A digital clock that feeds the logic directly and the analog CLK through one dac
 
 ## Result
 
-The table compares whole runs of the landed deck and the new one (`signoff sim signoff/stage1.toml stage_cal --corner C`, both on 2026-12-21, on the schematic). The new deck took 648 to 699 CPU seconds a corner with five other simulations sharing the machine.
+The table compares whole runs of the landed deck and the new one (`signoff sim signoff/stage1.toml stage_cal --corner C`, both on 2026-12-21, on the schematic). The new deck took 648 to 699 CPU seconds a corner with five other simulations sharing the machine. Later the same day, with the drawn amplifier extracted into the stage (118 MOS of the amplifier, commit 65ff2c5), it took 694 to 772 CPU seconds a corner with six other simulations running. The first extraction of the amplifier, with 226 MOS, had taken 1,104 s of analysis at ss_cold against 882 s for its schematic, at the same 227,000 Newton iterations (doc/notes/amp_extracted_device_count.md).
 
 | Corner | Trim code, landed / new | Gain error (%), landed / new | Peak residue error (mV), landed / new |
 |---|---|---|---|
