@@ -234,12 +234,14 @@ C were found on the plan, cases F on the landed stage.
        between conversions, while a column-shared converter sees a new level
        at each conversion.
      - medium
-     - A short deck of the MDAC, amplifier and clock generator that steps the
-       input across full scale from one conversion to the next. The datasheet
-       states how settled the input must be at the sampling instant, and the
-       input bandwidth that follows.
-     - That deck, recorded at every corner outside CI, and the datasheet
-       (make datasheet, listed in signoff/pending).
+     - A short deck of the whole stage (benches/input_step.sp) that steps the
+       input across full scale from one conversion to the next, through 50
+       ohm a side. The datasheet states how settled the input must be at the
+       sampling instant, and the input bandwidth that follows.
+     - make input-step at the four locked corners (doc/runs/input_step.md,
+       2026-12-21): the worst sampled-input error is 0.55 mV at ss_cold, for
+       a 0.8 V step landing on mid-scale, with 6.1 ns of tracking lag. The
+       datasheet is not built yet (signoff/pending).
 
 3 Checked and found sound
 =========================
