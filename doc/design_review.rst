@@ -135,15 +135,20 @@ C were found on the plan, cases F on the landed stage.
        with reltol = 1e-4 and every block on transistors. stage_cal is
        budgeted at 20 CPU minutes a corner, CI at 150 CPU minutes before the
        model and 180 after.
-     - make cputime over every bench, corner and sample, recorded in
-       doc/runs/cputime.txt. The overrun is listed in signoff/pending
-       (ci_time).
+     - make cputime over every bench, corner and sample set
+       (doc/runs/cputime.txt, 2026-12-21): stage_cal 11.8 to 13.3 CPU
+       minutes a corner on the extracted amplifier, 89 CPU minutes for the
+       benches and the fault on a spec row, about 44 minutes on two cores.
+       The whole stage sign-off of 2026-12-21 08:54 took 103 CPU minutes.
+       doc/notes/stage_cal_trtol.md shows the trim codes and gain errors
+       against the landed deck.
    * - F2
      - stage_cal loaded the stage through a 2/4 um next-stage switch, while
        the settle, loop and noise benches used 4/8 um.
      - low
      - One next-stage switch in every bench.
-     - The settle, loop, noise and stage_cal benches at the four corners.
+     - The settling, phase_margin, noise and stage_cal rows, met at the
+       four corners in the sign-off run of 2026-12-21 08:54.
    * - F3
      - The largest trim step is 0.0991 % at ss_cold in the sign-off run of
        2026-12-20, and 0.0996 % worst of 30 mismatch samples at tt in make
@@ -154,7 +159,8 @@ C were found on the plan, cases F on the landed stage.
        0.0952 % and the step varies by about 6 % across the codes. The
        mismatch record is also made at ss_cold.
      - The trim_step row at the four corners. make trim-mismatch at tt and
-       ss_cold, recorded in doc/runs/trim_mismatch.txt.
+       ss_cold (doc/runs/trim_mismatch.md, 2026-12-21): the largest step is
+       0.0998 % worst of 30 samples at ss_cold and 0.0996 % at tt.
    * - F4
      - dac_logic wrote one latch thirteen times, in 250 device lines and
        33 kB, where the MDAC uses small subcircuits for its repeated switches
@@ -165,20 +171,22 @@ C were found on the plan, cases F on the landed stage.
      - The flattened netlist was compared device for device with the
        previous one and matched. dac_race printed the same values before and
        after at the four corners (``signoff sim signoff/stage1.toml dac_race
-       --corner tt,ss_cold,ss_hot,ff_cold``, 2026-12-21). stage_cal at the
-       four corners.
+       --corner tt,ss_cold,ss_hot,ff_cold``, 2026-12-21). stage_cal met at
+       the four corners in the sign-off run of 2026-12-21 08:54.
    * - F5
      - The trim mismatch record (benches/trim_mismatch.toml) restated the
        step and monotonic limits as rows of its own.
      - low
-     - The record takes the locked trim_step and trim_monotonic rows.
-     - make trim-mismatch.
+     - The record takes the locked trim rows and adds only a stretch row
+       with no limit that asks for the samples.
+     - make trim-mismatch (doc/runs/trim_mismatch.md).
    * - F6
      - The make cputime record of 2026-12-20 timed stage_cal with the
        back-end sampling at the fall of phi2, a deck that has since changed.
      - low
-     - The record is made again once the faster stage_cal bench of F1 is in.
-     - make cputime (doc/runs/cputime.txt).
+     - The record is made again on the faster stage_cal bench of F1 and the
+       extracted amplifier, over every corner and sample set.
+     - make cputime (doc/runs/cputime.txt, 2026-12-21).
    * - F7
      - The settle deck held its input constant, so the next-stage capacitor
        already held the final residue when phi2 started, and at ss_hot the
@@ -188,9 +196,9 @@ C were found on the plan, cases F on the landed stage.
      - low
      - The input is stepped so that the residue moves by 0.4 V from the
        previous cycle, and the residue is read at the stage's own sample
-       instant. The fold-to-tail ratio is reconsidered when the amplifier is
-       drawn.
-     - The settling row (settle bench) at the four corners.
+       instant. The folding sources carry 220 uA against the 200 uA tail,
+       so 20 uA stays in the fold of a fully steered pair.
+     - The settling row, 0.119 mV worst at ss_hot in the sign-off run of 2026-12-21 08:54.
    * - F8
      - clkgen_check loaded every phase with 200 fF, while in the stage PHI1B
        drives about 330 fF of switch gates and PHI1E about 17 fF. The
@@ -198,8 +206,9 @@ C were found on the plan, cases F on the landed stage.
        is likely 0.1 to 0.2 ns smaller in the stage.
      - low
      - Each phase is loaded with the gates that it drives in the stage.
-     - The nonoverlap_min, nonoverlap_max and bottom_plate_lead rows
-       (clkgen_check) at the four corners.
+     - The nonoverlap_min, nonoverlap_max and bottom_plate_lead rows. The
+       smaller non-overlap fell to 1.067 ns at ff_cold in the sign-off run of 2026-12-21 08:54,
+       against at least 1 ns.
    * - F9
      - comp_offset measured the +-0.1 V comparator, whose four input devices
        all conduct. At the +-0.5 V taps (1.15 V and 0.65 V) one device a side
@@ -208,7 +217,9 @@ C were found on the plan, cases F on the landed stage.
      - low
      - The outer comparator is measured too, and the worse sigma is
        reported.
-     - The comparator_offset row (comp_offset, 30 samples at tt).
+     - The comparator_offset row (comp_offset, 30 samples at tt) judges the
+       outer comparator: 7.18 mV sigma in the sign-off run of 2026-12-21 08:54, where the
+       inner one gives 4.95 mV.
    * - F10
      - The loop bench broke the CM loop across the CMFB gate resistor. The
        pole of that resistor with the M10 gates, near 1.35 GHz, was left out
@@ -216,7 +227,8 @@ C were found on the plan, cases F on the landed stage.
      - low
      - The CM loop is broken at a wire, so the resistor stays in the loop,
        and both CM crossovers are printed.
-     - The cm_phase_margin row (loop bench) at the four corners.
+     - The cm_phase_margin row, 72.1 degrees worst at ss_cold in
+       the sign-off run of 2026-12-21 08:54.
    * - F11
      - The startup bench timed the output common mode to the final value of
        its own run, not to VCMO. An SC CMFB with a static error would still
@@ -224,7 +236,10 @@ C were found on the plan, cases F on the landed stage.
      - low
      - Start-up is timed to abs(CM - VCMO) < 10 mV, and the final difference
        is printed.
-     - The startup row (startup bench).
+     - The startup row, 1.10 us worst in the sign-off run of 2026-12-21 08:54. At the
+       crossing ff, 1.7 V, 85 C the final difference was 11.6 mV until the
+       CMFB took the whole sink current (doc/notes/amp_cm_error_fast_hot.md),
+       and is 3.75 mV now.
    * - F12
      - The MDAC sample lags the input by a few nanoseconds, most at ss and
        near mid-rail at 1.7 V where the CMOS sampling switches are weakest,
