@@ -9,6 +9,7 @@ settle: residue settling of the MDAC and amplifier for a 0.4 V step at 10 MS/s
 .include ../cells/clkgen.spice
 
 .param vdd=1.8
+.param vstep=0.1
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -41,12 +42,13 @@ xgen clk phi1 phi1b phi1e phi1eb phi2 phi2b latch vdd 0 clkgen
 * Input and controls
 * ------------------------------------------------------------------------------
 
-* The input is at zero for three conversions and steps to 0.1 V in the first
-* nanosecond of the fourth track phase, so the residue moves from 0 to 0.4 V
-* against a next-stage capacitor that still holds the previous cycle's zero.
-vinp    vinp_s  0       pwl(0 0.9 300n 0.9 301n 0.95)
+* The input is at zero for three conversions and steps to vstep (0.1 V) in
+* the first nanosecond of the fourth track phase, so the residue moves from 0
+* to 0.4 V against a next-stage capacitor that still holds the previous
+* cycle's zero.
+vinp    vinp_s  0       pwl(0 0.9 300n 0.9 301n {0.9 + vstep/2})
 rinp    vinp_s  vinp    100
-vinn    vinn_s  0       pwl(0 0.9 300n 0.9 301n 0.85)
+vinn    vinn_s  0       pwl(0 0.9 300n 0.9 301n {0.9 - vstep/2})
 rinn    vinn_s  vinn    100
 
 * sub-DAC at zero, trim at code 32

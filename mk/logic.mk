@@ -13,6 +13,8 @@ LOGIC_DIR     := build/logic
 COSIM_TOP     := rtl/cal_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/cal_cosim.so
+COSIM_SHORT   := $(COSIM_DIR)/cal_cosim_short.so
+SHORT_WAIT    := 8
 
 .PHONY: cosim logic-test
 
@@ -20,22 +22,31 @@ COSIM_LIB     := $(COSIM_DIR)/cal_cosim.so
 # Verilator library for d_cosim
 # ------------------------------------------------------------------------------
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(COSIM_SHORT)
 
 # vlnggen must start in an empty folder, because stale headers there take
 # precedence over the ones it generates. It names the library after the first
 # .v argument and gives a .sv source the bare name ".so", so the top is linked
 # in as cal_cosim.v. ngspice exits 0 even when the build fails, so the library
 # itself is checked.
+define vlnggen
+	rm -rf $(COSIM_DIR)/$(1) $@
+	mkdir -p $(COSIM_DIR)/$(1)
+	ln -s ../../../$(COSIM_TOP) $(COSIM_DIR)/$(1)/cal_cosim.v
+	cd $(COSIM_DIR)/$(1) && $(NGSPICE) vlnggen -- --top-module cal_cosim $(2) \
+	    cal_cosim.v ../../../$(LOGIC_RTL) < /dev/null > ../$(1).log 2>&1 || true
+	@test -f $(COSIM_DIR)/$(1)/cal_cosim.so \
+	    || { cat $(COSIM_DIR)/$(1).log; echo "vlnggen made no cal_cosim.so"; exit 1; }
+	mv $(COSIM_DIR)/$(1)/cal_cosim.so $@
+endef
+
 $(COSIM_LIB): $(COSIM_TOP) $(LOGIC_RTL)
-	rm -rf $(COSIM_DIR)/vlnggen $@
-	mkdir -p $(COSIM_DIR)/vlnggen
-	ln -s ../../../$(COSIM_TOP) $(COSIM_DIR)/vlnggen/cal_cosim.v
-	cd $(COSIM_DIR)/vlnggen && $(NGSPICE) vlnggen -- --top-module cal_cosim \
-	    cal_cosim.v ../../../$(LOGIC_RTL) < /dev/null > ../vlnggen.log 2>&1 || true
-	@test -f $(COSIM_DIR)/vlnggen/cal_cosim.so \
-	    || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no cal_cosim.so"; exit 1; }
-	mv $(COSIM_DIR)/vlnggen/cal_cosim.so $@
+	$(call vlnggen,vlnggen,)
+
+# The model's calibration testbench starts the transistor search from an
+# operating point, so the settling wait is cut to SHORT_WAIT cycles.
+$(COSIM_SHORT): $(COSIM_TOP) $(LOGIC_RTL)
+	$(call vlnggen,vlnggen_short,-GWAIT=$(SHORT_WAIT))
 
 # ------------------------------------------------------------------------------
 # Icarus testbenches

@@ -6,7 +6,9 @@
 
 // vlnggen reorders the ports of the top module, so every signal travels in
 // one input vector and one output vector. d_cosim lists a vector MSB first.
-module cal_cosim (
+module cal_cosim #(
+    parameter int WAIT = 32
+) (
     input  logic [19:0] din,
     output logic [13:0] dout
 );
@@ -16,7 +18,7 @@ module cal_cosim (
     logic [5:0] fcode;
     logic       done;
 
-    cal_logic logic_core (
+    cal_logic #(.WAIT(WAIT)) logic_core (
         .clk       (din[0]),
         .rst_n     (din[1]),
         .avg       (din[5:2]),

@@ -1,0 +1,151 @@
+subadc: trip points of the six comparators on their ladder taps
+* ------------------------------------------------------------------------------
+* subadc.sp      sub-ADC thresholds for the stage model
+* ------------------------------------------------------------------------------
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/comparator.spice
+.include ../cells/ladder.spice
+
+.param vdd=1.8
+.options reltol=1e-4
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+
+VDD   vdd   0 {vdd}
+VREFP refp0 0 1.3
+VREFN refn0 0 0.5
+RREFP refp0 vrefp 25
+RREFN refn0 vrefn 25
+
+* ------------------------------------------------------------------------------
+* Clock and inputs
+* ------------------------------------------------------------------------------
+
+VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)
+RCLK clk0 clk 50
+
+* One input pair a comparator, so that all six ramp through their own
+* thresholds in one run. The ramps are written by the control section.
+VINP0 inp0s 0 0.9
+VINN0 inn0s 0 0.9
+VINP1 inp1s 0 0.9
+VINN1 inn1s 0 0.9
+VINP2 inp2s 0 0.9
+VINN2 inn2s 0 0.9
+VINP3 inp3s 0 0.9
+VINN3 inn3s 0 0.9
+VINP4 inp4s 0 0.9
+VINN4 inn4s 0 0.9
+VINP5 inp5s 0 0.9
+VINN5 inn5s 0 0.9
+RINP0 inp0s inp0 100
+RINN0 inn0s inn0 100
+RINP1 inp1s inp1 100
+RINN1 inn1s inn1 100
+RINP2 inp2s inp2 100
+RINN2 inn2s inn2 100
+RINP3 inp3s inp3 100
+RINN3 inn3s inn3 100
+RINP4 inp4s inp4 100
+RINN4 inn4s inn4 100
+RINP5 inp5s inp5 100
+RINN5 inn5s inn5 100
+
+* ------------------------------------------------------------------------------
+* Ladder and comparators, as in the stage
+* ------------------------------------------------------------------------------
+
+XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
++ tap5n tap4n tap3n tap2n tap1n tap0n 0 ladder
+
+XC0 inp0 inn0 tap0p tap0n clk q0 qb0 vdd 0 comparator
+XC1 inp1 inn1 tap1p tap1n clk q1 qb1 vdd 0 comparator
+XC2 inp2 inn2 tap2p tap2n clk q2 qb2 vdd 0 comparator
+XC3 inp3 inn3 tap3p tap3n clk q3 qb3 vdd 0 comparator
+XC4 inp4 inn4 tap4p tap4n clk q4 qb4 vdd 0 comparator
+XC5 inp5 inn5 tap5p tap5n clk q5 qb5 vdd 0 comparator
+
+* dac_logic input load on each output
+CQ0 q0 0 5f
+CQ1 q1 0 5f
+CQ2 q2 0 5f
+CQ3 q3 0 5f
+CQ4 q4 0 5f
+CQ5 q5 0 5f
+
+.save v(vdd) v(inp0) v(inn0) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3)
++ v(inp4) v(inn4) v(inp5) v(inn5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
+
+* ------------------------------------------------------------------------------
+* Ramp and trip points
+* ------------------------------------------------------------------------------
+
+* Each differential input rises 30 mV either side of its nominal threshold
+* at 0.5 mV a clock period, so a trip point is known within 0.25 mV. The
+* model needs no finer figure, because the redundancy takes 100 mV.
+.control
+let vcm    = 0.9
+let span   = 0.03
+let step   = 0.5e-3
+let period = 100e-9
+let tramp  = 2 * span / step * period
+let start  = vector(6)
+let stop   = vector(6)
+let k = 0
+while k < 6
+  let start[k] = (2 * k - 5) * 0.1 - span
+  let stop[k]  = (2 * k - 5) * 0.1 + span
+  let k = k + 1
+end
+let pa = vcm + start / 2
+let pb = vcm + stop / 2
+let na = vcm - start / 2
+let nb = vcm - stop / 2
+alter @vinp0[pwl] = [ 0 $&pa[0] $&tramp $&pb[0] ]
+alter @vinn0[pwl] = [ 0 $&na[0] $&tramp $&nb[0] ]
+alter @vinp1[pwl] = [ 0 $&pa[1] $&tramp $&pb[1] ]
+alter @vinn1[pwl] = [ 0 $&na[1] $&tramp $&nb[1] ]
+alter @vinp2[pwl] = [ 0 $&pa[2] $&tramp $&pb[2] ]
+alter @vinn2[pwl] = [ 0 $&na[2] $&tramp $&nb[2] ]
+alter @vinp3[pwl] = [ 0 $&pa[3] $&tramp $&pb[3] ]
+alter @vinn3[pwl] = [ 0 $&na[3] $&tramp $&nb[3] ]
+alter @vinp4[pwl] = [ 0 $&pa[4] $&tramp $&pb[4] ]
+alter @vinn4[pwl] = [ 0 $&na[4] $&tramp $&nb[4] ]
+alter @vinp5[pwl] = [ 0 $&pa[5] $&tramp $&pb[5] ]
+alter @vinn5[pwl] = [ 0 $&na[5] $&tramp $&nb[5] ]
+tran 0.1n $&tramp 0 20n
+meas tran vsupply avg v(vdd) from=100n to=$&tramp
+let half = vsupply / 2
+
+* The flip lies between the last low and the first high decision, so the
+* middle of that step is taken.
+meas tran p0 find v(inp0) when v(q0)=$&half rise=1 td=200n
+meas tran n0 find v(inn0) when v(q0)=$&half rise=1 td=200n
+meas tran p1 find v(inp1) when v(q1)=$&half rise=1 td=200n
+meas tran n1 find v(inn1) when v(q1)=$&half rise=1 td=200n
+meas tran p2 find v(inp2) when v(q2)=$&half rise=1 td=200n
+meas tran n2 find v(inn2) when v(q2)=$&half rise=1 td=200n
+meas tran p3 find v(inp3) when v(q3)=$&half rise=1 td=200n
+meas tran n3 find v(inn3) when v(q3)=$&half rise=1 td=200n
+meas tran p4 find v(inp4) when v(q4)=$&half rise=1 td=200n
+meas tran n4 find v(inn4) when v(q4)=$&half rise=1 td=200n
+meas tran p5 find v(inp5) when v(q5)=$&half rise=1 td=200n
+meas tran n5 find v(inn5) when v(q5)=$&half rise=1 td=200n
+let threshold0 = p0 - n0 - step / 2
+let threshold1 = p1 - n1 - step / 2
+let threshold2 = p2 - n2 - step / 2
+let threshold3 = p3 - n3 - step / 2
+let threshold4 = p4 - n4 - step / 2
+let threshold5 = p5 - n5 - step / 2
+echo "threshold0_v = $&threshold0"
+echo "threshold1_v = $&threshold1"
+echo "threshold2_v = $&threshold2"
+echo "threshold3_v = $&threshold3"
+echo "threshold4_v = $&threshold4"
+echo "threshold5_v = $&threshold5"
+.endc
+
+.end

@@ -1,0 +1,358 @@
+# ------------------------------------------------------------------------------
+# model_cal.py      stage model from block testbenches, against the transistors
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import model_fit, spectrum
+from .noise import input_referred, integrated_rms, logged_value, sampled_ktc
+from .ramp import gain_error_pct
+from .waveform import MeasureError, read_columns
+
+VR = 0.8                        # V, VREFP - VREFN of every testbench
+NOISE_BAND = (1e3, 1e10)        # Hz, the band of the noise row
+SETTLE_STEP = 0.2               # V of input, a full-scale 0.8 V residue step
+CAL_PAIRS_LOG2 = 4              # 16 pairs a comparison on the model
+SINE_POINTS = 4096
+SINE_BIN = 1021
+SINE_AMPLITUDE = VR * 10 ** (-0.5 / 20)
+RATE = 10e6
+SEARCH_STOP_US = 4.5
+MODEL_SOURCES = ("rtl/cal_logic.sv", "model/stage_model.sv", "model/backend.sv", "model/tb_model.sv")
+PARAMETER_COUNT = 1 + 6 + 64 + 5
+
+
+# ------------------------------------------------------------------------------
+# Decks through the sign-off header and netlist
+# ------------------------------------------------------------------------------
+
+def signoff_deck(text, header, netlist, extra=(), replace=()):
+    """A testbench deck with the kit, temperature, supply and cells of the corner.
+
+    The deck's own .lib, .include and supply lines give way to signoff's
+    header and netlist. Each replacement is (pattern, text, count), and
+    must match exactly count times.
+    """
+    lines = text.splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise MeasureError("a deck must start with its title line")
+    body = [line for line in lines[1:]
+            if not re.match(r"\s*\.(lib|include)\b", line, re.IGNORECASE)
+            and not re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE)]
+    body = "\n".join(body)
+    for pattern, replacement, count in replace:
+        body, found = re.subn(pattern, replacement, body, flags=re.MULTILINE | re.DOTALL)
+        if found != count:
+            raise MeasureError(f"'{pattern}' matched {found} times in the deck, expected {count}")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, body]) + "\n"
+
+
+def subcircuit_text(path):
+    """A cell file without its own includes, for a deck that has the leaf cells already."""
+    return [line for line in Path(path).read_text().splitlines()
+            if not re.match(r"\s*\.include\b", line, re.IGNORECASE)]
+
+
+class Runner:
+    """Runs each simulation in one folder on one thread and keeps its CPU time."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+        self.cpu = {}
+
+    def _run(self, name, command, log):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / log, "w") as output:
+            status = subprocess.run(command, cwd=self.folder, stdout=output,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime - before.ru_utime
+                                                    + after.ru_stime - before.ru_stime)
+        text = (self.folder / log).read_text(errors="replace")
+        if status != 0:
+            raise MeasureError(f"{name}: {command[0]} exited with {status}, see {self.folder / log}")
+        return text
+
+    def spice(self, name, text, outputs=()):
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        (self.folder / f"{name}.sp").write_text(text)
+        log = self._run(name, ["ngspice", "-b", f"{name}.sp"], f"{name}.log")
+        bad = [line for line in log.splitlines()
+               if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.IGNORECASE)]
+        if bad:
+            raise MeasureError(f"{name}: ngspice reported '{bad[0].strip()}', see {self.folder / name}.log")
+        return log
+
+    def compile_model(self, root):
+        sources = [str(Path(root) / source) for source in MODEL_SOURCES]
+        self._run("model", ["iverilog", "-g2012", "-Wall", "-o", "tb_model.vvp", *sources], "model_build.log")
+
+    def model(self, name, params, mode, **options):
+        arguments = [f"+params={params}", f"+mode={mode}", f"+out={name}.txt"]
+        arguments += [f"+{key}={value}" for key, value in options.items()]
+        log = self._run("model", ["vvp", "-n", "tb_model.vvp", *arguments], f"{name}.log")
+        if f"END tb_model {mode}" not in log:
+            raise MeasureError(f"{name}: the model run did not reach its end, see {self.folder / name}.log")
+        return self.folder / f"{name}.txt"
+
+
+# ------------------------------------------------------------------------------
+# Block testbenches
+# ------------------------------------------------------------------------------
+
+def trim_gains(runner, root, header, netlist):
+    text = signoff_deck((root / "benches/trim.sp").read_text(), header, netlist)
+    runner.spice("trim", text, outputs=("trim.dat",))
+    data = read_columns(runner.folder / "trim.dat", ("frequency", "code", "gain"))
+    return model_fit.gains_by_code(data["code"], data["gain"])
+
+
+def settle_parameters(runner, root, header, netlist, vdd):
+    text = signoff_deck((root / "benches/settle.sp").read_text(), header, netlist, replace=(
+        (r"^\.param vstep=0\.1$", f".param vstep={SETTLE_STEP}", 1),
+        (r"^\.endc$", "set wr_singlescale\nwrdata model_settle.dat vdiff v(phi2)\n.endc", 1),
+    ))
+    runner.spice("settle", text, outputs=("model_settle.dat",))
+    data = read_columns(runner.folder / "model_settle.dat", ("time", "vdiff", "phi2"))
+    return model_fit.settling(data["time"], data["vdiff"], data["phi2"], vdd)
+
+
+def noise_rms(runner, root, header, netlist, temp):
+    text = signoff_deck((root / "benches/noise.sp").read_text(), header, netlist)
+    runner.spice("noise", text, outputs=("noise.dat",))
+    data = read_columns(runner.folder / "noise.dat", ("frequency", "density"))
+    output = integrated_rms(data["frequency"], data["density"], *NOISE_BAND)
+    ktc = sampled_ktc(logged_value(runner.folder / "noise.log", "csample_pf") * 1e-12, temp)
+    return input_referred(output, ktc)[0]
+
+
+def thresholds(runner, root, header, netlist):
+    text = signoff_deck((root / "benches/subadc.sp").read_text(), header, netlist)
+    runner.spice("subadc", text)
+    values = [logged_value(runner.folder / "subadc.log", f"threshold{k}_v") for k in range(6)]
+    nominal = [(2 * k - 5) * VR / 8 for k in range(6)]
+    for value, expected in zip(values, nominal):
+        if abs(value - expected) > VR / 8:
+            raise MeasureError(f"a comparator trips at {value:.4f} V, beyond the redundancy of {expected:.2f} V")
+    return values
+
+
+def transistor_search(runner, root, header, netlist, vdd):
+    """Trim code of the whole stage's own search, run from an operating point.
+
+    stage_cal is taken as it stands, with its supplies, references and bias
+    at their final values from the start, the input held at VR/8, reset
+    released at 0.1 us and the logic built with a settling wait of 8 cycles
+    instead of 32. The run stops when done rises.
+    """
+    half = vdd / 2
+    bits = " + ".join(f"{2 ** k}*(v(trim{k})[last] > {half})" for k in range(6))
+    control = "\n".join([
+        ".control",
+        "set xtrtol=7",
+        "save done trim5 trim4 trim3 trim2 trim1 trim0",
+        f"stop when v(done) > {half}",
+        "run",
+        "let last = length(time) - 1",
+        f"let code = {bits}",
+        f"let finished = v(done)[last] > {half}",
+        "let done_us = time[last] * 1e6",
+        'echo "search_trim = $&code"',
+        'echo "search_done = $&finished"',
+        'echo "search_done_us = $&done_us"',
+        ".endc",
+    ])
+    text = signoff_deck((root / "benches/stage_cal.sp").read_text(), header, netlist,
+                        extra=subcircuit_text(root / "cells/stage1.spice"), replace=(
+        (r"PWL\(0 0 \{rise\} ([^)]*)\)", r"DC \1", 5),
+        (r"min\(1, time/rise\) \* ", "", 2),
+        (r"^\.param tramp=6u$", ".param tramp=1", 1),
+        (r"^\.param release=0\.3u$", ".param release=0.1u", 1),
+        (r"\$ROOT/build/cosim/cal_cosim\.so", f"{root}/build/cosim/cal_cosim_short.so", 1),
+        (r"^\.tran 0\.5n \{tstop\} 0 5n$", f".tran 0.5n {SEARCH_STOP_US}u 0 5n", 1),
+        (r"^\.control$.*^\.endc$", control.replace("\\", "\\\\"), 1),
+    ))
+    runner.spice("search", text)
+    log = runner.folder / "search.log"
+    if logged_value(log, "search_done") != 1:
+        raise MeasureError(f"the transistor search did not finish within {SEARCH_STOP_US} us")
+    return int(logged_value(log, "search_trim")), logged_value(log, "search_done_us")
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+
+def write_parameters(path, params):
+    lines = [f"vr 0 {params['vr']:.9e}"]
+    lines += [f"threshold {k} {value:.9e}" for k, value in enumerate(params["threshold"])]
+    lines += [f"gain {code} {value:.9e}" for code, value in enumerate(params["gain"])]
+    lines += [f"{name} 0 {params[name]:.9e}" for name in ("offset", "tau", "slew", "hold", "noise")]
+    if len(lines) != PARAMETER_COUNT:
+        raise MeasureError(f"{len(lines)} model parameters, expected {PARAMETER_COUNT}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path, names):
+    rows = Path(path).read_text().splitlines()
+    if not rows or rows[0].split() != list(names):
+        raise MeasureError(f"{path} does not start with the header {' '.join(names)}")
+    table = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    if table.ndim != 2 or table.shape[1] != len(names) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds no complete table")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def calibrations(runner, params, pairs_log2, seeds, name):
+    table = read_table(runner.model(name, params, "cal", avg=pairs_log2, seeds=seeds),
+                       ("seed", "trim", "cycles"))
+    if np.any(table["trim"] < 0):
+        raise MeasureError(f"{name}: a calibration on the model did not finish")
+    return table["trim"].astype(int), table["cycles"].astype(int)
+
+
+def gain_error_by_code(runner, params):
+    table = read_table(runner.model("ramp", params, "ramp"), ("trim", "vin", "decision", "residue"))
+    return np.array([gain_error_pct(table["vin"][table["trim"] == code],
+                                    table["decision"][table["trim"] == code],
+                                    table["residue"][table["trim"] == code]) for code in range(64)])
+
+
+def sine_record(runner, params, trim, seed=1):
+    table = read_table(runner.model("sine", params, "sine", trim=trim, points=SINE_POINTS, bin=SINE_BIN,
+                                    amplitude=f"{SINE_AMPLITUDE:.9f}", seed=seed),
+                       ("vin", "decision", "residue"))
+    if table["vin"].size != SINE_POINTS:
+        raise MeasureError(f"the sine record holds {table['vin'].size} points, expected {SINE_POINTS}")
+    return spectrum.reconstruct(table["decision"], table["residue"], VR)
+
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+
+def fit(runner, root, header, netlist, vdd, temp):
+    gains = trim_gains(runner, root, header, netlist)
+    settle = settle_parameters(runner, root, header, netlist, vdd)
+    return {
+        "vr": VR,
+        "threshold": thresholds(runner, root, header, netlist),
+        "gain": gains,
+        "offset": settle["offset"],
+        "tau": settle["tau"],
+        "slew": settle["slew"],
+        "hold": settle["hold"],
+        "noise": noise_rms(runner, root, header, netlist, temp),
+    }
+
+
+def parameter_lines(params):
+    lines = [f"vr_v = {params['vr']:.6g}"]
+    lines += [f"threshold{k}_mv = {value * 1e3:.6g}" for k, value in enumerate(params["threshold"])]
+    lines += [f"gain_code{code} = {value:.8f}" for code, value in enumerate(params["gain"])]
+    lines += [f"offset_mv = {params['offset'] * 1e3:.6g}", f"tau_ns = {params['tau']:.6g}",
+              f"slew_v_per_us = {params['slew'] * 1e3:.6g}", f"hold_ns = {params['hold']:.6g}",
+              f"noise_uv = {params['noise'] * 1e6:.6g}"]
+    return lines
+
+
+def bench(args):
+    """The model_cal testbench of one corner, run by signoff."""
+    root = Path.cwd()
+    environment = {name: os.environ.get(name) for name in
+                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
+    missing = [name for name, value in environment.items() if not value]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set; run through signoff")
+    vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    runner = Runner(environment["SIGNOFF_DIR"])
+    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+
+    params = fit(runner, root, header, netlist, vdd, temp)
+    write_parameters(runner.folder / "stage_params.txt", params)
+    runner.compile_model(root)
+    model_trim = calibrations(runner, "stage_params.txt", CAL_PAIRS_LOG2, 1, "calibration")[0][0]
+    errors = gain_error_by_code(runner, "stage_params.txt")
+    record = sine_record(runner, "stage_params.txt", model_trim)
+    sndr = spectrum.sndr_db(record, SINE_BIN)
+    transistor_trim, done_us = transistor_search(runner, root, header, netlist, vdd)
+
+    for line in parameter_lines(params):
+        print(line)
+    print(f"model_trim = {model_trim}")
+    print(f"transistor_trim = {transistor_trim}")
+    print(f"search_done_us = {done_us:.4g}")
+    print(f"model_gain_error_pct = {errors[model_trim]:.5f}")
+    print(f"sndr_db = {sndr:.4f}")
+    print(f"code_diff = {abs(model_trim - transistor_trim)}")
+    for name, seconds in runner.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    return 0
+
+
+def record(args):
+    """Long records on the model from the parameters of one model_cal run."""
+    root = Path.cwd()
+    runner = Runner(args.out)
+    params = Path(args.params).resolve()
+    if not params.is_file():
+        raise MeasureError(f"no parameter file {params}; run the model_cal testbench first")
+    runner.compile_model(root)
+
+    errors = gain_error_by_code(runner, params)
+    print(f"Parameters: {args.params}")
+    for pairs_log2 in args.pairs_log2:
+        trims, cycles = calibrations(runner, params, pairs_log2, args.seeds, f"calibration_avg{pairs_log2}")
+        chosen = errors[trims]
+        codes, counts = np.unique(trims, return_counts=True)
+        print(f"AVG = {pairs_log2} ({2 ** pairs_log2} pairs), {args.seeds} noise seeds, "
+              f"{cycles[0]} cycles from reset ({cycles[0] / RATE * 1e6:.1f} us):")
+        print("  trim codes " + ", ".join(f"{code} ({count})" for code, count in zip(codes, counts)))
+        print(f"  calibrated gain error mean {chosen.mean():+.4f} %, sigma {chosen.std(ddof=1):.4f} %, "
+              f"from {chosen.min():+.4f} to {chosen.max():+.4f} %, "
+              f"{np.count_nonzero(np.abs(chosen) > 0.1)} of {args.seeds} beyond 0.1 %")
+
+    trim = calibrations(runner, params, 4, 1, "calibration_sine")[0][0]
+    output = sine_record(runner, params, trim)
+    frequency, power = spectrum.spectrum_dbfs(output, VR, RATE)
+    with open(runner.folder / "spectrum.csv", "w") as table:
+        table.write("frequency_hz,power_dbfs\n")
+        table.writelines(f"{f:.6g},{p:.4f}\n" for f, p in zip(frequency, power))
+    print(f"Sine record: {SINE_POINTS} conversions at trim code {trim}, input bin {SINE_BIN} "
+          f"({SINE_BIN * RATE / SINE_POINTS / 1e6:.4f} MHz), {SINE_AMPLITUDE:.4f} V peak, "
+          f"ideal 10-bit back-end")
+    print(f"  sndr_db = {spectrum.sndr_db(output, SINE_BIN):.2f}")
+    print(f"  spectrum in {runner.folder / 'spectrum.csv'}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nouvra.model_cal")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("bench", help="block testbenches, model and transistor search at one corner")
+    long_records = commands.add_parser("record", help="calibration over noise seeds and the sine record")
+    long_records.add_argument("--params", required=True, help="stage_params.txt of a model_cal run")
+    long_records.add_argument("--out", required=True, help="folder for the model's runs")
+    long_records.add_argument("--seeds", type=int, default=200)
+    long_records.add_argument("--pairs-log2", type=int, nargs="+", default=[4, 8])
+    args = parser.parse_args(argv)
+    try:
+        return bench(args) if args.command == "bench" else record(args)
+    except MeasureError as error:
+        print(f"model_cal: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# model_fit.py      stage model parameters from block testbench records
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from .waveform import MeasureError, at, crossings
+
+CODES = 64
+
+
+# ------------------------------------------------------------------------------
+# Trim gains
+# ------------------------------------------------------------------------------
+
+def gains_by_code(codes, gains):
+    """Gain of the trim testbench at each code from 0 to 63, in code order."""
+    codes, gains = np.asarray(codes, dtype=float), np.asarray(gains, dtype=float)
+    if codes.shape != gains.shape or sorted(codes.tolist()) != list(range(CODES)):
+        raise MeasureError(f"need each code from 0 to {CODES - 1} exactly once")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise MeasureError("a gain is not a finite positive number")
+    return gains[np.argsort(codes)]
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
+    """Offset, time constant, slew rate and effective hold of the settle testbench.
+
+    The testbench converts zero three times, then a step, and holds the
+    fourth hold phase. The offset is the residue at the third sample instant.
+    The error to the final value is fitted with one exponential where it
+    lies between the two fractions of the step. The slew rate is the largest
+    slope of the held phase. The hold is counted from the instant at which
+    a model that slews and then settles with that time constant would have
+    started, so that the model meets the fitted tail at the sample instant.
+    Times in ns, voltages in V.
+    """
+    time, vdiff, phi2 = (np.asarray(array, dtype=float) for array in (time, vdiff, phi2))
+    rises = crossings(time, phi2, vdd / 2, rising=True)
+    falls = crossings(time, phi2, vdd / 2, rising=False)
+    if rises.size < 4:
+        raise MeasureError(f"phi2 rises {rises.size} times, the settle testbench needs 4")
+    clocked = falls[(falls > rises[2]) & (falls < rises[3])]
+    if clocked.size != 1:
+        raise MeasureError("no single fall of phi2 between its third and fourth rise")
+    width = clocked[0] - rises[2]
+    sample = rises[3] + width
+    final_at = sample + 400e-9
+    if final_at > time[-1]:
+        raise MeasureError("the record ends before the final value")
+
+    offset = float(at(time, vdiff, [clocked[0]])[0])
+    final = float(at(time, vdiff, [final_at])[0])
+    start = float(at(time, vdiff, [rises[3]])[0])
+    step = abs(final - start)
+    if step < 0.05:
+        raise MeasureError(f"the held step is {step * 1e3:.1f} mV, too small to fit")
+
+    held = (time >= rises[3]) & (time <= sample)
+    error = np.abs(final - vdiff[held])
+    inside = (error < window[0] * step) & (error > window[1] * step)
+    if np.count_nonzero(inside) < 5:
+        raise MeasureError("too few points on the settling tail")
+    slope, intercept = np.polyfit(time[held][inside], np.log(error[inside]), 1)
+    if slope >= 0:
+        raise MeasureError("the settling error does not fall")
+    tau = -1 / slope
+
+    rate = np.abs(np.gradient(vdiff[held], time[held]))
+    slew = float(rate.max())
+    linear = min(slew * tau, step)
+    tail_start = (np.log(linear) - intercept) / slope
+    begin = tail_start - (step - linear) / slew
+    return {
+        "offset": offset,
+        "tau": tau * 1e9,
+        "slew": slew * 1e-9,
+        "hold": (sample - begin) * 1e9,
+        "step": step,
+        "width": width * 1e9,
+    }

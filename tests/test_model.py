@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------------------
+# test_model.py      model fits, spectrum and testbench decks
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from nouvra import model_cal, model_fit, spectrum
+from nouvra.waveform import MeasureError
+
+POINTS = 4096
+BIN = 1021
+VR = 0.8
+
+
+def sine(amplitude):
+    return amplitude * np.sin(2 * np.pi * BIN * np.arange(POINTS) / POINTS)
+
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+def test_sndr_of_ideal_quantizer():
+    amplitude = VR * 10 ** (-0.5 / 20)
+    lsb = 2 * VR / 1024
+    record = np.round(sine(amplitude) / lsb) * lsb
+    assert spectrum.sndr_db(record, BIN) == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=0.3)
+
+
+def test_sndr_of_known_noise():
+    noise = np.random.default_rng(7).normal(0, 1e-3, POINTS)
+    expected = 10 * np.log10(0.5 ** 2 / 2 / 1e-3 ** 2)
+    assert spectrum.sndr_db(sine(0.5) + noise, BIN) == pytest.approx(expected, abs=0.3)
+
+
+def test_sndr_counts_distortion():
+    clean = sine(0.5) + np.random.default_rng(7).normal(0, 1e-5, POINTS)
+    harmonic = clean + 0.005 * np.sin(2 * np.pi * 3 * BIN * np.arange(POINTS) / POINTS)
+    assert spectrum.sndr_db(harmonic, BIN) == pytest.approx(40.0, abs=0.2)
+
+
+def test_sndr_rejects_bad_records():
+    with pytest.raises(MeasureError):
+        spectrum.sndr_db(sine(0.5), POINTS // 2 + 1)
+    with pytest.raises(MeasureError):
+        spectrum.sndr_db(np.full(POINTS, np.nan), BIN)
+    with pytest.raises(MeasureError):
+        spectrum.sndr_db(sine(0.5)[:8], 1)
+
+
+def test_reconstruct_weights_decision_and_residue():
+    output = spectrum.reconstruct([1, -2], [-0.4, 0.2], VR)
+    assert output == pytest.approx([0.1, -0.35], abs=VR / 1024)
+
+
+def test_reconstruct_rejects_bad_decision():
+    with pytest.raises(MeasureError):
+        spectrum.reconstruct([4], [0.0], VR)
+    with pytest.raises(MeasureError):
+        spectrum.reconstruct([0, 1], [0.0], VR)
+
+
+# ------------------------------------------------------------------------------
+# Trim gains
+# ------------------------------------------------------------------------------
+
+def test_gains_in_code_order():
+    codes = np.arange(64)[::-1]
+    gains = 1 + 0.001 * (31.5 - codes)
+    ordered = model_fit.gains_by_code(codes, gains)
+    assert ordered[0] == pytest.approx(1.0315)
+    assert ordered[63] == pytest.approx(0.9685)
+
+
+def test_gains_need_every_code():
+    with pytest.raises(MeasureError):
+        model_fit.gains_by_code(np.arange(63), np.ones(63))
+    with pytest.raises(MeasureError):
+        model_fit.gains_by_code(np.arange(64), -np.ones(64))
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settle_record(tau=4e-9, slew=0.1e9, step=0.8, offset=3e-3, rises=4):
+    """Three clocked phi2 pulses and a held fourth, with a residue that slews then settles."""
+    time = np.arange(0, 900e-9, 0.05e-9)
+    starts = 52e-9 + 100e-9 * np.arange(rises)
+    phi2 = np.zeros_like(time)
+    for index, start in enumerate(starts):
+        end = start + 47e-9 if index < 3 else time[-1] + 1
+        phi2[(time >= start) & (time < end)] = 1.8
+    vdiff = np.full_like(time, offset)
+    if rises == 4:
+        after = time - starts[3]
+        linear = min(step, slew * tau)
+        slewing = (step - linear) / slew
+        error = np.where(after < slewing, step - slew * after,
+                         linear * np.exp(-(after - slewing) / tau))
+        vdiff = np.where(after >= 0, offset + step - error, offset)
+    return time, vdiff, phi2
+
+
+def test_settling_recovers_slewing_record():
+    figures = model_fit.settling(*settle_record(), vdd=1.8)
+    assert figures["offset"] == pytest.approx(3e-3, abs=1e-5)
+    assert figures["tau"] == pytest.approx(4.0, rel=0.02)
+    assert figures["slew"] == pytest.approx(0.1, rel=0.02)
+    assert figures["hold"] == pytest.approx(47.0, abs=0.3)
+    assert figures["step"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_settling_of_linear_record():
+    figures = model_fit.settling(*settle_record(tau=6e-9, slew=1e9), vdd=1.8)
+    assert figures["tau"] == pytest.approx(6.0, rel=0.02)
+    assert figures["hold"] == pytest.approx(47.0, abs=0.3)
+
+
+def test_settling_needs_the_held_phase():
+    with pytest.raises(MeasureError):
+        model_fit.settling(*settle_record(rises=3), vdd=1.8)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+DECK = """probe: a deck
+.lib /kit/models.lib tt
+.include ../cells/amp.spice
+.param vdd=1.8
+.param vstep=0.1
+V1 a 0 {vdd}
+.end
+"""
+
+
+def test_deck_takes_header_and_netlist():
+    text = model_cal.signoff_deck(DECK, "header.spice", "cells.spice",
+                                  replace=((r"^\.param vstep=0\.1$", ".param vstep=0.2", 1),))
+    lines = text.splitlines()
+    assert lines[:3] == ["probe: a deck", ".include header.spice", ".include cells.spice"]
+    assert ".param vstep=0.2" in lines
+    assert not any(line.startswith((".lib", ".param vdd", ".include ../")) for line in lines)
+
+
+def test_deck_replacement_must_match():
+    with pytest.raises(MeasureError):
+        model_cal.signoff_deck(DECK, "h", "n", replace=((r"^\.param vstep=0\.3$", "", 1),))
+    with pytest.raises(MeasureError):
+        model_cal.signoff_deck(".lib x\n", "h", "n")
+
+
+def test_parameters_need_every_value(tmp_path):
+    params = {"vr": VR, "threshold": [0.0] * 6, "gain": [1.0] * 63, "offset": 0.0,
+              "tau": 3.0, "slew": 0.2, "hold": 47.0, "noise": 1e-4}
+    with pytest.raises(MeasureError):
+        model_cal.write_parameters(tmp_path / "p.txt", params)
+    params["gain"] = [1.0] * 64
+    model_cal.write_parameters(tmp_path / "p.txt", params)
+    assert len((tmp_path / "p.txt").read_text().splitlines()) == model_cal.PARAMETER_COUNT
