@@ -61,10 +61,11 @@ logic-test:
 	    log=$(LOGIC_DIR)/$$bench.log; \
 	    $(IVERILOG) -g2012 -Wall -o $(LOGIC_DIR)/$$bench.vvp $(LOGIC_RTL) $(LOGIC_MODEL) \
 	        tests/logic/$$bench.sv > $$log 2>&1 \
-	        && timeout 600 $(VVP) -n $(LOGIC_DIR)/$$bench.vvp >> $$log 2>&1; \
+	        && timeout 600 $(VVP) -n $(LOGIC_DIR)/$$bench.vvp >> $$log 2>&1 \
+	        || true; \
 	    cat $$log; \
-	    passed=$$((passed + $$(grep -c '^PASS ' $$log))); \
-	    failed=$$((failed + $$(grep -c '^FAIL ' $$log))); \
+	    passed=$$((passed + $$(grep -c '^PASS ' $$log || true))); \
+	    failed=$$((failed + $$(grep -c '^FAIL ' $$log || true))); \
 	    if ! grep -qx "END $$bench" $$log; then \
 	        echo "FAIL $$bench: did not run to its end"; failed=$$((failed + 1)); \
 	    fi; \
