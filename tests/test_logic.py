@@ -40,23 +40,39 @@ def edge_time(edge):
     return FIRST_EDGE_NS + (edge - 1) * PERIOD_NS + PATH_NS
 
 
+def listed_misses():
+    names = set()
+    for line in (ROOT / "tests/logic/misses.txt").read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, _, reason = line.partition(":")
+        assert reason.strip(), f"no reason given for {name} in misses.txt"
+        names.add(name)
+    return names
+
+
 def test_icarus_benches():
     result = run("make", "-s", "-f", "mk/logic.mk", "logic-test", timeout=1200)
     lines = result.stdout.strip().splitlines()
     assert lines, result.stderr
 
-    summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1])
+    summary = re.fullmatch(r"(\d+) passed, (\d+) failed, (\d+) missed", lines[-1])
     assert summary, result.stdout[-2000:] + result.stderr
-    assert int(summary[1]) > 0
+    passed, failed_count, missed_count = (int(group) for group in summary.groups())
+    assert passed > 0
 
-    listed = {line.strip() for line in (ROOT / "tests/logic/misses.txt").read_text().splitlines()
-              if line.strip() and not line.startswith("#")}
+    # Listed misses are reported as MISS, every other failed case as FAIL
     failed = [line for line in lines if line.startswith("FAIL ")]
-    unlisted = [line for line in failed if line[5:].split(":")[0] not in listed]
-    assert "x_outputs = 0" in lines
-    assert int(summary[2]) == len(failed), result.stdout[-2000:]
-    assert not unlisted, "\n".join(unlisted)
-    for line in failed:
+    missed = [line for line in lines if line.startswith("MISS ")]
+    assert not failed, "\n".join(failed)
+    assert failed_count == 0 and result.returncode == 0, result.stdout[-2000:]
+
+    values = figures(result.stdout)
+    assert values.get("failures") == 0
+    assert values.get("x_outputs") == 0
+    assert values.get("misses") == missed_count == len(missed)
+    assert {line[5:].split(":")[0] for line in missed} <= listed_misses()
+    for line in missed:
         print(f"listed miss: {line}")
 
 

@@ -11,6 +11,8 @@ module tb_cal_reset;
     localparam int         TRIALS       = 6;
     localparam logic [5:0] CODE_ZERO    = 6'b000111;
 
+    `include "checks.svh"
+
     logic        clk     = 1'b0;
     logic        running = 1'b0;
     logic        rst_n   = 1'b1;
@@ -90,19 +92,6 @@ module tb_cal_reset;
     // Checks
     // -------------------------------------------------------------------------
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(string name, bit ok, string detail);
-        if (ok) begin
-            passed = passed + 1;
-            $display("PASS %s", name);
-        end else begin
-            failed = failed + 1;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
-
     task automatic release_reset();
         @(posedge clk);
         #30;
@@ -141,6 +130,7 @@ module tb_cal_reset;
     // -------------------------------------------------------------------------
 
     initial begin
+        read_misses();
         stage.balance = 21.3;
 
         // Asynchronous assertion with the clock stopped
@@ -182,8 +172,7 @@ module tb_cal_reset;
               $sformatf("%0d samples with an unknown output", x_outputs));
 
         $display("x_outputs = %0d", x_outputs);
-        $display("tb_cal_reset: %0d passed, %0d failed", passed, failed);
-        $display("END tb_cal_reset");
+        report("tb_cal_reset");
         $finish;
     end
 

@@ -10,6 +10,8 @@ module tb_cal_search;
     localparam int SYNC_EDGES   = 2;
     localparam int TRIALS       = 6;
 
+    `include "checks.svh"
+
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
     logic [3:0]  avg   = 4'd0;
@@ -68,19 +70,6 @@ module tb_cal_search;
     // -------------------------------------------------------------------------
     // Checks
     // -------------------------------------------------------------------------
-
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(string name, bit ok, string detail);
-        if (ok) begin
-            passed = passed + 1;
-            $display("PASS %s", name);
-        end else begin
-            failed = failed + 1;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
 
     task automatic run_case(string name, real balance, int avg_pins, real sigma,
                             real dither, int seed, int expected);
@@ -154,6 +143,8 @@ module tb_cal_search;
     // -------------------------------------------------------------------------
 
     initial begin
+        read_misses();
+
         // Balance between codes, one pair per comparison
         run_case("b31.3",     31.3, 0, 0.0, 0.0, 1, 31);
         run_case("b31.7",     31.7, 0, 0.0, 0.0, 1, 32);
@@ -190,8 +181,7 @@ module tb_cal_search;
         run_case("avg12n3.3",  3.3, 12, 2.0, 0.0, 51, 3);
         run_case("avg15b58.7", 58.7, 15, 0.0, 0.0, 52, 59);
 
-        $display("tb_cal_search: %0d passed, %0d failed", passed, failed);
-        $display("END tb_cal_search");
+        report("tb_cal_search");
         $finish;
     end
 

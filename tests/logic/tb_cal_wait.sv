@@ -12,6 +12,8 @@ module tb_cal_wait;
     localparam int PAIRS      = 1 << AVG;
     localparam int UNITS      = 3;
 
+    `include "checks.svh"
+
     logic clk   = 1'b0;
     logic rst_n = 1'b1;
 
@@ -64,20 +66,8 @@ module tb_cal_wait;
     // Checks
     // -------------------------------------------------------------------------
 
-    int passed = 0;
-    int failed = 0;
-
-    task automatic check(string name, bit ok, string detail);
-        if (ok) begin
-            passed = passed + 1;
-            $display("PASS %s", name);
-        end else begin
-            failed = failed + 1;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
-
     initial begin
+        read_misses();
         units[0].stage.balance = 10.2;
         units[1].stage.balance = 33.8;
         units[2].stage.balance = 55.1;
@@ -110,8 +100,7 @@ module tb_cal_wait;
               $sformatf("force at edge %0d, done at %0d, trim %0d", force_edge[2], done_edge[2],
                         units[2].trim));
 
-        $display("tb_cal_wait: %0d passed, %0d failed", passed, failed);
-        $display("END tb_cal_wait");
+        report("tb_cal_wait");
         $finish;
     end
 
