@@ -7,7 +7,7 @@ VVP      ?= vvp
 NGSPICE  ?= ngspice
 
 LOGIC_RTL     := rtl/cal_logic.sv
-LOGIC_MODEL   := tests/logic/stage_behav.sv
+LOGIC_MODEL   := model/stage_model.sv model/backend.sv tests/logic/stage_harness.sv
 LOGIC_BENCHES := tb_cal_search tb_cal_wait tb_cal_reset
 LOGIC_MISSES  := tests/logic/misses.txt
 LOGIC_DIR     := build/logic

@@ -23,6 +23,7 @@ module tb_cal_reset;
     logic [5:0]  fcode;
     logic        done;
 
+    // CLK high is track
     always #50 if (running) clk = ~clk;
 
     cal_logic dut (
@@ -36,11 +37,12 @@ module tb_cal_reset;
         .done      (done)
     );
 
-    stage_behav stage (
+    stage_harness stage (
         .clk       (clk),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
+        .shift     (0.0),
         .code      (code)
     );
 
@@ -131,7 +133,7 @@ module tb_cal_reset;
 
     initial begin
         read_misses();
-        stage.balance = 21.3;
+        stage.set_stage(21.3, 0.0, 1);
 
         // Asynchronous assertion with the clock stopped
         #5 rst_n = 1'b0;
@@ -157,7 +159,7 @@ module tb_cal_reset;
         finish_search("search after reset", 1, 21);
 
         // Reset inside an average, so a partial sum must be dropped
-        stage.balance = 42.7;
+        stage.set_stage(42.7, 0.0, 1);
         reset_at(20, "averaging");
         avg = 4'd4;
         release_reset();

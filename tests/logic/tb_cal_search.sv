@@ -1,14 +1,17 @@
 // -----------------------------------------------------------------------------
-// tb_cal_search.sv      trim search against the behavioural stage
+// tb_cal_search.sv      trim search against the stage model
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module tb_cal_search;
 
-    localparam int WAIT_DEFAULT = 32;
-    localparam int SYNC_EDGES   = 2;
-    localparam int TRIALS       = 6;
+    localparam int         WAIT_DEFAULT = 32;
+    localparam int         SYNC_EDGES   = 2;
+    localparam int         TRIALS       = 6;
+    localparam int         MAX_RUNS     = 16;
+    localparam logic [5:0] CODE_ZERO    = 6'b000111;
+    localparam logic [5:0] CODE_PLUS    = 6'b001111;
 
     `include "checks.svh"
 
@@ -20,7 +23,9 @@ module tb_cal_search;
     logic        force_dac;
     logic [5:0]  fcode;
     logic        done;
+    real         shift = 0.0;
 
+    // CLK high is track
     always #50 clk = ~clk;
 
     // WAIT is left at its default on purpose
@@ -35,13 +40,70 @@ module tb_cal_search;
         .done      (done)
     );
 
-    stage_behav stage (
+    stage_harness stage (
         .clk       (clk),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
+        .shift     (shift),
         .code      (code)
     );
+
+    // -------------------------------------------------------------------------
+    // Forced conversions and input
+    // -------------------------------------------------------------------------
+
+    // A run is a stretch of forced conversions at one trim code.
+    real        dither = 0.0;
+    int         runs;
+    int         run_length [MAX_RUNS];
+    logic [5:0] run_trim   [MAX_RUNS];
+    int         pattern_errors;
+    int         position;
+
+    task automatic clear_runs();
+        runs           = 0;
+        pattern_errors = 0;
+        position       = 0;
+        for (int i = 0; i < MAX_RUNS; i++) begin
+            run_length[i] = 0;
+            run_trim[i]   = '0;
+        end
+    endtask
+
+    initial clear_runs();
+
+    // The controls set at a rise of CLK are latched by the model at the next
+    // fall, so the conversion is booked and its input placed 1 ns after the
+    // rise. Dither moves the D = 0 residue by +dither codes on even pairs of a
+    // run and by -dither on odd ones, through the input.
+    always @(posedge clk) begin : next_conversion
+        int pair;
+
+        #1;
+        shift = 0.0;
+        if (force_dac === 1'b1) begin
+            if (runs == 0 || trim !== run_trim[runs - 1] || position == 0) begin
+                if (runs < MAX_RUNS) begin
+                    run_trim[runs] = trim;
+                    runs = runs + 1;
+                end
+                position = 0;
+            end
+            if (fcode !== (position[0] ? CODE_PLUS : CODE_ZERO))
+                pattern_errors = pattern_errors + 1;
+
+            pair = position / 2;
+            if (fcode === CODE_ZERO)
+                shift = (pair % 2 == 1) ? -dither : dither;
+
+            position = position + 1;
+            if (runs > 0)
+                run_length[runs - 1] = position;
+        end else begin
+            position = 0;
+        end
+    end
 
     // -------------------------------------------------------------------------
     // Edge bookkeeping
@@ -72,7 +134,7 @@ module tb_cal_search;
     // -------------------------------------------------------------------------
 
     task automatic run_case(string name, real balance, int avg_pins, real sigma,
-                            real dither, int seed, int expected);
+                            real dither_codes, int seed, int expected);
         int         pairs;
         int         limit;
         int         length_errors;
@@ -85,13 +147,11 @@ module tb_cal_search;
         // Reset and settings
         @(negedge clk);
         #10 rst_n = 1'b0;
-        avg           = 4'(avg_pins);
-        stage.balance = balance;
-        stage.sigma   = sigma;
-        stage.dither  = dither;
-        stage.seed    = seed;
+        avg    = 4'(avg_pins);
+        dither = dither_codes;
+        stage.set_stage(balance, sigma, seed);
         repeat (3) @(posedge clk);
-        stage.clear();
+        clear_runs();
         #30;
         edge_count       = 0;
         force_edge       = -1;
@@ -120,14 +180,14 @@ module tb_cal_search;
         // Conversions
         length_errors = 0;
         for (int i = 0; i < TRIALS; i++)
-            if (stage.run_length[i] != 2 * pairs + 1)
+            if (run_length[i] != 2 * pairs + 1)
                 length_errors = length_errors + 1;
         check({name, " conversions"},
-              stage.runs == TRIALS && length_errors == 0 && stage.pattern_errors == 0
-                  && stage.run_trim[0] == 6'd32,
+              runs == TRIALS && length_errors == 0 && pattern_errors == 0
+                  && run_trim[0] == 6'd32,
               $sformatf("%0d runs, first %0d long at trim %0d, %0d runs of wrong length, %0d codes out of order (expected %0d runs of %0d)",
-                        stage.runs, stage.run_length[0], stage.run_trim[0], length_errors,
-                        stage.pattern_errors, TRIALS, 2 * pairs + 1));
+                        runs, run_length[0], run_trim[0], length_errors,
+                        pattern_errors, TRIALS, 2 * pairs + 1));
 
         // Timing
         check({name, " timing"},

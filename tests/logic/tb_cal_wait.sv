@@ -17,6 +17,7 @@ module tb_cal_wait;
     logic clk   = 1'b0;
     logic rst_n = 1'b1;
 
+    // CLK high is track
     always #50 clk = ~clk;
 
     int edge_count = 0;
@@ -24,7 +25,7 @@ module tb_cal_wait;
     always @(posedge clk) edge_count = edge_count + 1;
 
     // -------------------------------------------------------------------------
-    // One logic block and stage for each wait
+    // One logic block and stage model for each wait
     // -------------------------------------------------------------------------
 
     int force_edge [UNITS];
@@ -50,11 +51,12 @@ module tb_cal_wait;
             .done      (done)
         );
 
-        stage_behav stage (
+        stage_harness stage (
             .clk       (clk),
             .trim      (trim),
             .force_dac (force_dac),
             .fcode     (fcode),
+            .shift     (0.0),
             .code      (code)
         );
 
@@ -68,9 +70,9 @@ module tb_cal_wait;
 
     initial begin
         read_misses();
-        units[0].stage.balance = 10.2;
-        units[1].stage.balance = 33.8;
-        units[2].stage.balance = 55.1;
+        units[0].stage.set_stage(10.2, 0.0, 1);
+        units[1].stage.set_stage(33.8, 0.0, 1);
+        units[2].stage.set_stage(55.1, 0.0, 1);
         for (int unit = 0; unit < UNITS; unit++) begin
             force_edge[unit] = -1;
             done_edge[unit]  = -1;

@@ -1,5 +1,7 @@
 # Trim decisions within one back-end code
 
-With one pair a comparison (AVG = 0), a noise-free stage and the balance 0.1 trim step above a rounding point (16.6, 60.6), the search returned the code below the nearest one. The true step at the trial code is 8188.84 codes, but the two words are rounded on their own (12323.42 and 4134.58 become 12323 and 4135), so the measured step is 8188. That does not exceed 8188, and the bit is dropped as specified.
+With one pair a comparison (AVG = 0), a noise-free stage and the balance 0.1 trim step above a rounding point (16.6, 60.6), the true step at the trial code is 8188.84 codes. One back-end code on the difference is 0.127 trim step, so whether the bit is kept depends on how the two words are quantized.
 
-One back-end code on the difference is 0.127 trim step, so a balance within about that distance of a rounding point can go either way at AVG = 0. Changing the test to at least 8188 only moves the miss to the other side (16.4 and 60.4 then fail), which the bench also checks. Averaging with noise on the words removes the bias. The two cases stay in the search bench and fail.
+The behavioural stand-in that the logic testbenches first ran around rounded each word on its own (12323.42 and 4134.58 became 12323 and 4135). The measured step of 8188 does not exceed 8188, the bit was dropped, and the two cases were listed misses.
+
+The back-end of the stage model truncates each word, and the testbenches give the model a residue offset of exactly 37 codes. Both words then carry the same fraction, so the measured step is odd (12323 and 4134 give 8189) and the bit is kept whenever the true step is at least 8188 codes. The two cases pass on the model and are no longer listed. With an offset of 37.5 codes they fail again, so at AVG = 0 a balance within about 0.13 trim step of a rounding point can still end on either code, depending on the fraction of the offset. Averaging with noise on the words removes the bias.
