@@ -113,4 +113,4 @@ The targets are listed in the following table.
 
 ## 6 Layout of the repository
 
-Cells are in `cells/`, benches in `benches/`, the layout script of the amplifier in `layout/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configurations (`stage1.toml` for the stage, `amp.toml` for the drawn amplifier) and the open items in `signoff/`. The planted faults are `tests/faults/pair_finger_swapped.patch` (layout) and `tests/faults/one_unit_bridge.patch` (trim array). Design notes on each failure met on the way are in `doc/notes/`, run records in `doc/runs/`, and the design review of the plan and of the landed stage is `doc/design_review.rst`.
+Cells are in `cells/`, benches in `benches/`, the layout script of the amplifier in `layout/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configurations (`stage1.toml` for the stage, `amp.toml` for the drawn amplifier) and the open items in `signoff/`. The planted faults are `tests/faults/pair_finger_swapped.patch` (layout), `tests/faults/one_unit_bridge.patch` (trim array) and `tests/faults/keep_wrong_side.patch` (calibration logic). Design notes on each failure met on the way are in `doc/notes/`, run records in `doc/runs/`, and the design review of the plan and of the landed stage is `doc/design_review.rst`.
