@@ -129,10 +129,31 @@ pex: cosim layout
 	@$(PYTHON) -m nouvra.report build/pex.log
 
 # ------------------------------------------------------------------------------
+# Stage model
+# ------------------------------------------------------------------------------
+
+MODEL_DIR   := build/model_cal
+MODEL_SEEDS := 200
+
+MODEL_TEXT := The model_cal testbench at tt (block testbenches, fitted parameters, the model's \
+calibration with 16 pairs and the search on transistors), then the model alone with those \
+parameters: calibration over $(MODEL_SEEDS) noise seeds with 16 and with 256 pairs, the gain \
+error of each chosen code from a noiseless ramp on the model, and a 4096-point sine record with \
+an ideal 10-bit back-end.
+
+model-cal: cosim layout
+	$(RECORD) head doc/runs/model_cal.md $@ "Stage model at tt" "$(MODEL_TEXT)"
+	$(RECORD) run doc/runs/model_cal.md "model_cal testbench, tt" $(MODEL_DIR)/signoff -- \
+	    $(SIGNOFF) sim $(CONFIG) model_cal --corner tt --out $(MODEL_DIR)/signoff
+	$(RECORD) run doc/runs/model_cal.md "Model records" $(MODEL_DIR)/record -- \
+	    $(PYTHON) -m nouvra.model_cal record --seeds $(MODEL_SEEDS) --out $(MODEL_DIR) \
+	    --params $(MODEL_DIR)/signoff/spec/model_cal/tt/stage_params.txt
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-model-cal datasheet:
+datasheet:
 	@echo "$@: not built yet, listed in signoff/pending"; exit 1
 
 clean:

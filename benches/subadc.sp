@@ -92,30 +92,53 @@ let span   = 0.03
 let step   = 0.5e-3
 let period = 100e-9
 let tramp  = 2 * span / step * period
-let start  = vector(6)
-let stop   = vector(6)
-let k = 0
-while k < 6
-  let start[k] = (2 * k - 5) * 0.1 - span
-  let stop[k]  = (2 * k - 5) * 0.1 + span
-  let k = k + 1
-end
-let pa = vcm + start / 2
-let pb = vcm + stop / 2
-let na = vcm - start / 2
-let nb = vcm - stop / 2
-alter @vinp0[pwl] = [ 0 $&pa[0] $&tramp $&pb[0] ]
-alter @vinn0[pwl] = [ 0 $&na[0] $&tramp $&nb[0] ]
-alter @vinp1[pwl] = [ 0 $&pa[1] $&tramp $&pb[1] ]
-alter @vinn1[pwl] = [ 0 $&na[1] $&tramp $&nb[1] ]
-alter @vinp2[pwl] = [ 0 $&pa[2] $&tramp $&pb[2] ]
-alter @vinn2[pwl] = [ 0 $&na[2] $&tramp $&nb[2] ]
-alter @vinp3[pwl] = [ 0 $&pa[3] $&tramp $&pb[3] ]
-alter @vinn3[pwl] = [ 0 $&na[3] $&tramp $&nb[3] ]
-alter @vinp4[pwl] = [ 0 $&pa[4] $&tramp $&pb[4] ]
-alter @vinn4[pwl] = [ 0 $&na[4] $&tramp $&nb[4] ]
-alter @vinp5[pwl] = [ 0 $&pa[5] $&tramp $&pb[5] ]
-alter @vinn5[pwl] = [ 0 $&na[5] $&tramp $&nb[5] ]
+let nominal = -0.5
+let pa0 = vcm + (nominal - span) / 2
+let pb0 = vcm + (nominal + span) / 2
+let na0 = vcm - (nominal - span) / 2
+let nb0 = vcm - (nominal + span) / 2
+alter @vinp0[pwl] = [ 0 $&pa0 $&tramp $&pb0 ]
+alter @vinn0[pwl] = [ 0 $&na0 $&tramp $&nb0 ]
+
+let nominal = -0.3
+let pa1 = vcm + (nominal - span) / 2
+let pb1 = vcm + (nominal + span) / 2
+let na1 = vcm - (nominal - span) / 2
+let nb1 = vcm - (nominal + span) / 2
+alter @vinp1[pwl] = [ 0 $&pa1 $&tramp $&pb1 ]
+alter @vinn1[pwl] = [ 0 $&na1 $&tramp $&nb1 ]
+
+let nominal = -0.1
+let pa2 = vcm + (nominal - span) / 2
+let pb2 = vcm + (nominal + span) / 2
+let na2 = vcm - (nominal - span) / 2
+let nb2 = vcm - (nominal + span) / 2
+alter @vinp2[pwl] = [ 0 $&pa2 $&tramp $&pb2 ]
+alter @vinn2[pwl] = [ 0 $&na2 $&tramp $&nb2 ]
+
+let nominal = 0.1
+let pa3 = vcm + (nominal - span) / 2
+let pb3 = vcm + (nominal + span) / 2
+let na3 = vcm - (nominal - span) / 2
+let nb3 = vcm - (nominal + span) / 2
+alter @vinp3[pwl] = [ 0 $&pa3 $&tramp $&pb3 ]
+alter @vinn3[pwl] = [ 0 $&na3 $&tramp $&nb3 ]
+
+let nominal = 0.3
+let pa4 = vcm + (nominal - span) / 2
+let pb4 = vcm + (nominal + span) / 2
+let na4 = vcm - (nominal - span) / 2
+let nb4 = vcm - (nominal + span) / 2
+alter @vinp4[pwl] = [ 0 $&pa4 $&tramp $&pb4 ]
+alter @vinn4[pwl] = [ 0 $&na4 $&tramp $&nb4 ]
+
+let nominal = 0.5
+let pa5 = vcm + (nominal - span) / 2
+let pb5 = vcm + (nominal + span) / 2
+let na5 = vcm - (nominal - span) / 2
+let nb5 = vcm - (nominal + span) / 2
+alter @vinp5[pwl] = [ 0 $&pa5 $&tramp $&pb5 ]
+alter @vinn5[pwl] = [ 0 $&na5 $&tramp $&nb5 ]
 tran 0.1n $&tramp 0 20n
 meas tran vsupply avg v(vdd) from=100n to=$&tramp
 let half = vsupply / 2

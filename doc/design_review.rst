@@ -48,9 +48,10 @@ C were found on the plan, cases F on the landed stage.
      - high
      - The keep threshold is 8188 codes, the target less half a step, so the
        search ends on the nearest code.
-     - tb_cal_search in Icarus (make logic-test) feeds balances between codes
-       from both sides and checks the nearest code. Two cases within one
-       back-end code of a rounding point are listed misses.
+     - tb_cal_search in Icarus (make logic-test), around the stage model,
+       feeds balances between codes from both sides and checks the nearest
+       code. Two cases within one back-end code of a rounding point, with
+       half a code of residue offset, are listed misses.
    * - R3
      - With one bridge unit and 5.5 fF on X, the range below the untrimmed
        gain is 2.995 % at cap low. A one-unit bridge also has 0.22 % sigma.

@@ -39,6 +39,8 @@ module stage_model (
         string  name;
         real    value;
         int     seen;
+        bit     given [1 + 6 + 64 + 5];
+        int     slot;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -48,24 +50,37 @@ module stage_model (
             count = $fscanf(file, "%s %d %f\n", name, index, value);
             if (count != 3)
                 $fatal(1, "stage_model: line %0d of %s is not 'name index value'", seen + 1, path);
-            if (name == "vr")
-                vr = value;
-            else if (name == "threshold" && index >= 0 && index < 6)
+            slot = -1;
+            if (name == "vr") begin
+                vr   = value;
+                slot = 0;
+            end else if (name == "threshold" && index >= 0 && index < 6) begin
                 threshold[index] = value;
-            else if (name == "gain" && index >= 0 && index < 64)
+                slot             = 1 + index;
+            end else if (name == "gain" && index >= 0 && index < 64) begin
                 gain[index] = value;
-            else if (name == "offset")
+                slot        = 7 + index;
+            end else if (name == "offset") begin
                 offset = value;
-            else if (name == "tau")
-                tau = value;
-            else if (name == "slew")
+                slot   = 71;
+            end else if (name == "tau") begin
+                tau  = value;
+                slot = 72;
+            end else if (name == "slew") begin
                 slew = value;
-            else if (name == "hold")
+                slot = 73;
+            end else if (name == "hold") begin
                 hold = value;
-            else if (name == "noise")
+                slot = 74;
+            end else if (name == "noise") begin
                 noise = value;
-            else
+                slot  = 75;
+            end
+            if (slot < 0)
                 $fatal(1, "stage_model: unknown parameter %s %0d in %s", name, index, path);
+            if (given[slot])
+                $fatal(1, "stage_model: %s %0d appears twice in %s", name, index, path);
+            given[slot] = 1'b1;
             seen = seen + 1;
         end
         $fclose(file);

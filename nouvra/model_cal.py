@@ -42,7 +42,7 @@ def signoff_deck(text, header, netlist, extra=(), replace=()):
     must match exactly count times.
     """
     lines = text.splitlines()
-    if not lines or lines[0].startswith((".", "*")):
+    if not lines or lines[0].startswith("."):
         raise MeasureError("a deck must start with its title line")
     body = [line for line in lines[1:]
             if not re.match(r"\s*\.(lib|include)\b", line, re.IGNORECASE)
@@ -157,7 +157,7 @@ def transistor_search(runner, root, header, netlist, vdd):
     instead of 32. The run stops when done rises.
     """
     half = vdd / 2
-    bits = " + ".join(f"{2 ** k}*(v(trim{k})[last] > {half})" for k in range(6))
+    bits = " + ".join(f"{2 ** k}*(v(trim{k})[last] gt {half})" for k in range(6))
     control = "\n".join([
         ".control",
         "set xtrtol=7",
@@ -166,7 +166,7 @@ def transistor_search(runner, root, header, netlist, vdd):
         "run",
         "let last = length(time) - 1",
         f"let code = {bits}",
-        f"let finished = v(done)[last] > {half}",
+        f"let finished = v(done)[last] gt {half}",
         "let done_us = time[last] * 1e6",
         'echo "search_trim = $&code"',
         'echo "search_done = $&finished"',

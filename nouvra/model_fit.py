@@ -31,10 +31,10 @@ def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
     """Offset, time constant, slew rate and effective hold of the settle testbench.
 
     The testbench converts zero three times, then a step, and holds the
-    fourth hold phase. The offset is the residue at the third sample instant.
-    The error to the final value is fitted with one exponential where it
-    lies between the two fractions of the step. The slew rate is the largest
-    slope of the held phase. The hold is counted from the instant at which
+    fourth hold phase. The offset is the residue at the third sample instant,
+    and the step runs from there to the final value. The error to the final
+    value is fitted with one exponential where it lies between the two
+    fractions of the step. The hold is counted from the instant at which
     a model that slews and then settles with that time constant would have
     started, so that the model meets the fitted tail at the sample instant.
     Times in ns, voltages in V.
@@ -55,8 +55,7 @@ def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
 
     offset = float(at(time, vdiff, [clocked[0]])[0])
     final = float(at(time, vdiff, [final_at])[0])
-    start = float(at(time, vdiff, [rises[3]])[0])
-    step = abs(final - start)
+    step = abs(final - offset)
     if step < 0.05:
         raise MeasureError(f"the held step is {step * 1e3:.1f} mV, too small to fit")
 
@@ -70,8 +69,14 @@ def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
         raise MeasureError("the settling error does not fall")
     tau = -1 / slope
 
-    rate = np.abs(np.gradient(vdiff[held], time[held]))
-    slew = float(rate.max())
+    # The switch edges kick the output away from its target first, so the
+    # rate is taken toward the final value, between 10 % and 90 % of the way.
+    progress = (vdiff[held] - offset) / (final - offset)
+    rate = np.gradient(vdiff[held], time[held]) * np.sign(final - offset)
+    middle = (progress > 0.1) & (progress < 0.9)
+    if np.count_nonzero(middle) < 3:
+        raise MeasureError("too few points between 10 % and 90 % of the step")
+    slew = float(rate[middle].max())
     linear = min(slew * tau, step)
     tail_start = (np.log(linear) - intercept) / slope
     begin = tail_start - (step - linear) / slew

@@ -100,6 +100,7 @@ def settle_record(tau=4e-9, slew=0.1e9, step=0.8, offset=3e-3, rises=4):
         error = np.where(after < slewing, step - slew * after,
                          linear * np.exp(-(after - slewing) / tau))
         vdiff = np.where(after >= 0, offset + step - error, offset)
+        vdiff -= np.where(after >= 0, 0.12 * np.clip(1 - after / 0.5e-9, 0, 1), 0)
     return time, vdiff, phi2
 
 
@@ -151,6 +152,7 @@ def test_deck_replacement_must_match():
         model_cal.signoff_deck(DECK, "h", "n", replace=((r"^\.param vstep=0\.3$", "", 1),))
     with pytest.raises(MeasureError):
         model_cal.signoff_deck(".lib x\n", "h", "n")
+    assert model_cal.signoff_deck("* title\nR1 a 0 1\n", "h", "n").startswith("* title\n.include h")
 
 
 def test_parameters_need_every_value(tmp_path):

@@ -133,6 +133,9 @@ module tb_cal_search;
     // Checks
     // -------------------------------------------------------------------------
 
+    // residue offset in back-end codes
+    real residue_offset = 37.0;
+
     task automatic run_case(string name, real balance, int avg_pins, real sigma,
                             real dither_codes, int seed, int expected);
         int         pairs;
@@ -150,6 +153,7 @@ module tb_cal_search;
         avg    = 4'(avg_pins);
         dither = dither_codes;
         stage.set_stage(balance, sigma, seed);
+        stage.model.offset = residue_offset * stage.VR / 8192.0;
         repeat (3) @(posedge clk);
         clear_runs();
         #30;
@@ -220,6 +224,12 @@ module tb_cal_search;
         run_case("b0.7",       0.7, 0, 0.0, 0.0, 1, 1);
         run_case("b62.3",     62.3, 0, 0.0, 0.0, 1, 62);
         run_case("b62.9",     62.9, 0, 0.0, 0.0, 1, 63);
+
+        // Half a code of residue offset, so that each word truncates apart
+        residue_offset = 37.5;
+        run_case("b16.6h",    16.6, 0, 0.0, 0.0, 1, 17);
+        run_case("b60.6h",    60.6, 0, 0.0, 0.0, 1, 61);
+        residue_offset = 37.0;
 
         // Beyond the ends of the range
         run_case("below",     -3.0, 0, 0.0, 0.0, 1, 0);
