@@ -15,7 +15,7 @@ COSIM_TOP     := rtl/cal_cosim.sv
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/cal_cosim.so
 COSIM_SHORT   := $(COSIM_DIR)/cal_cosim_short.so
-SHORT_WAIT    := 8
+SHORT_WAIT    := 2
 
 .PHONY: cosim logic-test
 
@@ -46,7 +46,7 @@ $(COSIM_LIB): $(COSIM_TOP) $(LOGIC_RTL)
 
 # The model's calibration testbench starts the transistor search from an
 # operating point, so the settling wait is cut to SHORT_WAIT cycles.
-$(COSIM_SHORT): $(COSIM_TOP) $(LOGIC_RTL)
+$(COSIM_SHORT): $(COSIM_TOP) $(LOGIC_RTL) mk/logic.mk
 	$(call vlnggen,vlnggen_short,-GWAIT=$(SHORT_WAIT))
 
 # ------------------------------------------------------------------------------

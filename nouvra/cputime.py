@@ -119,7 +119,8 @@ def fault_runs(data, runs):
             continue
         bench = row["figure"].split(".")[0]
         corners = row.get("corners") or [corner["name"] for corner in data["corner"]]
-        faults[name] = [run for run in runs if run.bench == bench and run.corner in corners and not run.samples]
+        faults[name] = [run for run in runs if run.bench == bench and not run.samples
+                        and (run.corner in corners or run.corner is None)]
     return faults
 
 

@@ -25,7 +25,7 @@ SINE_POINTS = 4096
 SINE_BIN = 1021
 SINE_AMPLITUDE = VR * 10 ** (-0.5 / 20)
 RATE = 10e6
-SEARCH_STOP_US = 4.5
+SEARCH_STOP_US = 3.5
 MODEL_SOURCES = ("rtl/cal_logic.sv", "model/stage_model.sv", "model/backend.sv", "model/tb_model.sv")
 PARAMETER_COUNT = 1 + 6 + 64 + 5
 
@@ -153,7 +153,7 @@ def transistor_search(runner, root, header, netlist, vdd):
 
     stage_cal is taken as it stands, with its supplies, references and bias
     at their final values from the start, the input held at VR/8, reset
-    released at 0.1 us and the logic built with a settling wait of 8 cycles
+    released at 0.1 us and the logic built with a settling wait of 2 cycles
     instead of 32. The run stops when done rises.
     """
     half = vdd / 2

@@ -113,6 +113,14 @@ def test_fault_on_a_row_of_every_corner(config, tmp_path):
     assert [run.corner for run in again] == ["tt", "ss_cold", "ff_cold"]
 
 
+def test_fault_on_a_bench_of_no_corner(config, tmp_path):
+    text = LIMITS + '\n[[spec]]\nname    = "failures"\nfigure  = "logic.failures"\ncorners = ["tt"]\n'
+    (tmp_path / "limits.toml").write_text(text)
+    (tmp_path / "stage.toml").write_text(CONFIG.replace("spec:power", "spec:failures"))
+    data = cputime.load(config)
+    assert cputime.fault_runs(data, cputime.plan(config, data))["short_bridge"] == [Run(config, "logic", None, 0)]
+
+
 def test_command_of_each_kind():
     nominal = cputime.command(Run("s.toml", "whole", "tt", 0), "out")
     assert nominal[-4:] == ["--corner", "tt", "--samples", "0"]
