@@ -145,6 +145,8 @@ model-cal: cosim layout
 	$(RECORD) head doc/runs/model_cal.md $@ "Stage model at tt" "$(MODEL_TEXT)"
 	$(RECORD) run doc/runs/model_cal.md "model_cal testbench, tt" $(MODEL_DIR)/signoff -- \
 	    $(SIGNOFF) sim $(CONFIG) model_cal --corner tt --out $(MODEL_DIR)/signoff
+	$(RECORD) logs doc/runs/model_cal.md "Figures and parameters of the model_cal run" \
+	    $(MODEL_DIR)/signoff/spec/model_cal command.log
 	$(RECORD) run doc/runs/model_cal.md "Model records" $(MODEL_DIR)/record -- \
 	    $(PYTHON) -m nouvra.model_cal record --seeds $(MODEL_SEEDS) --out $(MODEL_DIR) \
 	    --params $(MODEL_DIR)/signoff/spec/model_cal/tt/stage_params.txt

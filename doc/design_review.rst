@@ -123,8 +123,11 @@ C were found on the plan, cases F on the landed stage.
      - AVG[3:0] selects 1 to 256 pairs of conversions. The budget holds the
        reading noise as a fourth term, sigma 0.032 % at 16 pairs and 180 uV,
        0.008 % at 256 pairs. Silicon uses 256.
-     - Not built yet: the model's calibration over many noisy seeds, listed
-       in signoff/pending.
+     - make model-cal (doc/runs/model_cal.md, 2026-12-21 11:16): 200 noise
+       seeds on the model at tt with 141 uV input noise. At 16 pairs the
+       search ends on code 30 or 31 and the calibrated gain error spans
+       -0.044 % to +0.052 % (sigma 0.048 %), at 256 pairs the same two codes,
+       mostly 31. No seed exceeds 0.1 %.
    * - F1
      - stage_cal took 39 CPU minutes at tt in the make cputime record of
        2026-12-20, and the clean-clone CI run (.ci/run) of commit e7d31a7

@@ -80,7 +80,32 @@ The following table compares the extracted amplifier with its schematic at the f
 | noise input_uv (estimate from .noise) | 141 / 144 | 133 / 139 | 148 / 152 | 139 / 141 | at most 300 |
 | startup time_us | 1.00 / 1.00 | 1.10 / 1.00 | 1.00 / 1.00 | 1.10 / 1.00 | at most 2 |
 
-## 4 Set-up
+## 4 Stage model
+
+The stage model (`model/stage_model.sv`) is a real-number SystemVerilog module that converts once a clock period, as the transistor stage does. At the fall of CLK it adds a seeded Gaussian sample of the input-referred noise to the input, compares the sum with the six comparator thresholds, and forms the target residue gain(TRIM) (4 Vin - D VR) + offset, where D comes from FCODE while FORCE is high. The output then slews from zero until it lies within slew rate times tau of the target, and settles with one pole for the rest of the hold time. The 14-bit back-end (`model/backend.sv`) samples the residue at the rise of CLK with the transfer of the stage_cal back-end, and `rtl/cal_logic.sv` runs the search unchanged in Icarus (`model/tb_model.sv`).
+
+Every parameter is fitted from block testbenches that run at the same corner on the same netlists as the stage rows, never typed in. The following table lists them with the values of the model_cal run at tt recorded in `doc/runs/model_cal.md`.
+
+| Parameter | Testbench | tt |
+|---|---|---|
+| Comparator thresholds | `benches/subadc.sp`, ladder and six comparators, 0.5 mV ramp steps | -493.2, -296.0, -98.8, 98.0, 295.6, 493.1 mV |
+| Gain at each of the 64 trim codes | `benches/trim.sp` | 1.0302 at code 0 to 0.9698 at code 63 |
+| Residue offset | `benches/settle.sp`, third conversion of zero | 0.46 mV |
+| Time constant, slew rate, hold time | `benches/settle.sp` with a 0.8 V residue step | 4.06 ns, 101 V/us, 46.6 ns |
+| Input-referred noise, estimate from .noise | `benches/noise.sp` | 141 uV rms |
+
+The model_cal testbench (`python3 -m nouvra.model_cal bench`) runs those testbenches, calibrates the model with 16 pairs a comparison, converts a 4096-point sine at -0.5 dBFS with an ideal 10-bit back-end, and then runs the search on the whole stage with the logic in d_cosim. That search starts from an operating point with the settling wait of the logic cut from 32 to 2 cycles, and stops when done rises, because stage_cal already runs the start-up from zero supply. The testbench prints both trim codes, code_diff, sndr_db and every parameter with its unit. A planted fault, `tests/faults/trim_bits_crossed.patch`, crosses the two upper trim bits in the stage top. The trim testbench drives the MDAC directly and never sees it, so only the search on the whole stage moves, and model_agreement fails (17 codes apart at tt in a `signoff sim` of the patched copy).
+
+`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-21 11:16, commit 5de3bee). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
+
+| Pairs a comparison | Calibration time | Trim codes chosen | Calibrated gain error |
+|---|---|---|---|
+| 16 (AVG = 4) | 234 cycles, 23.4 us | 30 (89), 31 (111) | mean -0.001 %, sigma 0.048 %, -0.044 % to +0.052 % |
+| 256 (AVG = 8) | 3114 cycles, 311.4 us | 30 (38), 31 (162) | mean -0.025 %, sigma 0.038 %, -0.044 % to +0.052 % |
+
+The balance of the stage lies near code 30.5 at tt, so the noise of the reading decides between the two nearest codes, and both stay inside 0.1 %. The sine record at code 30 gives an SNDR of 61.06 dB against the 58 dB of the stretch row, close to the 61.5 dB of an ideal 10-bit converter at -0.5 dBFS.
+
+## 5 Set-up
 
 The project needs the `signoff` command of this machine, ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
@@ -91,7 +116,7 @@ make check
 
 `make check` builds the Verilator library of the calibration logic, runs the tests (`make test`, pytest), draws the amplifier (`make layout`) and then runs `signoff run signoff/amp.toml` and `signoff run signoff/stage1.toml`, so that every run judges the layout of its own commit. CI (`.ci/run`) runs the same target. Magic, KLayout with its Python module (`$PYTHON_EXE`) and netgen are needed for the layout.
 
-## 5 Make targets
+## 6 Make targets
 
 The targets are listed in the following table.
 
@@ -109,8 +134,9 @@ The targets are listed in the following table.
 | `make cputime` | CPU time of every bench at each corner and sample set, with the faults and the two-core estimate, recorded in doc/runs/cputime.txt |
 | `make layout` | draws the amplifier (layout/amp.tcl) into build/layout/amp.gds and renders doc/amp_layout.png |
 | `make pex` | extracts the amplifier (`signoff extract`), then runs stage_cal at tt on it and prints the trim code, gain error and peak residue error marked as extracted |
-| `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
+| `make model-cal` | model_cal testbench at tt, then the model over 200 noise seeds at 16 and 256 pairs and a 4096-point sine record, recorded in doc/runs/model_cal.md |
+| `make datasheet` | not built yet, listed in signoff/pending |
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 Cells are in `cells/`, benches in `benches/`, the layout script of the amplifier in `layout/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configurations (`stage1.toml` for the stage, `amp.toml` for the drawn amplifier) and the open items in `signoff/`. The planted faults are `tests/faults/pair_finger_swapped.patch` (layout), `tests/faults/one_unit_bridge.patch` (trim array) and `tests/faults/keep_wrong_side.patch` (calibration logic). Design notes on each failure met on the way are in `doc/notes/`, run records in `doc/runs/`, and the design review of the plan and of the landed stage is `doc/design_review.rst`.
