@@ -28,7 +28,7 @@ corner_ff := ff_cold
 include mk/logic.mk
 
 .PHONY: all test check typ corner trim-mismatch cal-mismatch input-step crossings cputime
-.PHONY: layout pex model-cal datasheet clean
+.PHONY: layout pex flow model-cal datasheet clean
 
 all: cosim
 
@@ -127,6 +127,13 @@ pex: cosim layout
 	$(SIGNOFF) extract $(AMP) amp
 	$(SIGNOFF) sim $(CONFIG) stage_cal --corner tt --out build/pex | tee build/pex.log
 	@$(PYTHON) -m nouvra.report build/pex.log
+
+# ------------------------------------------------------------------------------
+# Calibration logic through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+flow:
+	bash flow/cal_flow.sh
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
