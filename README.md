@@ -50,9 +50,9 @@ All figures in the following table come from the sign-off run of 2026-12-21 08:5
 | Gain error before calibration, 30 samples at tt | no limit | mean -0.146 %, sigma 0.025 % | measured, extracted |
 | Area of the drawn amplifier, CMFB and bias | no limit | 39,583 um2 | measured, layout |
 | Self-checking logic bench | 0 failures | 2 listed misses, no model yet | open (signoff/pending) |
-| Model against transistors, SNDR, logic flow | as specified | not built yet | open (signoff/pending) |
+| Model against transistors, SNDR | as specified | not built yet | open (signoff/pending) |
 
-Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`). `make cputime` of 2026-12-21 (`doc/runs/cputime.txt`) gives 11.8 to 13.3 CPU minutes for stage_cal at each corner and 89 CPU minutes for every bench, corner, sample set and the fault on a spec row, about 44 minutes of CI on two cores.
+Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. The calibration logic routes on sky130hd with no violations, and with a worst slack of 0.419 ns at the slow corner and 0.158 ns at the fast corner under a 5 % derate (`signoff sim signoff/stage1.toml cal_flow` on 2026-12-21). A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`). `make cputime` of 2026-12-21 (`doc/runs/cputime.txt`) gives 11.8 to 13.3 CPU minutes for stage_cal at each corner and 89 CPU minutes for every bench, corner, sample set and the fault on a spec row, about 44 minutes of CI on two cores.
 
 ## 3 Drawn amplifier
 
@@ -89,7 +89,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` builds the Verilator library of the calibration logic, runs the tests (`make test`, pytest), draws the amplifier (`make layout`) and then runs `signoff run signoff/amp.toml` and `signoff run signoff/stage1.toml`, so that every run judges the layout of its own commit. CI (`.ci/run`) runs the same target. Magic, KLayout with its Python module (`$PYTHON_EXE`) and netgen are needed for the layout.
+`make check` builds the Verilator library of the calibration logic, runs the tests (`make test`, pytest), draws the amplifier (`make layout`) and then runs `signoff run signoff/amp.toml` and `signoff run signoff/stage1.toml`, so that every run judges the layout of its own commit. CI (`.ci/run`) runs the same target. Magic, KLayout with its Python module (`$PYTHON_EXE`) and netgen are needed for the layout. `make flow` needs Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`.
 
 ## 5 Make targets
 
@@ -109,8 +109,9 @@ The targets are listed in the following table.
 | `make cputime` | CPU time of every bench at each corner and sample set, with the faults and the two-core estimate, recorded in doc/runs/cputime.txt |
 | `make layout` | draws the amplifier (layout/amp.tcl) into build/layout/amp.gds and renders doc/amp_layout.png |
 | `make pex` | extracts the amplifier (`signoff extract`), then runs stage_cal at tt on it and prints the trim code, gain error and peak residue error marked as extracted |
+| `make flow` | calibration logic through the OpenROAD flow on sky130hd to a routed layout, prints the router's violation count and the worst slack at the slow and fast Liberty corners (flow/cal_flow.sh) |
 | `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
 
 ## 6 Layout of the repository
 
-Cells are in `cells/`, benches in `benches/`, the layout script of the amplifier in `layout/`, the calibration logic in `rtl/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configurations (`stage1.toml` for the stage, `amp.toml` for the drawn amplifier) and the open items in `signoff/`. The planted faults are `tests/faults/pair_finger_swapped.patch` (layout) and `tests/faults/one_unit_bridge.patch` (trim array). Design notes on each failure met on the way are in `doc/notes/`, run records in `doc/runs/`, and the design review of the plan and of the landed stage is `doc/design_review.rst`.
+Cells are in `cells/`, benches in `benches/`, the layout script of the amplifier in `layout/`, the calibration logic in `rtl/` and its OpenROAD flow in `flow/`, the measurement code in `nouvra/` with its tests in `tests/`, and the sign-off configurations (`stage1.toml` for the stage, `amp.toml` for the drawn amplifier) and the open items in `signoff/`. The planted faults are `tests/faults/pair_finger_swapped.patch` (layout) and `tests/faults/one_unit_bridge.patch` (trim array). Design notes on each failure met on the way are in `doc/notes/`, run records in `doc/runs/`, and the design review of the plan and of the landed stage is `doc/design_review.rst`.
