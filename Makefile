@@ -28,7 +28,7 @@ corner_ff := ff_cold
 include mk/logic.mk
 
 .PHONY: all test check typ corner trim-mismatch cal-mismatch input-step crossings cputime
-.PHONY: layout pex model-cal datasheet clean
+.PHONY: layout pex flow model-cal datasheet clean
 
 all: cosim
 
@@ -150,6 +150,13 @@ model-cal: cosim layout
 	$(RECORD) run doc/runs/model_cal.md "Model records" $(MODEL_DIR)/record -- \
 	    $(PYTHON) -m nouvra.model_cal record --seeds $(MODEL_SEEDS) --out $(MODEL_DIR) \
 	    --params $(MODEL_DIR)/signoff/spec/model_cal/tt/stage_params.txt
+
+# ------------------------------------------------------------------------------
+# Calibration logic through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+flow:
+	bash flow/cal_flow.sh
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
