@@ -134,6 +134,8 @@ meas ac dm_ugf_hz when tdb=0 from=1e3
 meas ac dm_phase_deg find tph at=dm_ugf_hz
 let pm = 180 + dm_phase_deg
 let ugf = dm_ugf_hz / 1e6
+set wr_singlescale
+wrdata loop.dat tdb tph
 alter itp ac = 0
 alter itn ac = 0
 

@@ -110,6 +110,8 @@ let phase_ns = width * 1e9
 echo "error_mv = $&error"
 echo "residue_v = $&residue_final"
 echo "phi2_width_ns = $&phase_ns"
+set wr_singlescale
+wrdata settle.dat vdiff v(phi2)
 .endc
 
 .end
