@@ -28,7 +28,7 @@ corner_ff := ff_cold
 include mk/logic.mk
 
 .PHONY: all test check typ corner trim-mismatch cal-mismatch input-step crossings cputime
-.PHONY: layout pex model-cal datasheet clean
+.PHONY: layout pex model-cal datasheet signoff-record clean
 
 all: cosim
 
@@ -129,10 +129,43 @@ pex: cosim layout
 	@$(PYTHON) -m nouvra.report build/pex.log
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+RUNS           ?= build/signoff
+DATASHEET_RUNS := build/datasheet
+PLOT_BENCHES   := trim loop settle
+NO_MODEL       ?=
+
+# signoff sim at tt into build/datasheet/NAME, named by NAME.run beside it
+datasheet_command = $(SIGNOFF) sim $(CONFIG) $(2) --corner tt -j $(JOBS) --out $(DATASHEET_RUNS)/$(1)
+datasheet_sim = $(PYTHON) -m nouvra.run_record stamp $(DATASHEET_RUNS)/$(1) "$(datasheet_command)" && $(datasheet_command)
+
+signoff-record:
+	$(PYTHON) -m nouvra.run_record copy $(RUNS) stage1 amp --to doc/runs/signoff
+
+# The waveforms come from the last sign-off run where it wrote them. Only
+# what neither it nor an earlier datasheet run holds is simulated here.
+datasheet: cosim layout
+	missing=; \
+	for bench in $(PLOT_BENCHES); do \
+	    test -f $(RUNS)/stage1/spec/$$bench/tt/$$bench.dat \
+	        || test -f $(DATASHEET_RUNS)/short/spec/$$bench/tt/$$bench.dat || missing=1; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    $(call datasheet_sim,short,$(PLOT_BENCHES)); \
+	fi
+	test -f $(RUNS)/stage1/spec/stage_cal/tt/stage_cal.dat \
+	    || test -f $(DATASHEET_RUNS)/stage_cal/spec/stage_cal/tt/stage_cal.dat \
+	    || { $(call datasheet_sim,stage_cal,stage_cal); }
+	$(PYTHON) -m nouvra.datasheet --data $(RUNS)/stage1 $(DATASHEET_RUNS)/short $(DATASHEET_RUNS)/stage_cal \
+	    $(if $(NO_MODEL),--no-model)
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-model-cal datasheet:
+model-cal:
 	@echo "$@: not built yet, listed in signoff/pending"; exit 1
 
 clean:
