@@ -581,16 +581,17 @@ def netlist_of(rows_by_name, name):
 
 
 def corner_rows(values, names, rows_by_name):
-    """Value at each corner of every row that ran at all four."""
+    """Value at each corner of every row that ran at all four, with the statistic of a sample set."""
     found = {}
     for row in values:
-        if row["where"] in CORNERS:
-            found.setdefault(row["row"], {})[row["where"]] = row
+        corner, _, statistic = (part.strip() for part in row["where"].partition(","))
+        if corner in CORNERS:
+            found.setdefault((row["row"], statistic), {})[corner] = row
     rows = []
-    for name in names:
-        corners = found.get(name, {})
-        if set(corners) == set(CORNERS):
-            rows.append((rows_by_name[name]["about"], *(number(corners[corner]["value"]) for corner in CORNERS),
+    for (name, statistic), corners in found.items():
+        if name in names and set(corners) == set(CORNERS):
+            label = rows_by_name[name]["about"] + (f" ({statistic})" if statistic else "")
+            rows.append((label, *(number(corners[corner]["value"]) for corner in CORNERS),
                          corners["tt"]["unit"], netlist_of(rows_by_name, name)))
     return rows
 
@@ -604,6 +605,19 @@ def section_results(table_path, values_path, rows_by_name):
     names = row_names(table, rows_by_about, table_path)
     results = [(row["Row"], row["Limit"], row["Worst"], row["Unit"], row["Where"], netlist_of(rows_by_name, name),
                 row["Status"].replace(" on the schematic", "")) for row, name in zip(table, names)]
+    per_corner = corner_rows(values, names, rows_by_name)
+    if per_corner:
+        corner_text = f"""The rows that ran at all four corners have the values below.
+
+{markdown_table(("Row", *CORNERS, "Unit", "Netlist"), per_corner)}
+
+*Source: {values_path}, from the same run.*"""
+    else:
+        corner_text = f"No row of this run ran at all four corners ({values_path})."
+    if "not a sign-off" in line:
+        corner_text = ("This run is not a sign-off. `signoff sim` judges every row at each corner that it runs, "
+                       "including the rows that the specification states at tt alone and the mismatch rows, which a "
+                       "sign-off runs at tt only. Their worst can therefore lie at another corner. " + corner_text)
     return f"""## 6 Performance
 
 The table below gives every row of the stage with its limit from the specification and its worst value. The netlist column says what each row simulated. The amplifier is simulated as extracted from its layout, and the MDAC, comparators, ladder, dac_logic and clock generator on their schematics with estimated wire loads. Because those blocks are not drawn, signoff's status reads "on the schematic" for every row, which is left out here. The noise row is an estimate from .noise, since ngspice has no periodic noise analysis.
@@ -612,11 +626,7 @@ The table below gives every row of the stage with its limit from the specificati
 
 *Source: {table_path}. {line}*
 
-The rows that ran at all four corners have the values below.
-
-{markdown_table(("Row", *CORNERS, "Unit", "Netlist"), corner_rows(values, names, rows_by_name))}
-
-*Source: {values_path}, from the same run.*"""
+{corner_text}"""
 
 
 def section_amplifier(table_path, layout_png):
@@ -626,6 +636,8 @@ def section_amplifier(table_path, layout_png):
     drawn = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(layout_png)], capture_output=True, text=True)
     committed = f"committed in {drawn.stdout.strip()}" if drawn.stdout.strip() else "not committed"
     rows = [(row["Row"], row["Limit"], row["Worst"], row["Unit"], row["Where"], row["Status"]) for row in table]
+    area = "" if any(row["Row"].startswith("Area") for row in table) else \
+        " The copy holds no area row, because only `signoff run` measures the layout."
     return f"""## 9 Drawn amplifier
 
 The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by layout/amp.tcl from the kit's device generators. The input pair is 18 fingers of 5 um in ABBA order about the centre, with a dummy finger at each end. Every port is labelled on a vertical metal 3 trunk at the left. CMFB and CMGATE are the two ends of the wire to the M10 gates and must be joined, as they are in `stage1`.
@@ -634,7 +646,7 @@ The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by l
 
 *Figure 6. Layout of the amplifier. Netlist: layout. Run: make layout (layout/amp.tcl, rendered by layout/amp_png.py), {committed}.*
 
-The drawn amplifier's own rows are below.
+The drawn amplifier's own rows are below.{area}
 
 {markdown_table(("Row", "Limit", "Worst", "Unit", "Where", "Status"), rows)}
 

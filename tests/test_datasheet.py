@@ -36,6 +36,9 @@ def write_records(folder, values_rows):
 SETTLING_VALUES = ["settling,tt,0.0023,mV,schematic", "settling,ss_cold,0.0312,mV,schematic",
                    "settling,ss_hot,0.119,mV,schematic", "settling,ff_cold,0.0005,mV,schematic",
                    '"comparator_offset","tt, sigma of 30 samples",7.1781,mV,schematic']
+OFFSET_CORNERS = ['comparator_offset,"ss_cold, sigma of 30 samples",7.0511,mV,schematic',
+                  'comparator_offset,"ss_hot, sigma of 30 samples",7.3287,mV,schematic',
+                  'comparator_offset,"ff_cold, sigma of 30 samples",7.0672,mV,schematic']
 
 
 # ------------------------------------------------------------------------------
@@ -49,8 +52,22 @@ def test_results_give_the_expected_lines(tmp_path, at_root):
     assert f"| {SETTLING} | at most 0.5 | 0.119 | mV | ss_hot | extracted amplifier | met |" in lines
     assert f"| {OFFSET} | at most 12 | 7.1781 | mV | tt, sigma of 30 samples | schematic | met |" in lines
     assert f"| {SETTLING} | 0.0023 | 0.0312 | 0.119 | 0.0005 | mV | extracted amplifier |" in lines
-    assert not any(line.startswith(f"| {OFFSET} | 7.178") for line in lines)
+    assert not any(line.startswith(f"| {OFFSET} (sigma") for line in lines)
     assert RUN_LINE in text
+
+
+def test_sample_statistic_at_each_corner(tmp_path, at_root):
+    table, values = write_records(tmp_path, SETTLING_VALUES + OFFSET_CORNERS)
+    lines = datasheet.section_results(table, values, datasheet.limits("signoff/stage1.toml")).splitlines()
+    assert f"| {OFFSET} (sigma of 30 samples) | 7.178 | 7.051 | 7.329 | 7.067 | mV | schematic |" in lines
+
+
+def test_sim_run_is_said_to_be_no_sign_off(tmp_path, at_root):
+    table, values = write_records(tmp_path, SETTLING_VALUES)
+    for path in (table, values):
+        path.write_text(path.read_text().replace("a test run", "`signoff sim ...`, not a sign-off"))
+    text = datasheet.section_results(table, values, datasheet.limits("signoff/stage1.toml"))
+    assert "This run is not a sign-off." in text
 
 
 def test_row_missing_a_corner_is_left_out_of_the_corner_table(tmp_path, at_root):
