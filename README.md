@@ -30,7 +30,7 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-21 08:54 (`signoff run signoff/stage1.toml -j 6`, verdict SIGNOFF OPEN), recorded in `doc/runs/signoff_2026-12-21.md`. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` of the same day (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`).
+All figures in the following table come from the sign-off run of 2026-12-21 08:54 (`signoff run signoff/stage1.toml -j 6`, verdict SIGNOFF OPEN), recorded in `doc/runs/signoff_2026-12-21.md`. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` of the same day (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives the rows at each corner together with the pins, operating conditions, start-up, calibration time and typical curves of the stage.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
@@ -109,7 +109,9 @@ The targets are listed in the following table.
 | `make cputime` | CPU time of every bench at each corner and sample set, with the faults and the two-core estimate, recorded in doc/runs/cputime.txt |
 | `make layout` | draws the amplifier (layout/amp.tcl) into build/layout/amp.gds and renders doc/amp_layout.png |
 | `make pex` | extracts the amplifier (`signoff extract`), then runs stage_cal at tt on it and prints the trim code, gain error and peak residue error marked as extracted |
-| `make model-cal`, `make datasheet` | not built yet, listed in signoff/pending |
+| `make signoff-record` | copies spec/table.md and spec/values.csv of the last runs of stage1 and amp (build/signoff, or `RUNS=folder`) into doc/runs/signoff/, each under a line that names its run |
+| `make datasheet` | writes doc/datasheet.md and its plots from doc/runs/ and the tt waveforms of the last sign-off run, simulating at tt only the benches whose waveforms are missing. It needs the model's spectrum and record of `make model-cal`, or `NO_MODEL=1`, which writes the model section as not built |
+| `make model-cal` | not built yet, listed in signoff/pending |
 
 ## 6 Layout of the repository
 
