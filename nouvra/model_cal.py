@@ -121,10 +121,9 @@ def trim_gains(runner, root, header, netlist):
 def settle_parameters(runner, root, header, netlist, vdd):
     text = signoff_deck((root / "benches/settle.sp").read_text(), header, netlist, replace=(
         (r"^\.param vstep=0\.1$", f".param vstep={SETTLE_STEP}", 1),
-        (r"^\.endc$", "set wr_singlescale\nwrdata model_settle.dat vdiff v(phi2)\n.endc", 1),
     ))
-    runner.spice("settle", text, outputs=("model_settle.dat",))
-    data = read_columns(runner.folder / "model_settle.dat", ("time", "vdiff", "phi2"))
+    runner.spice("settle", text, outputs=("settle.dat",))
+    data = read_columns(runner.folder / "settle.dat", ("time", "vdiff", "phi2"))
     return model_fit.settling(data["time"], data["vdiff"], data["phi2"], vdd)
 
 
