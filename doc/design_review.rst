@@ -259,8 +259,10 @@ C were found on the plan, cases F on the landed stage.
        sampling instant, and the input bandwidth that follows.
      - make input-step at the four locked corners (doc/runs/input_step.md,
        2026-12-21): the worst sampled-input error is 0.55 mV at ss_cold, for
-       a 0.8 V step landing on mid-scale, with 6.1 ns of tracking lag. The
-       datasheet is not built yet (signoff/pending).
+       a 0.8 V step landing on mid-scale, with 6.1 ns of tracking lag.
+       doc/datasheet.md (section 5, make datasheet) gives the input
+       bandwidth of each corner from that record, 26 MHz at ss_cold, and a
+       slope below 0.26 mV/ns at the sampling instant for one 10-bit LSB.
 
 3 Checked and found sound
 =========================
