@@ -30,7 +30,7 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-21 08:54 (`signoff run signoff/stage1.toml -j 6`, verdict SIGNOFF OPEN), recorded in `doc/runs/signoff_2026-12-21.md`. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` of the same day (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives the rows at each corner together with the pins, operating conditions, start-up, calibration time and typical curves of the stage.
+All figures in the following table come from the sign-off run of 2026-12-21 that finished at 12:41 (`signoff run signoff/stage1.toml -j 5`, verdict SIGNOFF PASS, on commit 6c7898f), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Later commits added waveform files to the loop and settle testbenches, whose figures at tt came out the same in the datasheet run of 13:55, and changed only where model_cal reads the settle waveform. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
@@ -47,12 +47,17 @@ All figures in the following table come from the sign-off run of 2026-12-21 08:5
 | Smallest trim step | at least 0 % | 0.0930 % (ff_cold) | met, extracted |
 | Trim range up and down | at least 3 % | 3.110 % and 3.016 % (ff_cold) | met, extracted |
 | Start-up to output common mode within 10 mV of VCMO | at most 2 us | 1.10 us (ss_cold) | met, extracted |
+| Model trim code against the transistors' | within 1 code | 1 (tt and ss_cold), 0 (ss_hot and ff_cold) | met, model and extracted |
+| SNDR on the model, ideal back-end (stretch) | at least 58 dB | 61.06 dB (tt) | met, model |
+| Self-checking logic bench around the model | 0 failures | 0, with 2 listed misses | met, RTL |
+| Unknown outputs after reset in Icarus | 0 | 0 | met, RTL |
+| Routed logic, violations and slack with a 5 % derate | 0, at least 0 ns | 0; 0.419 ns slow, 0.158 ns fast | met, routed |
 | Gain error before calibration, 30 samples at tt | no limit | mean -0.146 %, sigma 0.025 % | measured, extracted |
 | Area of the drawn amplifier, CMFB and bias | no limit | 39,583 um2 | measured, layout |
-| Self-checking logic bench | 0 failures | 2 listed misses, no model yet | open (signoff/pending) |
-| Model against transistors, SNDR | as specified | not built yet | open (signoff/pending) |
 
-Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. The calibration logic routes on sky130hd with no violations, and with a worst slack of 0.419 ns at the slow corner and 0.158 ns at the fast corner under a 5 % derate (`signoff sim signoff/stage1.toml cal_flow` on 2026-12-21). A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`). `make cputime` of 2026-12-21 (`doc/runs/cputime.txt`) gives 11.8 to 13.3 CPU minutes for stage_cal at each corner and 89 CPU minutes for every bench, corner, sample set and the fault on a spec row, about 44 minutes of CI on two cores.
+The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, crossed trim bits by model_agreement, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 12:42 passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
+
+`make cputime` of 2026-12-21 13:11 (`doc/runs/cputime.txt`, seven runs at once) measured 241 CPU minutes for every bench, corner, sample set and fault, over the 180 minutes of the budget, and is listed in `signoff/pending`. The benches that were already there took 172.7 CPU minutes in it against 86.9 in the record of the morning, so the machine ran at about half that speed. The stage model adds 29.2 CPU minutes (model_cal at four corners), its fault as much again, and the flow 4.4.
 
 ## 3 Drawn amplifier
 

@@ -101,12 +101,12 @@ The table below gives every row of the stage with its limit from the specificati
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Gain error after calibration, ramp slope against 4, whole stage with the extracted amplifier | at least -0.1, at most 0.1 | -0.04734 | % | tt | extracted amplifier | met |
-| Peak residue error over the ramp after calibration, offset removed, differential at the output | at most 1.5 | 0.99064 | mV | ss_cold | extracted amplifier | met |
+| Peak residue error over the ramp after calibration, offset removed, differential at the output | at most 1.5 | 0.56706 | mV | tt | extracted amplifier | met |
 | Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | at most 0.5 | 0.119 | mV | ss_hot | extracted amplifier | met |
 | Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | extracted amplifier | met |
-| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.3287 | mV | ss_hot, sigma of 30 samples | schematic | met |
+| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.1781 | mV | tt, sigma of 30 samples | schematic | met |
 | Input-referred noise, sampled kT/C plus amplifier, differential rms, schematic, estimate from .noise | at most 300 | 147.52 | uV | ss_hot | extracted amplifier | met |
-| Power from the supply, references and bias input during conversion, transistors | at most 1.5 | 1.0522 | mW | ff_cold | extracted amplifier | met |
+| Power from the supply, references and bias input during conversion, transistors | at most 1.5 | 0.99768 | mW | tt | extracted amplifier | met |
 | Largest gain step between adjacent trim codes | at most 0.1 | 0.099115 | % | ss_cold | extracted amplifier | met |
 | Smallest gain step between adjacent trim codes, monotonic trim | at least 0 | 0.09303 | % | ff_cold | extracted amplifier | met |
 | Gain at trim code 0 above the untrimmed gain | at least 3 | 3.1101 | % | ff_cold | extracted amplifier | met |
@@ -115,40 +115,40 @@ The table below gives every row of the stage with its limit from the specificati
 | Ramp points reconstructed more than one 10-bit LSB off after calibration | at most 0 | 0 |  | tt | extracted amplifier | met |
 | Common-mode loop phase margin, worse of track and hold phases, extracted amplifier | at least 45 | 72.054 | deg | ss_cold | extracted amplifier | met |
 | Power-up to output common mode within 10 mV of its target, supply and bias ramped from zero | at most 2 | 1.0975 | us | ss_cold | extracted amplifier | met |
-| Failed checks of the self-checking bench around the stage model | at most 0 | 2 |  | tt | RTL in Icarus | missed |
+| Calibrated trim code, model against transistors | at most 1 | 1 | codes | tt | model | met |
+| Failed checks of the self-checking bench around the stage model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
+| Violations in the routed calibration logic | at most 0 | 0 |  | tt | routed logic | met |
+| Worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.419 | ns | tt | routed logic | met |
+| Worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.1582 | ns | tt | routed logic | met |
+| SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.056 | dB | tt | model | met (stretch) |
 | Gain error before calibration, mean over mismatch | no limit | -0.14578 | % | tt, mean of 30 samples | extracted amplifier | measured (stretch) |
 | Gain error before calibration, sigma over mismatch | no limit | 0.025472 | % | tt, sigma of 30 samples | extracted amplifier | measured (stretch) |
+| Area of the drawn amplifier core | no limit | 39583 | um2 | the bounding box of amp | layout | measured (stretch) |
 | Smaller non-overlap of phi1 and phi2 | at least 1 | 1.0666 | ns | ff_cold | schematic | met |
 | Larger non-overlap of phi1 and phi2 | at most 3 | 2.0751 | ns | ss_hot | schematic | met |
 | Fall of phi1e ahead of the fall of phi1 | at least 0.5 | 1.2215 | ns | ff_cold | schematic | met |
 | Switch codes or latched trim moving while phi2 is high, controls changed 0.2 ns after CLK rises | at most 0 | 0 |  | tt | schematic | met |
 
-*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/ds_sim/stage1/spec: `signoff sim signoff/stage1.toml settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race cal_logic stage_cal --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/ds_sim/stage1`, started 2026-12-21 10:23 UTC, commit c653518, not a sign-off.*
+*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
 
-This run is not a sign-off. `signoff sim` judges every row at each corner that it runs, including the rows that the specification states at tt alone and the mismatch rows, which a sign-off runs at tt only. Their worst can therefore lie at another corner. The rows that ran at all four corners have the values below.
+The rows that ran at all four corners have the values below.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | Gain error after calibration, ramp slope against 4, whole stage with the extracted amplifier | -0.04734 | -0.04009 | 0.01462 | 0.04688 | % | extracted amplifier |
-| Peak residue error over the ramp after calibration, offset removed, differential at the output | 0.5671 | 0.9906 | 0.6579 | 0.2655 | mV | extracted amplifier |
 | Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | 0.0023 | 0.0312 | 0.119 | 0.0005 | mV | extracted amplifier |
 | Hold-phase differential loop phase margin, extracted amplifier | 84.75 | 98.35 | 90.38 | 82.22 | deg | extracted amplifier |
-| Comparator offset sigma, untrimmed, schematic mismatch at typical (sigma of 30 samples) | 7.178 | 7.051 | 7.329 | 7.067 | mV | schematic |
 | Input-referred noise, sampled kT/C plus amplifier, differential rms, schematic, estimate from .noise | 140.8 | 133.1 | 147.5 | 139.1 | uV | extracted amplifier |
-| Power from the supply, references and bias input during conversion, transistors | 0.9977 | 0.9361 | 0.9438 | 1.052 | mW | extracted amplifier |
 | Largest gain step between adjacent trim codes | 0.09894 | 0.09911 | 0.0991 | 0.09874 | % | extracted amplifier |
 | Smallest gain step between adjacent trim codes, monotonic trim | 0.09321 | 0.09336 | 0.09334 | 0.09303 | % | extracted amplifier |
 | Gain at trim code 0 above the untrimmed gain | 3.117 | 3.122 | 3.121 | 3.11 | % | extracted amplifier |
 | Untrimmed gain above the gain at trim code 63 | 3.022 | 3.027 | 3.026 | 3.016 | % | extracted amplifier |
-| Ramp points reconstructed more than one 10-bit LSB off after calibration, typical | 0 | 0 | 0 | 0 |  | extracted amplifier |
 | Ramp points reconstructed more than one 10-bit LSB off after calibration | 0 | 0 | 0 | 0 |  | extracted amplifier |
 | Common-mode loop phase margin, worse of track and hold phases, extracted amplifier | 81.85 | 72.05 | 75.28 | 86.51 | deg | extracted amplifier |
 | Power-up to output common mode within 10 mV of its target, supply and bias ramped from zero | 0.9975 | 1.097 | 0.9975 | 1.097 | us | extracted amplifier |
-| Failed checks of the self-checking bench around the stage model | 2 | 2 | 2 | 2 |  | RTL in Icarus |
-| Unknown outputs after reset in Icarus | 0 | 0 | 0 | 0 |  | RTL in Icarus |
-| Gain error before calibration, mean over mismatch (mean of 30 samples) | -0.1458 | -0.2693 | -0.2427 | -0.1483 | % | extracted amplifier |
-| Gain error before calibration, sigma over mismatch (sigma of 30 samples) | 0.02547 | 0.04755 | 0.02582 | 0.02776 | % | extracted amplifier |
+| Calibrated trim code, model against transistors | 1 | 1 | 0 | 0 | codes | model |
+| SNDR of a long sine record on the model with an ideal back-end | 61.06 | 61.07 | 61.06 | 61.07 | dB | model |
 | Smaller non-overlap of phi1 and phi2 | 1.48 | 1.833 | 2.073 | 1.067 | ns | schematic |
 | Larger non-overlap of phi1 and phi2 | 1.49 | 1.867 | 2.075 | 1.079 | ns | schematic |
 | Fall of phi1e ahead of the fall of phi1 | 1.615 | 2.009 | 2.113 | 1.222 | ns | schematic |
@@ -162,23 +162,34 @@ The curves below are at tt. Each caption names the netlist and the run that made
 
 ![Figure 1](datasheet_residue.png)
 
-*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: `signoff sim signoff/stage1.toml settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race cal_logic stage_cal --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/ds_sim/stage1`, started 2026-12-21 10:23 UTC, commit c653518, not a sign-off.*
+*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
 
 ![Figure 2](datasheet_trim.png)
 
-*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: `signoff sim signoff/stage1.toml settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race cal_logic stage_cal --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/ds_sim/stage1`, started 2026-12-21 10:23 UTC, commit c653518, not a sign-off.*
+*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
 
 ![Figure 3](datasheet_loop.png)
 
-*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: `signoff sim signoff/stage1.toml settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race cal_logic stage_cal --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/ds_sim/stage1`, started 2026-12-21 10:23 UTC, commit c653518, not a sign-off.*
+*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 3 --out build/datasheet/short`, started 2026-12-21 13:47 UTC, commit 282322c with uncommitted changes, not a sign-off.*
 
 ![Figure 4](datasheet_settle.png)
 
-*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: `signoff sim signoff/stage1.toml settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race cal_logic stage_cal --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/ds_sim/stage1`, started 2026-12-21 10:23 UTC, commit c653518, not a sign-off.*
+*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 3 --out build/datasheet/short`, started 2026-12-21 13:47 UTC, commit 282322c with uncommitted changes, not a sign-off.*
 
 ## 8 Stage model
 
-The real-number model of the stage and its make model-cal target are not built yet, as listed in signoff/pending. This datasheet was written without them and gives no model figure.
+The real-number model of the stage takes its gain, offset, settling and noise from the block testbenches at each corner. Its rows are below.
+
+| Row | Limit | Worst | Unit | Status |
+|---|---|---|---|---|
+| Calibrated trim code, model against transistors | at most 1 | 1 | codes | met on the schematic |
+| SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.056 | dB | met on the schematic (stretch) |
+
+*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
+
+![Figure 5](datasheet_spectrum.png)
+
+*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-21 11:16 UTC, commit 5de3bee. (doc/runs/model_cal.md).*
 
 ## 9 Drawn amplifier
 
@@ -188,10 +199,11 @@ The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by l
 
 *Figure 6. Layout of the amplifier. Netlist: layout. Run: make layout (layout/amp.tcl, rendered by layout/amp_png.py), committed in 65ff2c5.*
 
-The drawn amplifier's own rows are below. The copy holds no area row, because only `signoff run` measures the layout.
+The drawn amplifier's own rows are below.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | met |
+| Area of the drawn amplifier, CMFB and bias | no limit | 39583 | um2 | the bounding box of amp | measured (stretch) |
 
-*Source: doc/runs/signoff/amp/table.md. Copied by make signoff-record from build/ds_sim/amp/spec: `signoff sim signoff/amp.toml loop --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/ds_sim/amp`, started 2026-12-21 12:51 UTC, commit 8722086 with uncommitted changes, not a sign-off.*
+*Source: doc/runs/signoff/amp/table.md. Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-21 12:42 UTC, 2 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
