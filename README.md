@@ -30,7 +30,7 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-21 that finished at 12:41 (`signoff run signoff/stage1.toml -j 5`, verdict SIGNOFF PASS, on commit 6c7898f), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Later commits added waveform files to the loop and settle testbenches, whose figures at tt came out the same in the datasheet run of 13:55, and changed only where model_cal reads the settle waveform. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
+All figures in the following table come from the sign-off run of 2026-12-21 that finished at 12:41 (`signoff run signoff/stage1.toml -j 5`, verdict SIGNOFF PASS, on commit 6c7898f), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Later commits added waveform files to the loop and settle testbenches, whose figures at tt came out the same in the datasheet run of 13:47, and changed only where model_cal reads the settle waveform. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
