@@ -77,12 +77,12 @@ let vcm    = 0.9
 let vth    = 0.1
 let vth5   = 0.5
 let span   = 0.04
-let step   = 0.2e-3
+let step   = 0.5e-3
 let period = 100e-9
 let tramp  = 2 * span / step * period
 
 * Ramp run
-* Each input rises 40 mV either side of its threshold at 0.2 mV a clock
+* Each input rises 40 mV either side of its threshold at 0.5 mV a clock
 * period, and each rising clock edge decides on the input of that instant.
 let pa  = vcm + (vth - span) / 2
 let pb  = vcm + (vth + span) / 2

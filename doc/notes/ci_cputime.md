@@ -1,0 +1,18 @@
+# CPU time of the whole of CI
+
+`make cputime` of 2026-12-21 13:11 (doc/runs/cputime.txt of that day, 7 runs at once) measured 241 CPU minutes against the budget of 180. The machine ran the same benches at about half the speed of the record committed in e060cc6, where they took 86.9 CPU minutes, so a slow machine alone put the whole of CI over budget.
+
+## Cause
+
+The comparator offset row takes 30 mismatch samples, and each sample ramped its input 40 mV either side of the threshold at 0.2 mV a clock period: 400 periods, 40 us of transient. That one bench took 27.4 of the 241 CPU minutes.
+
+## Fix
+
+The ramp now rises 0.5 mV a period (160 periods, 16 us). The flip is taken at the middle of the step, so the quantisation error is uniform over +-0.25 mV, 0.14 mV rms, which adds less than 0.01 mV in quadrature to a sigma of 7 mV. At tt, `signoff sim signoff/stage1.toml comp_offset --corner tt` on 2026-12-21:
+
+| Step | Nominal offset_mv | Sigma of 30 samples | CPU of one sample |
+|---|---|---|---|
+| 0.2 mV | -4.77 | 7.18 (sign-off run of 12:41) | 37.6 s |
+| 0.5 mV | -4.96 | 7.21 | 13.6 s |
+
+The nominal offsets differ by 0.19 mV, inside the 0.25 mV half step.
