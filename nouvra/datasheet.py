@@ -17,7 +17,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import ramp, trim
+from . import cputime, ramp, trim
 from .noise import logged_value
 from .run_record import describe
 from .waveform import MeasureError, read_columns
@@ -146,18 +146,12 @@ def bench_lines(path, bench):
 
 def limits(config):
     """Name, bench and description of every row of a configuration and the files it includes."""
-    rows, todo = {}, [Path(config)]
-    while todo:
-        path = todo.pop()
-        try:
-            settings = tomllib.loads(read_text(path))
-        except tomllib.TOMLDecodeError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        included = settings.get("include", [])
-        todo += [Path(name) for name in ([included] if isinstance(included, str) else included)]
-        for spec in settings.get("spec", []):
-            rows[spec["name"]] = {"bench": spec["figure"].split(".")[0], "about": spec.get("about", spec["name"])}
-    return rows
+    try:
+        settings = cputime.load(config)
+    except cputime.PlanError as error:
+        raise MeasureError(str(error)) from None
+    return {spec["name"]: {"bench": spec["figure"].split(".")[0], "about": spec.get("about", spec["name"])}
+            for spec in settings.get("spec", [])}
 
 
 # ------------------------------------------------------------------------------

@@ -57,7 +57,7 @@ All figures in the following table come from the sign-off run of 2026-12-21 that
 
 The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, crossed trim bits by model_agreement, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 12:42 passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
 
-`make cputime` of 2026-12-21 13:11 (`doc/runs/cputime.txt`, seven runs at once) measured 241 CPU minutes for every bench, corner, sample set and fault, over the 180 minutes of the budget, and is listed in `signoff/pending`. The benches that were already there took 172.7 CPU minutes in it against 86.9 in the record of the morning, so the machine ran at about half that speed. The stage model adds 29.2 CPU minutes (model_cal at four corners), its fault as much again, and the flow 4.4.
+`make cputime` of 2026-12-21 16:14 on commit d6fe17c (`doc/runs/cputime.txt`, eight runs at once) measured 123.1 CPU minutes for every bench, corner, sample set and fault, within the 180 minutes of the budget, with a two-core estimate of 62 minutes. stage_cal takes 53.3 of them, model_cal at four corners 14.9, the crossed-trim-bits fault that reruns it as much again, and the comparator offset row 8.5 since its ramp step went from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The record of 13:11 the same day measured 241 CPU minutes with the 0.2 mV step, on a machine that ran the same benches at about half this speed.
 
 ## 3 Drawn amplifier
 

@@ -16,3 +16,5 @@ The ramp now rises 0.5 mV a period (160 periods, 16 us). The flip is taken at th
 | 0.5 mV | -4.96 | 7.21 | 13.6 s |
 
 The nominal offsets differ by 0.19 mV, inside the 0.25 mV half step.
+
+`make cputime` of 2026-12-21 16:14 on commit d6fe17c, eight runs at once, measured 123.1 CPU minutes in all, 8.5 of them for the comparator offset row, with a two-core estimate of 62 minutes. The machine ran at the speed of the record in e060cc6 again; at the speed of 13:11 the same runs would take about 240 CPU minutes, of which stage_cal at four corners would be about 105.
