@@ -116,6 +116,12 @@ cputime: cosim layout
 
 # Magic returns 0 after a script error, so the GDS is removed first and must
 # be there afterwards.
+# The records below take a GDS that is already built as it is: Magic stamps
+# each GDS with its time, so a rebuild would read as a changed input of the
+# sign-off run that they name.
+build/layout/amp.gds: layout/amp.tcl
+	$(MAKE) layout
+
 layout:
 	rm -f build/layout/amp.gds
 	mkdir -p build/layout
@@ -141,7 +147,7 @@ parameters: calibration over $(MODEL_SEEDS) noise seeds with 16 and with 256 pai
 error of each chosen code from a noiseless ramp on the model, and a 4096-point sine record with \
 an ideal 10-bit back-end.
 
-model-cal: cosim layout
+model-cal: cosim build/layout/amp.gds
 	$(RECORD) head doc/runs/model_cal.md $@ "Stage model at tt" "$(MODEL_TEXT)"
 	$(RECORD) run doc/runs/model_cal.md "model_cal testbench, tt" $(MODEL_DIR)/signoff -- \
 	    $(SIGNOFF) sim $(CONFIG) model_cal --corner tt --out $(MODEL_DIR)/signoff
@@ -176,7 +182,7 @@ signoff-record:
 
 # The waveforms come from the last sign-off run where it wrote them. Only
 # what neither it nor an earlier datasheet run holds is simulated here.
-datasheet: cosim layout
+datasheet: cosim build/layout/amp.gds
 	missing=; \
 	for bench in $(PLOT_BENCHES); do \
 	    test -f $(RUNS)/stage1/spec/$$bench/tt/$$bench.dat \

@@ -23,7 +23,8 @@ head)
     [ $# -eq 4 ] || usage
     file=$1 target=$2 title=$3 text=$4
     commit=$(git rev-parse --short HEAD 2>/dev/null || echo "unknown")
-    changes=$(git status --porcelain --untracked-files=no 2>/dev/null | wc -l)
+    # doc/ holds the records and the datasheet, which no simulation reads
+    changes=$(git status --porcelain --untracked-files=no -- . ':(exclude)doc' 2>/dev/null | wc -l)
     [ "$changes" -eq 0 ] || commit="$commit with uncommitted changes"
     {
         echo "# $title"
@@ -59,11 +60,16 @@ run)
         echo '```text'
         cat "$out.log"
         echo '```'
+        # A table of a header and its rule only means the run judged no rows.
         if [ -f "$out/spec/table.md" ]; then
             echo
-            echo "Table of rows written by the same run (spec/table.md):"
-            echo
-            cat "$out/spec/table.md"
+            if [ "$(grep -c '^|' "$out/spec/table.md")" -gt 2 ]; then
+                echo "Table of rows written by the same run (spec/table.md):"
+                echo
+                cat "$out/spec/table.md"
+            else
+                echo "The run judged no rows: its spec/table.md holds only the header."
+            fi
         fi
     } >> "$file"
     exit $status

@@ -20,10 +20,14 @@ FILES = ("table.md", "values.csv")
 # ------------------------------------------------------------------------------
 
 def commit(root="."):
-    """Short commit of the checkout, marked when tracked files are changed."""
+    """Short commit of the checkout, marked when tracked files are changed.
+
+    Files under doc/ are left out: they hold the records and the datasheet,
+    which the runs write and no simulation reads.
+    """
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"], cwd=root,
                                 capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return "unknown commit"
@@ -93,20 +97,34 @@ def describe(folder, root="."):
 
 def copy_tables(folder, destination, root="."):
     """Copy spec/table.md and spec/values.csv under a first line that names the run."""
-    folder, destination = Path(folder), Path(destination)
-    sources = [folder / "spec" / name for name in FILES]
-    absent = [str(path) for path in sources if not path.is_file()]
-    if absent:
-        raise MeasureError(f"no {', '.join(absent)}: run signoff first")
-    line = f"Copied by make signoff-record from {folder / 'spec'}: {describe(folder, root)}."
-    destination.mkdir(parents=True, exist_ok=True)
-    for source in sources:
-        text = source.read_text()
-        if not text.strip():
-            raise MeasureError(f"{source} is empty")
-        head = f"# {line}\n" if source.suffix == ".csv" else f"{line}\n\n"
-        (destination / source.name).write_text(head + text)
-    return line
+    return copy_runs([(folder, destination)], root)[0]
+
+
+def copy_runs(pairs, root="."):
+    """Copy the tables of several runs, each (folder, destination).
+
+    Every run is read and named before any copy is written, so that the copies
+    of one run do not make the checkout look changed to the next one.
+    """
+    planned = []
+    for folder, destination in pairs:
+        folder, destination = Path(folder), Path(destination)
+        sources = [folder / "spec" / name for name in FILES]
+        absent = [str(path) for path in sources if not path.is_file()]
+        if absent:
+            raise MeasureError(f"no {', '.join(absent)}: run signoff first")
+        texts = [source.read_text() for source in sources]
+        for source, text in zip(sources, texts):
+            if not text.strip():
+                raise MeasureError(f"{source} is empty")
+        line = f"Copied by make signoff-record from {folder / 'spec'}: {describe(folder, root)}."
+        planned.append((line, destination, sources, texts))
+    for line, destination, sources, texts in planned:
+        destination.mkdir(parents=True, exist_ok=True)
+        for source, text in zip(sources, texts):
+            head = f"# {line}\n" if source.suffix == ".csv" else f"{line}\n\n"
+            (destination / source.name).write_text(head + text)
+    return [line for line, *_ in planned]
 
 
 def write_stamp(folder, command, root="."):
@@ -133,8 +151,9 @@ def main(argv=None):
     try:
         if args.action == "stamp":
             write_stamp(args.folder, args.command)
-        for name in args.names if args.action == "copy" else []:
-            print(copy_tables(Path(args.runs) / name, Path(args.to) / name))
+        if args.action == "copy":
+            pairs = [(Path(args.runs) / name, Path(args.to) / name) for name in args.names]
+            print("\n".join(copy_runs(pairs)))
     except (MeasureError, OSError) as error:
         print(f"run_record: {error}", file=sys.stderr)
         return 1

@@ -277,7 +277,7 @@ def test_missing_model_files_fail(tmp_path, at_root):
 
 def test_model_section_can_be_left_out():
     text = datasheet.section_model("table.md", {}, "absent.csv", "absent.md", "spectrum.png", skip=True)
-    assert "not built yet" in text and "Figure" not in text
+    assert "NO_MODEL=1" in text and "Figure" not in text
 
 
 # ------------------------------------------------------------------------------

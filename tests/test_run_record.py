@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import subprocess
 
 import pytest
 
@@ -86,3 +87,48 @@ def test_empty_table_fails(tmp_path):
     (folder / "spec" / "table.md").write_text("\n")
     with pytest.raises(MeasureError, match="empty"):
         run_record.copy_tables(folder, tmp_path / "doc" / "stage1", root=tmp_path)
+
+
+def git_checkout(tmp_path, files):
+    """A repository in tmp_path holding these files, committed."""
+    git = lambda *args: subprocess.run(["git", "-C", str(tmp_path), *args], check=True, capture_output=True)
+    for name, text in files.items():
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    git("init", "-q")
+    git("add", *files)
+    git("-c", "user.name=t", "-c", "user.email=t@t", "commit", "-q", "-m", "files")
+
+
+def test_second_copy_sees_the_checkout_as_the_run_left_it(tmp_path):
+    first = run_folder(tmp_path, {"verdict": "PASS", "inputs": {}})
+    second = tmp_path / "build" / "signoff" / "amp"
+    (second / "spec").mkdir(parents=True)
+    (second / "spec" / "table.md").write_text(TABLE)
+    (second / "spec" / "values.csv").write_text(VALUES)
+    (second / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {}}))
+    # copies outside doc/, so that they count as changes of the checkout
+    git_checkout(tmp_path, {f"records/{name}/{file}": "old\n" for name in ("stage1", "amp")
+                            for file in ("table.md", "values.csv")})
+    lines = run_record.copy_runs([(first, tmp_path / "records" / "stage1"), (second, tmp_path / "records" / "amp")],
+                                 root=tmp_path)
+    assert len(lines) == 2
+    assert all("uncommitted" not in line for line in lines)
+    assert (tmp_path / "records" / "amp" / "table.md").read_text().startswith(lines[1])
+    assert "uncommitted" in run_record.commit(tmp_path)
+
+
+def test_changes_under_doc_leave_the_commit_unmarked(tmp_path):
+    git_checkout(tmp_path, {"doc/datasheet.md": "old\n", "benches/trim.sp": "* trim\n"})
+    (tmp_path / "doc" / "datasheet.md").write_text("new\n")
+    assert "uncommitted" not in run_record.commit(tmp_path)
+    (tmp_path / "benches" / "trim.sp").write_text("* trim changed\n")
+    assert run_record.commit(tmp_path).endswith("with uncommitted changes")
+
+
+def test_one_missing_run_writes_no_copy(tmp_path):
+    first = run_folder(tmp_path, {"verdict": "PASS", "inputs": {}})
+    with pytest.raises(MeasureError, match="run signoff first"):
+        run_record.copy_runs([(first, tmp_path / "doc" / "stage1"),
+                              (tmp_path / "build" / "signoff" / "amp", tmp_path / "doc" / "amp")], root=tmp_path)
+    assert not (tmp_path / "doc" / "stage1").exists()
