@@ -30,7 +30,7 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-21 that finished at 12:41 (`signoff run signoff/stage1.toml -j 5`, verdict SIGNOFF PASS, on commit 6c7898f), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Later commits added waveform files to the loop and settle testbenches, whose figures at tt came out the same in the datasheet run of 13:47, and changed only where model_cal reads the settle waveform. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
+All figures in the following table come from the sign-off run of 2026-12-21 that finished at 16:43 (`signoff run signoff/stage1.toml` in `.ci/run` on a clean clone of commit ef907a5, verdict SIGNOFF PASS), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Against the run of 12:41 the same day on commit 6c7898f, only the comparator offset sigma moved, from 7.18 to 7.21 mV, with the ramp step of that bench raised from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
@@ -40,7 +40,7 @@ All figures in the following table come from the sign-off run of 2026-12-21 that
 | Residue settling error, 0.4 V step | at most 0.5 mV | 0.119 mV (ss_hot) | met, extracted |
 | Differential loop phase margin, hold | at least 60 deg | 82.2 deg (ff_cold) | met, extracted |
 | Common-mode loop phase margin, worse phase | at least 45 deg | 72.1 deg (ss_cold) | met, extracted |
-| Comparator offset sigma, outer comparator, 30 samples at tt | at most 12 mV | 7.18 mV | met, schematic |
+| Comparator offset sigma, outer comparator, 30 samples at tt | at most 12 mV | 7.21 mV | met, schematic |
 | Input-referred noise, estimate from .noise | at most 300 uV | 148 uV (ss_hot) | met, extracted |
 | Power, tt | at most 1.5 mW | 0.998 mW | met, extracted |
 | Largest trim step | at most 0.1 % | 0.0991 % (ss_cold); 0.0998 % worst of 30 mismatch samples at ss_cold, 0.0996 % at tt | met, extracted |
@@ -142,7 +142,7 @@ The targets are listed in the following table.
 | `make flow` | calibration logic through the OpenROAD flow on sky130hd to a routed layout, prints the router's violation count and the worst slack at the slow and fast Liberty corners (flow/cal_flow.sh) |
 | `make model-cal` | model_cal testbench at tt, then the model over 200 noise seeds at 16 and 256 pairs and a 4096-point sine record, recorded in doc/runs/model_cal.md |
 | `make signoff-record` | copies spec/table.md and spec/values.csv of the last runs of stage1 and amp (build/signoff, or `RUNS=folder`) into doc/runs/signoff/, each under a line that names its run |
-| `make datasheet` | writes doc/datasheet.md and its plots from doc/runs/ and the tt waveforms of the last sign-off run, simulating at tt only the benches whose waveforms are missing. It runs `make model-cal` first when the model spectrum is missing, unless `NO_MODEL=1`, which writes the model section as not built |
+| `make datasheet` | writes doc/datasheet.md and its plots from doc/runs/ and the tt waveforms of the last sign-off run, simulating at tt only the benches whose waveforms are missing. It runs `make model-cal` first when the model spectrum is missing, unless `NO_MODEL=1`, which writes the model section without figures |
 
 ## 7 Layout of the repository
 
