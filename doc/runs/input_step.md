@@ -2,12 +2,12 @@
 
 The input_step deck (benches/input_step.toml) at the four locked corners: the whole stage converting a new column level every cycle, with full-scale steps both ways.
 
-Written by `make input-step` (mk/record.sh) on 2026-12-21 08:36 UTC, commit acd7aed.
+Written by `make input-step` (mk/record.sh) on 2026-12-21 16:55 UTC, commit 1af1d70.
 Generated file: edit the make target, not this file.
 
 ## input_step, locked corners
 
-Command `signoff sim benches/input_step.toml input_step --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/input_step`, started 2026-12-21 08:36 UTC, exit status 0.
+Command `signoff sim benches/input_step.toml input_step --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/input_step`, started 2026-12-21 16:55 UTC, exit status 0.
 
 ```text
 input_step tt: sample_error_mv=0.009502, worst_step_v=1.6, worst_level_v=0.8, still_error_mv=8.3204e-05, track_lag_ns=2.2091, word_errors=0, conversions=12
@@ -17,7 +17,4 @@ input_step ff_cold: sample_error_mv=0.0072714, worst_step_v=1.6, worst_level_v=0
 Not a sign-off. Schematic of clkgen, ladder, comparator, dac_logic, mdac; runs in build/input_step/spec
 ```
 
-Table of rows written by the same run (spec/table.md):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
+The run judged no rows: its spec/table.md holds only the header.
