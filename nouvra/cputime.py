@@ -107,11 +107,18 @@ def command(run, out):
 
 
 def fault_runs(data, runs):
-    """The timed runs that each [[fault]] on a spec row repeats, by fault; None where it is not a row."""
+    """What each [[fault]] repeats, by fault.
+
+    A list of the timed runs of the spec row that it fails, the command
+    itself for a fault with its own command, or None for any other check.
+    """
     rows = {row.get("name"): row for row in data.get("spec", [])}
     faults = {}
     for fault in data.get("fault", []):
         name = fault.get("name") or Path(fault.get("patch", "unnamed")).stem
+        if "command" in fault:
+            faults[name] = fault["command"]
+            continue
         fails = fault.get("fails", "")
         row = rows.get(fails[len("spec:"):]) if fails.startswith("spec:") else None
         if row is None:
@@ -179,10 +186,18 @@ def main(argv=None):
     timed_runs = dict(zip(runs, seconds))
     repeated = []
     print()
-    print(f"{'fault, from its row runs':<28} {'cpu_min':>9}")
+    print(f"{'fault, from what it reruns':<28} {'cpu_min':>9}")
     for name, again in faults.items():
         if again is None:
             print(f"{name:<28} {'not timed':>9}  (a drawn check, not a spec row)")
+            continue
+        if isinstance(again, str):
+            # signoff runs an own command on a clean copy and on the patched
+            # one; the patched run is taken to cost what the clean one does
+            value, code = timed(["bash", "-c", again])
+            repeated += [value, value]
+            flag = f", exit {code} on this checkout" if code else ""
+            print(f"{name:<28} {2 * value / 60:9.1f}  (own command, timed once here and counted twice{flag})")
             continue
         repeated += [timed_runs[run] for run in again]
         print(f"{name:<28} {sum(timed_runs[run] for run in again) / 60:9.1f}")

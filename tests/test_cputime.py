@@ -121,6 +121,16 @@ def test_fault_on_a_bench_of_no_corner(config, tmp_path):
     assert cputime.fault_runs(data, cputime.plan(config, data))["short_bridge"] == [Run(config, "logic", None, 0)]
 
 
+def test_fault_with_its_own_command_gives_the_command(config, tmp_path):
+    text = CONFIG + '\n[[fault]]\nname    = "model_moved"\npatch   = "tests/faults/m.patch"\n' \
+                    'command = "python3 -m check --corner tt"\nsays    = "moved"\n'
+    (tmp_path / "stage.toml").write_text(text)
+    data = cputime.load(config)
+    faults = cputime.fault_runs(data, cputime.plan(config, data))
+    assert faults["model_moved"] == "python3 -m check --corner tt"
+    assert faults["swapped_finger"] is None and len(faults["short_bridge"]) == 1
+
+
 def test_command_of_each_kind():
     nominal = cputime.command(Run("s.toml", "whole", "tt", 0), "out")
     assert nominal[-4:] == ["--corner", "tt", "--samples", "0"]

@@ -18,3 +18,9 @@ The ramp now rises 0.5 mV a period (160 periods, 16 us). The flip is taken at th
 The nominal offsets differ by 0.19 mV, inside the 0.25 mV half step.
 
 `make cputime` of 2026-12-21 16:14 on commit d6fe17c, eight runs at once, measured 123.1 CPU minutes in all, 8.5 of them for the comparator offset row, with a two-core estimate of 62 minutes. The machine ran at the speed of the record in e060cc6 again; at the speed of 13:11 the same runs would take about 240 CPU minutes, of which stage_cal at four corners would be about 105.
+
+## Wall time of the faults check
+
+`.ci/run` on clean clones took 23:23 on ef907a5 (16:19) and 31:09 on 4d00b10 (17:08) with the same benches, 7473 and 9520 user CPU seconds: the machine had slowed again by about a quarter. In the second run the spec group took 1145 s and the faults 666 s. The fault that crossed two trim bits in the stage top failed model_agreement, so signoff reran model_cal at all four corners, and it ran them two at a time (each of the three faults of the stage gets two of the eight cores): two rounds of about 5.3 minutes.
+
+That fault is replaced by `tests/faults/sample_cap_quarter.patch`, a slip in a block that the trim testbench feeds into the model: one sampling capacitor of each MDAC side drawn as the 8-unit array. Its own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt once and judges the gain error at the model's calibrated code against the gain_error row. Signoff runs it on a clean copy and on the patched one at the same time, so the faults check takes one round. In a patched copy on 2026-12-21 the command printed a gain error of -74.24 % and failed, in 4 minutes, with model_agreement met at 0 codes, since the transistors' search sees the same capacitor. model_agreement is still judged at every corner in the spec group; it no longer has a planted fault of its own.
