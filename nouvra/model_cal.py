@@ -26,6 +26,9 @@ SINE_BIN = 1021
 SINE_AMPLITUDE = VR * 10 ** (-0.5 / 20)
 RATE = 10e6
 SEARCH_STOP_US = 3.5
+# Set to 1 by nouvra.model_check, which judges the model's own figures only:
+# the testbench then leaves out the search on the whole stage and says so.
+MODEL_ONLY = "NOUVRA_MODEL_ONLY"
 MODEL_SOURCES = ("rtl/cal_logic.sv", "model/stage_model.sv", "model/backend.sv", "model/tb_model.sv")
 PARAMETER_COUNT = 1 + 6 + 64 + 5
 
@@ -285,16 +288,22 @@ def bench(args):
     errors = gain_error_by_code(runner, "stage_params.txt")
     record = sine_record(runner, "stage_params.txt", model_trim)
     sndr = spectrum.sndr_db(record, SINE_BIN)
-    transistor_trim, done_us = transistor_search(runner, root, header, netlist, vdd)
+    model_only = os.environ.get(MODEL_ONLY) == "1"
+    if not model_only:
+        transistor_trim, done_us = transistor_search(runner, root, header, netlist, vdd)
 
     for line in parameter_lines(params):
         print(line)
     print(f"model_trim = {model_trim}")
-    print(f"transistor_trim = {transistor_trim}")
-    print(f"search_done_us = {done_us:.4g}")
     print(f"model_gain_error_pct = {errors[model_trim]:.5f}")
     print(f"sndr_db = {sndr:.4f}")
-    print(f"code_diff = {abs(model_trim - transistor_trim)}")
+    if model_only:
+        print(f"# {MODEL_ONLY}=1: the search on the whole stage was not run, so there is no "
+              f"transistor_trim and no code_diff")
+    else:
+        print(f"transistor_trim = {transistor_trim}")
+        print(f"search_done_us = {done_us:.4g}")
+        print(f"code_diff = {abs(model_trim - transistor_trim)}")
     for name, seconds in runner.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     return 0

@@ -6,15 +6,17 @@
 # the gain error at the trim code that the model's own calibration chose,
 # against the limits of the specification's gain_error row. The block
 # testbenches inside model_cal give the model its gains, so a slip in a block
-# moves this figure. It is the own command of a planted fault in
-# signoff/stage1.toml.
+# moves this figure. The search on the whole stage is left out of this run.
+# It is the own command of a planted fault in signoff/stage1.toml.
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
 
 from .cputime import PlanError, load
+from .model_cal import MODEL_ONLY
 from .noise import logged_value
 from .waveform import MeasureError
 
@@ -51,8 +53,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         low, high = row_limits(args.config, args.row)
+        # only the model's figure is judged here, so the search on the whole
+        # stage is left out of the run (its code_diff is model_agreement's)
+        environment = dict(os.environ, **{MODEL_ONLY: "1"})
         run = subprocess.run(["signoff", "sim", args.config, "model_cal", "--corner", args.corner,
-                              "--out", args.out], capture_output=True, text=True)
+                              "--out", args.out], capture_output=True, text=True, env=environment)
         print(run.stdout, end="")
         print(run.stderr, end="", file=sys.stderr)
         log = Path(args.out) / "spec" / "model_cal" / args.corner / "command.log"
