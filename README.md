@@ -30,7 +30,7 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-21 that finished at 16:43 (`signoff run signoff/stage1.toml` in `.ci/run` on a clean clone of commit ef907a5, verdict SIGNOFF PASS), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Against the run of 12:41 the same day on commit 6c7898f, only the comparator offset sigma moved, from 7.18 to 7.21 mV, with the ramp step of that bench raised from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
+All figures in the following table come from the sign-off run of 2026-12-21 that finished at 19:23 (`signoff run signoff/stage1.toml` in `.ci/run` on a clean clone of commit 86bbe48, verdict SIGNOFF PASS), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Against the run of 12:41 the same day on commit 6c7898f, only the comparator offset sigma moved, from 7.18 to 7.21 mV, with the ramp step of that bench raised from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
@@ -55,9 +55,9 @@ All figures in the following table come from the sign-off run of 2026-12-21 that
 | Gain error before calibration, 30 samples at tt | no limit | mean -0.146 %, sigma 0.025 % | measured, extracted |
 | Area of the drawn amplifier, CMFB and bias | no limit | 39,583 um2 | measured, layout |
 
-The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, crossed trim bits by model_agreement, the keep test on the wrong side by logic_bench; the crossed trim bits have since given way to the quarter sampling capacitor below), and `signoff run signoff/amp.toml` of 12:42 passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
+The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, the quarter sampling capacitor by the model's gain error through its own command, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 19:04 in the same `.ci/run` passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
 
-`make cputime` of 2026-12-21 18:31 on commit cb780cc (`doc/runs/cputime.txt`, eight runs at once) measured 158.8 CPU minutes for every bench, corner, sample set and fault, within the 180 minutes of the budget, with a two-core estimate of 79 minutes against 90. stage_cal takes 74.8 of them, model_cal at four corners 22.6, the model fault's own command, which signoff runs on a clean and on a patched copy, 10.0 with the search on the whole stage that it has since left out (1.8 minutes a run at tt afterwards), and the comparator offset row 10.3 since its ramp step went from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The machine's speed moved during the day: the record of 16:14 on d6fe17c measured the same benches, with the crossed-trim-bits fault rerunning model_cal at four corners, at 123.1 CPU minutes, stage_cal at 53.3, and the record of 13:11 at 241 with the 0.2 mV step.
+`make cputime` of 2026-12-21 18:31 on commit cb780cc (`doc/runs/cputime.txt`, eight runs at once) measured 158.8 CPU minutes for every bench, corner, sample set and fault, within the 180 minutes of the budget, with a two-core estimate of 79 minutes against 90. stage_cal takes 74.8 of them, model_cal at four corners 22.6, the model fault's own command, which signoff runs on a clean and on a patched copy, 10.0 with the search on the whole stage that it has since left out (1.8 minutes a run at tt afterwards), and the comparator offset row 10.3 since its ramp step went from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The machine's speed moved during the day: the record of 16:14 on d6fe17c measured the same benches, with the crossed-trim-bits fault rerunning model_cal at four corners, at 123.1 CPU minutes, stage_cal at 53.3, and the record of 13:11 at 241 with the 0.2 mV step. `.ci/run` on a clean clone of 86bbe48 (2026-12-21, 19:03 to 19:24, eight cores) took 20:20 with 7135 user CPU seconds, 923 s of them in the spec group and 245 s in the faults.
 
 ## 3 Drawn amplifier
 
@@ -99,9 +99,9 @@ Every parameter is fitted from block testbenches that run at the same corner on 
 | Time constant, slew rate, hold time | `benches/settle.sp` with a 0.8 V residue step | 4.06 ns, 101 V/us, 46.6 ns |
 | Input-referred noise, estimate from .noise | `benches/noise.sp` | 141 uV rms |
 
-The model_cal testbench (`python3 -m nouvra.model_cal bench`) runs those testbenches, calibrates the model with 16 pairs a comparison, converts a 4096-point sine at -0.5 dBFS with an ideal 10-bit back-end, and then runs the search on the whole stage with the logic in d_cosim. That search starts from an operating point with the settling wait of the logic cut from 32 to 2 cycles, and stops when done rises, because stage_cal already runs the start-up from zero supply. The testbench prints both trim codes, code_diff, sndr_db and every parameter with its unit. A planted fault, `tests/faults/sample_cap_quarter.patch`, draws one of the three sampling capacitors of each MDAC side as the 8-unit array in place of the 32-unit one. The trim testbench drives that capacitor as the sub-DAC unit, so the gains that the model reads fall to about a quarter. The fault's own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt without the search on the whole stage (NOUVRA_MODEL_ONLY=1) and judges the gain error at the model's calibrated code against the gain_error row: 0.052 % on the clean stage, -74.2 % with the fault, in a `signoff sim` of a patched copy on 2026-12-21, where model_agreement stayed met at 0 codes. It replaced a fault that crossed the two upper trim bits in the stage top and was caught by model_agreement (17 codes apart at tt), which reran model_cal at all four corners and doubled the wall time of the faults check (doc/notes/ci_cputime.md).
+The model_cal testbench (`python3 -m nouvra.model_cal bench`) runs those testbenches, calibrates the model with 16 pairs a comparison, converts a 4096-point sine at -0.5 dBFS with an ideal 10-bit back-end, and then runs the search on the whole stage with the logic in d_cosim. That search starts from an operating point with the settling wait of the logic cut from 32 to 2 cycles, and stops when done rises, because stage_cal already runs the start-up from zero supply. The testbench prints both trim codes, code_diff, sndr_db and every parameter with its unit. A planted fault, `tests/faults/sample_cap_quarter.patch`, draws one of the three sampling capacitors of each MDAC side as the 8-unit array in place of the 32-unit one. The trim testbench drives that capacitor as the sub-DAC unit, so the gains that the model reads fall to about a quarter. The fault's own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt without the search on the whole stage (NOUVRA_MODEL_ONLY=1) and judges the gain error at the model's calibrated code against the gain_error row: 0.052 % on the clean stage, -74.2 % with the fault, in a `signoff sim` of a patched copy on 2026-12-21, where model_agreement stayed met at 0 codes, and caught in the `.ci/run` of 19:23. It replaced a fault that crossed the two upper trim bits in the stage top and was caught by model_agreement (17 codes apart at tt), which reran model_cal at all four corners and doubled the wall time of the faults check (doc/notes/ci_cputime.md).
 
-`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-21 11:16, commit 5de3bee). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
+`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-21 19:23, commit 86bbe48, run by `make datasheet` in the clean clone after `.ci/run`). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
 
 | Pairs a comparison | Calibration time | Trim codes chosen | Calibrated gain error |
 |---|---|---|---|

@@ -104,7 +104,7 @@ The table below gives every row of the stage with its limit from the specificati
 | Peak residue error over the ramp after calibration, offset removed, differential at the output | at most 1.5 | 0.56706 | mV | tt | extracted amplifier | met |
 | Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | at most 0.5 | 0.119 | mV | ss_hot | extracted amplifier | met |
 | Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | extracted amplifier | met |
-| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.1781 | mV | tt, sigma of 30 samples | schematic | met |
+| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.2141 | mV | tt, sigma of 30 samples | schematic | met |
 | Input-referred noise, sampled kT/C plus amplifier, differential rms, schematic, estimate from .noise | at most 300 | 147.52 | uV | ss_hot | extracted amplifier | met |
 | Power from the supply, references and bias input during conversion, transistors | at most 1.5 | 0.99768 | mW | tt | extracted amplifier | met |
 | Largest gain step between adjacent trim codes | at most 0.1 | 0.099115 | % | ss_cold | extracted amplifier | met |
@@ -130,7 +130,7 @@ The table below gives every row of the stage with its limit from the specificati
 | Fall of phi1e ahead of the fall of phi1 | at least 0.5 | 1.2215 | ns | ff_cold | schematic | met |
 | Switch codes or latched trim moving while phi2 is high, controls changed 0.2 ns after CLK rises | at most 0 | 0 |  | tt | schematic | met |
 
-*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
+*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
 
 The rows that ran at all four corners have the values below.
 
@@ -162,19 +162,19 @@ The curves below are at tt. Each caption names the netlist and the run that made
 
 ![Figure 1](datasheet_residue.png)
 
-*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
+*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
 
 ![Figure 2](datasheet_trim.png)
 
-*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
+*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
 
 ![Figure 3](datasheet_loop.png)
 
-*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 3 --out build/datasheet/short`, started 2026-12-21 13:47 UTC, commit 282322c with uncommitted changes, not a sign-off.*
+*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
 
 ![Figure 4](datasheet_settle.png)
 
-*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 3 --out build/datasheet/short`, started 2026-12-21 13:47 UTC, commit 282322c with uncommitted changes, not a sign-off.*
+*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
 
 ## 8 Stage model
 
@@ -185,11 +185,11 @@ The real-number model of the stage takes its gain, offset, settling and noise fr
 | Calibrated trim code, model against transistors | at most 1 | 1 | codes | met on the schematic |
 | SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.056 | dB | met on the schematic (stretch) |
 
-*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
+*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
 
 ![Figure 5](datasheet_spectrum.png)
 
-*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-21 11:16 UTC, commit 5de3bee. (doc/runs/model_cal.md).*
+*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-21 19:23 UTC, commit 86bbe48 (doc/runs/model_cal.md).*
 
 ## 9 Drawn amplifier
 
@@ -206,4 +206,4 @@ The drawn amplifier's own rows are below.
 | Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | met |
 | Area of the drawn amplifier, CMFB and bias | no limit | 39583 | um2 | the bounding box of amp | measured (stretch) |
 
-*Source: doc/runs/signoff/amp/table.md. Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-21 12:42 UTC, 2 of its inputs changed since, checkout at commit 282322c with uncommitted changes.*
+*Source: doc/runs/signoff/amp/table.md. Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-21 19:04 UTC, commit 86bbe48.*

@@ -26,3 +26,5 @@ The nominal offsets differ by 0.19 mV, inside the 0.25 mV half step.
 That fault is replaced by `tests/faults/sample_cap_quarter.patch`, a slip in a block that the trim testbench feeds into the model: one sampling capacitor of each MDAC side drawn as the 8-unit array. Its own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt once and judges the gain error at the model's calibrated code against the gain_error row. In a patched copy on 2026-12-21 the command printed a gain error of -74.24 % and failed, in 4 minutes, with model_agreement met at 0 codes, since the transistors' search sees the same capacitor. Signoff runs the command on a clean copy first and on the patched one after it. In `.ci/run` on a clean clone of 97640e7 (18:32 to 18:59) the two runs took 18:51 to 18:55 and 18:55 to 18:59, so the faults check still took 497 s, and the whole run 27:03 with 8023 user CPU seconds. The gain error needs no search on the whole stage, which is about two thirds of model_cal, so the command now sets NOUVRA_MODEL_ONLY=1 and model_cal leaves the search out, printing a line that says so. On the clean checkout at tt the command then took 1:50 in place of about 4:15. model_agreement is still judged at every corner in the spec group; it no longer has a planted fault of its own.
 
 `make cputime` of 2026-12-21 18:31 on cb780cc measured 158.8 CPU minutes with the new fault, its command timed once at 5.0 minutes and counted twice, and a two-core estimate of 79 minutes. stage_cal took 74.8 CPU minutes against 53.3 at 16:14 with an unchanged deck, so the machine was again about 1.4 times slower than at 16:14. At the speed of 13:11, when stage_cal took 93.9 CPU minutes, the whole would be about 200 CPU minutes, over the budget: the margin rests on the machine.
+
+`.ci/run` on a clean clone of 86bbe48 (19:03 to 19:24), with the command leaving the search out: rc 0, SIGNOFF PASS on both configurations, 20:20 wall, 7135 user CPU seconds, spec group 923 s, faults 245 s.

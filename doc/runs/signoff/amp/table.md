@@ -1,4 +1,4 @@
-Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-21 12:42 UTC, 2 of its inputs changed since, checkout at commit 282322c with uncommitted changes.
+Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-21 19:04 UTC, commit 86bbe48.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -1,4 +1,4 @@
-Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 12:41 UTC, 3 of its inputs changed since, checkout at commit 282322c with uncommitted changes.
+Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -6,7 +6,7 @@ Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `sign
 | Peak residue error over the ramp after calibration, offset removed, differential at the output | at most 1.5 | 0.56706 | mV | tt | 0.56706 | 0.56706 | met on the schematic |
 | Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | at most 0.5 | 0.119 | mV | ss_hot | 0.0005 | 0.119 | met on the schematic |
 | Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | 82.216 | 98.348 | met on the schematic |
-| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.1781 | mV | tt, sigma of 30 samples | 7.1781 | 7.1781 | met on the schematic |
+| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.2141 | mV | tt, sigma of 30 samples | 7.2141 | 7.2141 | met on the schematic |
 | Input-referred noise, sampled kT/C plus amplifier, differential rms, schematic, estimate from .noise | at most 300 | 147.52 | uV | ss_hot | 133.12 | 147.52 | met on the schematic |
 | Power from the supply, references and bias input during conversion, transistors | at most 1.5 | 0.99768 | mW | tt | 0.99768 | 0.99768 | met on the schematic |
 | Largest gain step between adjacent trim codes | at most 0.1 | 0.099115 | % | ss_cold | 0.098737 | 0.099115 | met on the schematic |
