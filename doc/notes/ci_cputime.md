@@ -28,3 +28,5 @@ That fault is replaced by `tests/faults/sample_cap_quarter.patch`, a slip in a b
 `make cputime` of 2026-12-21 18:31 on cb780cc measured 158.8 CPU minutes with the new fault, its command timed once at 5.0 minutes and counted twice, and a two-core estimate of 79 minutes. stage_cal took 74.8 CPU minutes against 53.3 at 16:14 with an unchanged deck, so the machine was again about 1.4 times slower than at 16:14. At the speed of 13:11, when stage_cal took 93.9 CPU minutes, the whole would be about 200 CPU minutes, over the budget: the margin rests on the machine.
 
 `.ci/run` on a clean clone of 86bbe48 (19:03 to 19:24), with the command leaving the search out: rc 0, SIGNOFF PASS on both configurations, 20:20 wall, 7135 user CPU seconds, spec group 923 s, faults 245 s.
+
+`make cputime` of 19:49 on 0a4a6c5: 135.5 CPU minutes in all, two-core estimate 68 minutes, the model fault's command 2.2 minutes a run and stage_cal 65.0 for its four corners.
