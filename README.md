@@ -55,7 +55,7 @@ All figures in the following table come from the sign-off run of 2026-12-21 that
 | Gain error before calibration, 30 samples at tt | no limit | mean -0.146 %, sigma 0.025 % | measured, extracted |
 | Area of the drawn amplifier, CMFB and bias | no limit | 39,583 um2 | measured, layout |
 
-The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, the quarter sampling capacitor by the model's gain error through its own command, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 19:04 in the same `.ci/run` passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
+The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, the quarter sampling capacitor by the model's gain error through its own command, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 19:04 in the same `.ci/run` passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. So is the amplifier's power of 0.927 mW at tt against the 0.90 mW line of the architecture's budget (doc/notes/amp_finger_width_ratio.md), while the whole stage stays at 0.998 mW against the 1.5 mW limit. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
 
 `make cputime` of 2026-12-21 19:49 on commit 0a4a6c5 (`doc/runs/cputime.txt`, eight runs at once) measured 135.5 CPU minutes for every bench, corner, sample set and fault, within the 180 minutes of the budget, with a two-core estimate of 68 minutes against 90. stage_cal takes 65.0 of them, model_cal at four corners 19.0, the comparator offset row 9.9 since its ramp step went from 0.2 to 0.5 mV, and the model fault's own command, which signoff runs on a clean and then on a patched copy, 4.4 (doc/notes/ci_cputime.md). The machine's speed moved during the day: stage_cal alone took 53.3 CPU minutes at 16:14, 74.8 at 18:31 and 93.9 at 13:11 with the same deck, and the whole of CI was 241 CPU minutes at 13:11 with the 0.2 mV step and the fault that reran model_cal at four corners. `.ci/run` on a clean clone of 86bbe48 (2026-12-21, 19:03 to 19:24, eight cores) took 20:20 with 7135 user CPU seconds, 923 s of them in the spec group and 245 s in the faults.
 
