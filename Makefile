@@ -114,14 +114,14 @@ cputime: cosim layout
 # Layout of the amplifier
 # ------------------------------------------------------------------------------
 
-# Magic returns 0 after a script error, so the GDS is removed first and must
-# be there afterwards.
-# The records below take a GDS that is already built as it is: Magic stamps
-# each GDS with its time, so a rebuild would read as a changed input of the
+# The records take a GDS that is already built as it is: Magic stamps each
+# GDS with its time, so a rebuild would read as a changed input of the
 # sign-off run that they name.
 build/layout/amp.gds: layout/amp.tcl
 	$(MAKE) layout
 
+# Magic returns 0 after a script error, so the GDS is removed first and must
+# be there afterwards.
 layout:
 	rm -f build/layout/amp.gds
 	mkdir -p build/layout
