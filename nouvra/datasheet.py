@@ -657,7 +657,7 @@ def section_model(table_path, rows_by_name, spectrum_path, record_path, png, ski
 This datasheet was written with NO_MODEL=1, without the record of make model-cal, and gives no figure of the real-number model of the stage."""
     for path, need in ((spectrum_path, "its spectrum"), (record_path, "its record")):
         if not Path(path).is_file():
-            raise MeasureError(f"no {path} ({need}): run make model-cal first. The stage model is listed in signoff/pending")
+            raise MeasureError(f"no {path} ({need}): run make model-cal first")
     run = written_line(record_path).rstrip(".")
     plot_spectrum(spectrum_path, png, f"model, tt, 4096-point sine record; {run}")
     line, table = read_table(table_path)
