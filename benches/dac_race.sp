@@ -20,7 +20,7 @@ VDDL vddl 0 {vdd}
 VCLK clk0 0 PULSE(0 {vdd} 10n 0.3n 0.3n 49.7n 100n)
 RCLK clk0 clk 100
 
-XGEN clk phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
+XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 
 * MDAC switch gates
 CL1 phi1   0 200f

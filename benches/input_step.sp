@@ -68,7 +68,7 @@ RLOW  low0  low 100
 VHIGH high0 0 {vdd}
 RHIGH high0 high 100
 
-XDUT vinp vinn vrefp vrefn vcm ibias clk
+XDUT vinp vinn vrefp vrefn vcm ibias clk 0
 + high low low low low low low low low low low low low
 + t5 t4 t3 t2 t1 t0 voutp voutn vdd 0 stage1
 

@@ -53,7 +53,7 @@ rinn    vcm     vinn    100
 xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + low low low low low low high low low low low low
 + phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
-xamp sumn sump outp_a outn_a vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmgate vdd 0 amp
+xamp sumn sump outp_a outn_a vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmgate 0 vdd 0 amp
 
 * next-stage sampling capacitor behind its switch, as in stage_cal
 xnsp outp phi2 nextp 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

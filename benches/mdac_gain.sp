@@ -57,7 +57,7 @@ RLOW  low0  low 100
 XMDAC vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + low low low low low low high low low low low low
 + phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
-XAMP sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmfb vdd 0 amp
+XAMP sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmfb 0 vdd 0 amp
 
 * next-stage load, sampling in phi2
 XNSP outp phi2  loadp 0   sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -36,7 +36,7 @@ vclk    clk_s   0 pwl(0 0 0.2n {vdd} 49.8n {vdd} 50n 0 99.8n 0 100n {vdd} 149.8n
 + 199.8n 0 200n {vdd} 249.8n {vdd} 250n 0 299.8n 0 300n {vdd} 349.8n {vdd} 350n 0)
 rclk    clk_s   clk     50
 
-xgen clk phi1 phi1b phi1e phi1eb phi2 phi2b latch vdd 0 clkgen
+xgen clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vdd 0 clkgen
 
 * ------------------------------------------------------------------------------
 * Input and controls
@@ -64,7 +64,7 @@ rhigh   high_s  high    100
 xmdac vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + low low low low low low high low low low low low
 + phi1 phi1b phi1e phi1eb phi2 phi2b vdd 0 mdac
-xamp sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmfb vdd 0 amp
+xamp sumn sump outp outn vcm ibias vcmi phi1 phi1b phi2 phi2b cmfb cmfb 0 vdd 0 amp
 
 * The next stage's switch takes the stage's own phi2, so it samples exactly
 * at the fall of phi2.

@@ -57,7 +57,7 @@ RINN  inn0  vinn 50
 * Stage
 * ------------------------------------------------------------------------------
 
-XDUT vinp vinn vrefp vrefn vcm ibias clk
+XDUT vinp vinn vrefp vrefn vcm ibias clk 0
 + trim5 trim4 trim3 trim2 trim1 trim0 force fcode5 fcode4 fcode3 fcode2 fcode1 fcode0
 + t5 t4 t3 t2 t1 t0 voutp voutn vdd 0 stage1
 

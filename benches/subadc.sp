@@ -59,7 +59,7 @@ RINN5 inn5s inn5 100
 * ------------------------------------------------------------------------------
 
 XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
-+ tap5n tap4n tap3n tap2n tap1n tap0n 0 ladder
++ tap5n tap4n tap3n tap2n tap1n tap0n 0 vdd 0 ladder
 
 XC0 inp0 inn0 tap0p tap0n clk q0 qb0 vdd 0 comparator
 XC1 inp1 inn1 tap1p tap1n clk q1 qb1 vdd 0 comparator

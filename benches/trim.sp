@@ -46,7 +46,7 @@ VT0 trim0 0 0
 XMDAC vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
 + low low high low low low trim5 trim4 trim3 trim2 trim1 trim0
 + low high low high high low vdd 0 mdac
-XAMP sumn sump outp outn vcm ibias vcmi low high high low cmfb cmfb vdd 0 amp
+XAMP sumn sump outp outn vcm ibias vcmi low high high low cmfb cmfb 0 vdd 0 amp
 
 * next-stage load behind its switch, closed in hold
 XNSP outp high loadp 0    sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

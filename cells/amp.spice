@@ -2,7 +2,7 @@
 * amp.spice      folded-cascode residue amplifier, SC CMFB and bias
 * ------------------------------------------------------------------------------
 
-.subckt amp INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMGATE VDD VSS
+.subckt amp INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMGATE PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * Core

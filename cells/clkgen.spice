@@ -2,7 +2,7 @@
 * clkgen.spice      non-overlapping phases and their drivers
 * ------------------------------------------------------------------------------
 
-.subckt clkgen CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B LATCH VDD VSS
+.subckt clkgen CLK PD PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B LATCH VDD VSS
 
 * ------------------------------------------------------------------------------
 * Clock input

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt ladder VREFP VREFN TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P
-+ TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N VSS
++ TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N PD VDD VSS
 
 * ------------------------------------------------------------------------------
 * String

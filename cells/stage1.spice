@@ -9,15 +9,15 @@
 .include dac_logic.spice
 .include clkgen.spice
 
-.subckt stage1 VINP VINN VREFP VREFN VCM IBIAS CLK
+.subckt stage1 VINP VINN VREFP VREFN VCM IBIAS CLK PD
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FORCE FCODE5 FCODE4 FCODE3 FCODE2 FCODE1 FCODE0
 + T5 T4 T3 T2 T1 T0 VOUTP VOUTN VDD VSS
 
 * clock phases
-XCLK CLK PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B LATCH VDD VSS clkgen
+XCLK CLK PD PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B LATCH VDD VSS clkgen
 
 * sub-ADC
-XLAD VREFP VREFN TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N VSS ladder
+XLAD VREFP VREFN TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N PD VDD VSS ladder
 XC5 VINP VINN TAP5P TAP5N LATCH T5 T5B VDD VSS comparator
 XC4 VINP VINN TAP4P TAP4N LATCH T4 T4B VDD VSS comparator
 XC3 VINP VINN TAP3P TAP3N LATCH T3 T3B VDD VSS comparator
@@ -34,5 +34,5 @@ XLOG T5 T4 T3 T2 T1 T0 FORCE FCODE5 FCODE4 FCODE3 FCODE2 FCODE1 FCODE0
 XMDAC VINP VINN VREFP VREFN VCM VCMI SUMP SUMN VOUTP VOUTN
 + DACP2 DACP1 DACP0 DACN2 DACN1 DACN0 TRIMQ5 TRIMQ4 TRIMQ3 TRIMQ2 TRIMQ1 TRIMQ0
 + PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B VDD VSS mdac
-XAMP SUMN SUMP VOUTP VOUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMFB VDD VSS amp
+XAMP SUMN SUMP VOUTP VOUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMFB PD VDD VSS amp
 .ends stage1
