@@ -40,18 +40,20 @@ XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 * channels at VCM and the controls at D = 0 and trim code 32. The loads have
 * their own supply, so the power figure stays that of the generator.
 *
-*   PHI1, PHI1B    21 mdac_switch, 2 mdac_switch_small, 8 CMFB switches, 1 inverter
-*   PHI1E, PHI1EB  2 mdac_switch
+*   PHI1, PHI1B    8 mdac_switch_wide, 13 mdac_switch, 2 mdac_switch_small,
+*                  8 CMFB switches, 1 inverter, and in the comparators 24
+*                  input and 24 bottom-plate park switches
+*   PHI1E, PHI1EB  2 mdac_switch_sum, 24 comparator top-plate switches
 *   PHI2, PHI2B    2 mdac_switch_wide, 8 CMFB switches, 6 NAND inputs,
 *                  3 mdac_dac_drive and 6 mdac_trim_drive on PHI2B
 *   LATCH          6 comparators
 
 * Sampling, trim reset and X reset switches of one MDAC side
 .subckt side_track_load PHI1 PHI1B CH VDD VSS
-XIN0  CH CH PHI1 PHI1B VDD VSS mdac_switch
-XIN1  CH CH PHI1 PHI1B VDD VSS mdac_switch
-XIN2  CH CH PHI1 PHI1B VDD VSS mdac_switch
-XINF  CH CH PHI1 PHI1B VDD VSS mdac_switch
+XIN0  CH CH PHI1 PHI1B VDD VSS mdac_switch_wide
+XIN1  CH CH PHI1 PHI1B VDD VSS mdac_switch_wide
+XIN2  CH CH PHI1 PHI1B VDD VSS mdac_switch_wide
+XINF  CH CH PHI1 PHI1B VDD VSS mdac_switch_wide
 XR0   CH CH PHI1 PHI1B VDD VSS mdac_switch
 XR1   CH CH PHI1 PHI1B VDD VSS mdac_switch
 XR2   CH CH PHI1 PHI1B VDD VSS mdac_switch
@@ -99,8 +101,8 @@ XL1P  ph1n phi1 vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 CL1   ph1n 0 5f
 
 * bottom-plate phase
-XSUMP vcm vcm phi1e phi1eb vddl 0 mdac_switch
-XSUMN vcm vcm phi1e phi1eb vddl 0 mdac_switch
+XSUMP vcm vcm phi1e phi1eb vddl 0 mdac_switch_sum
+XSUMN vcm vcm phi1e phi1eb vddl 0 mdac_switch_sum
 
 * amplify phase
 XOUTP vcm vcm phi2 phi2b vddl 0 mdac_switch_wide
@@ -124,12 +126,22 @@ XT5   vddl phi2b h5 hb5 l5 lb5 vddl 0 mdac_trim_drive
 
 * Six comparators on LATCH
 XLAD vrefp vrefn t5p t4p t3p t2p t1p t0p t5n t4n t3n t2n t1n t0n 0 vddl 0 ladder
-XC0 vcm vcm t0p t0n latch q0 qb0 vddc 0 comparator
-XC1 vcm vcm t1p t1n latch q1 qb1 vddc 0 comparator
-XC2 vcm vcm t2p t2n latch q2 qb2 vddc 0 comparator
-XC3 vcm vcm t3p t3n latch q3 qb3 vddc 0 comparator
-XC4 vcm vcm t4p t4n latch q4 qb4 vddc 0 comparator
-XC5 vcm vcm t5p t5n latch q5 qb5 vddc 0 comparator
+XC0 vcm vcm t0p t0n vcm latch phi1 phi1b phi1e phi1eb q0 qb0 vddc 0 comparator
+XC1 vcm vcm t1p t1n vcm latch phi1 phi1b phi1e phi1eb q1 qb1 vddc 0 comparator
+XC2 vcm vcm t2p t2n vcm latch phi1 phi1b phi1e phi1eb q2 qb2 vddc 0 comparator
+XC3 vcm vcm t3p t3n vcm latch phi1 phi1b phi1e phi1eb q3 qb3 vddc 0 comparator
+XC4 vcm vcm t4p t4n vcm latch phi1 phi1b phi1e phi1eb q4 qb4 vddc 0 comparator
+XC5 vcm vcm t5p t5n vcm latch phi1 phi1b phi1e phi1eb q5 qb5 vddc 0 comparator
+
+* Wiring across the drawn MDAC and the comparator column, about 300 um of
+* metal 2 on each phase line
+CWP1  phi1   0 60f
+CWP1B phi1b  0 60f
+CWP1E phi1e  0 60f
+CWPEB phi1eb 0 60f
+CWP2  phi2   0 60f
+CWP2B phi2b  0 60f
+CWL   latch  0 30f
 
 .save v(clk) v(phi1) v(phi1b) v(phi1e) v(phi1eb) v(phi2) v(phi2b) v(latch)
 + v(vddg) i(VDDG)

@@ -6,6 +6,7 @@ comp_offset: offset of the inner and outer comparators against their ladder taps
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/comparator.spice
 .include ../cells/ladder.spice
+.include ../cells/clkgen.spice
 
 .param vdd=1.8
 .options reltol=1e-4
@@ -21,13 +22,19 @@ VREFP refp0 0 1.3
 VREFN refn0 0 0.5
 RREFP refp0 vrefp 50
 RREFN refn0 vrefn 50
+VVCM  vcm0  0 0.9
+RVCM  vcm0  vcm 50
 
 * ------------------------------------------------------------------------------
 * Clock and inputs
 * ------------------------------------------------------------------------------
 
-VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)
+* The comparators sample at the fall of CLK and decide on LATCH, as in the
+* stage, with phases from the stage's own generator on its own supply.
+VDDG  vddg  0 {vdd}
+VCLK clk0 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 RCLK clk0 clk 50
+XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 
 * Each comparator has its own input pair. The waveforms are written by the
 * control section.
@@ -50,8 +57,8 @@ XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
 * The +0.1 V comparator has all four input devices conducting. At the
 * +0.5 V taps (1.15 V and 0.65 V) one device on each side is nearly off,
 * which makes that comparator's offset the larger of the two.
-XCMP  inp  inn  tap3p tap3n clk q  qb  vddc  0 comparator
-XCMP5 inp5 inn5 tap5p tap5n clk q5 qb5 vddc5 0 comparator
+XCMP  inp  inn  tap3p tap3n vcm latch phi1 phi1b phi1e phi1eb q  qb  vddc  0 comparator
+XCMP5 inp5 inn5 tap5p tap5n vcm latch phi1 phi1b phi1e phi1eb q5 qb5 vddc5 0 comparator
 
 * Logic inputs of the next stage
 .subckt logic_load Q QB VDD VSS
@@ -66,7 +73,7 @@ CQB  QB VSS 5f
 XLOAD  q  qb  vddl 0 logic_load
 XLOAD5 q5 qb5 vddl 0 logic_load
 
-.save v(inp) v(inn) v(inp5) v(inn5) v(clk) v(q) v(q5) v(vddc) i(VDDC) i(VDDC5)
+.save v(inp) v(inn) v(inp5) v(inn5) v(latch) v(q) v(q5) v(vddc) i(VDDC) i(VDDC5)
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -139,8 +146,8 @@ set offset5 = $&offset5
 set power   = $&power
 set power5  = $&power5
 tran 0.01n 500n 0 0.05n
-meas tran tclkr when v(clk)=$half rise=4
-meas tran tclkf when v(clk)=$half rise=5
+meas tran tclkr when v(latch)=$half rise=4
+meas tran tclkf when v(latch)=$half rise=5
 meas tran tqr   when v(q)=$half   rise=1 td=340n
 meas tran tqf   when v(q)=$half   fall=1 td=440n
 meas tran tqr5  when v(q5)=$half  rise=1 td=340n

@@ -6,6 +6,7 @@ subadc: trip points of the six comparators on their ladder taps
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/comparator.spice
 .include ../cells/ladder.spice
+.include ../cells/clkgen.spice
 
 .param vdd=1.8
 .options reltol=1e-4
@@ -19,13 +20,19 @@ VREFP refp0 0 1.3
 VREFN refn0 0 0.5
 RREFP refp0 vrefp 25
 RREFN refn0 vrefn 25
+VVCM  vcm0  0 0.9
+RVCM  vcm0  vcm 50
 
 * ------------------------------------------------------------------------------
 * Clock and inputs
 * ------------------------------------------------------------------------------
 
-VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)
+* The comparators sample at the fall of CLK and decide on LATCH, as in the
+* stage, with phases from the stage's own generator on its own supply.
+VDDG  vddg  0 {vdd}
+VCLK clk0 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 RCLK clk0 clk 50
+XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 
 * One input pair a comparator, so that all six ramp through their own
 * thresholds in one run. The ramps are written by the control section.
@@ -61,12 +68,12 @@ RINN5 inn5s inn5 100
 XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
 + tap5n tap4n tap3n tap2n tap1n tap0n 0 vdd 0 ladder
 
-XC0 inp0 inn0 tap0p tap0n clk q0 qb0 vdd 0 comparator
-XC1 inp1 inn1 tap1p tap1n clk q1 qb1 vdd 0 comparator
-XC2 inp2 inn2 tap2p tap2n clk q2 qb2 vdd 0 comparator
-XC3 inp3 inn3 tap3p tap3n clk q3 qb3 vdd 0 comparator
-XC4 inp4 inn4 tap4p tap4n clk q4 qb4 vdd 0 comparator
-XC5 inp5 inn5 tap5p tap5n clk q5 qb5 vdd 0 comparator
+XC0 inp0 inn0 tap0p tap0n vcm latch phi1 phi1b phi1e phi1eb q0 qb0 vdd 0 comparator
+XC1 inp1 inn1 tap1p tap1n vcm latch phi1 phi1b phi1e phi1eb q1 qb1 vdd 0 comparator
+XC2 inp2 inn2 tap2p tap2n vcm latch phi1 phi1b phi1e phi1eb q2 qb2 vdd 0 comparator
+XC3 inp3 inn3 tap3p tap3n vcm latch phi1 phi1b phi1e phi1eb q3 qb3 vdd 0 comparator
+XC4 inp4 inn4 tap4p tap4n vcm latch phi1 phi1b phi1e phi1eb q4 qb4 vdd 0 comparator
+XC5 inp5 inn5 tap5p tap5n vcm latch phi1 phi1b phi1e phi1eb q5 qb5 vdd 0 comparator
 
 * dac_logic input load on each output
 CQ0 q0 0 5f

@@ -8,8 +8,12 @@
 * Clock input
 * ------------------------------------------------------------------------------
 
+* PD holds the input as if CLK were high, so every phase stays in track and
+* LATCH stays low while the stage is powered down.
 XMN1  clkb  CLK   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ one edge of 0.5 ns in
-XMP1  clkb  CLK   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN1D clkb  PD    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
+XMP1D s1    PD    VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3   $ stack of two, so wider PMOS
+XMP1  clkb  CLK   s1    VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
 XMN2  clkd  clkb  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 XMP2  clkd  clkb  VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 
@@ -23,10 +27,10 @@ XMN3A n1    clkb  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 a
 XMN3B n1    PHI2  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 XMP3A s3    clkb  VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
 XMP3B n1    PHI2  s3    VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
-XMND11 d11   n1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long channel for delay
-XMPD11 d11   n1    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
-XMND12 d12   d11   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
-XMPD12 d12   d11   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMND11 d11   n1    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long channel for delay
+XMPD11 d11   n1    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.5   ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMND12 d12   d11   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.5   ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
+XMPD12 d12   d11   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.5   ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 
 * Predrivers
 XMN4  p1n   d12   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
@@ -34,11 +38,11 @@ XMP4  p1n   d12   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 a
 XMN5  p1p   p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 XMP5  p1p   p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 
-* Drivers for the MDAC switches, 100 to 200 fF of gate each
-XMN6  PHI1  p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
-XMP6  PHI1  p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMN7  PHI1B p1p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
-XMP7  PHI1B p1p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+* Drivers for the MDAC and comparator switches
+XMN6  PHI1  p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 0.3 ns edge into 300 fF
+XMP6  PHI1  p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=7.5  l=0.15 ad=2.175  as=2.175  pd=15.58 ps=15.58
+XMN7  PHI1B p1p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 0.3 ns edge into 600 fF of PMOS gates
+XMP7  PHI1B p1p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=15   l=0.15 ad=4.35   as=4.35   pd=30.58 ps=30.58
 
 * ------------------------------------------------------------------------------
 * Bottom-plate phase
@@ -54,8 +58,8 @@ XMN9  p1ep  p1en  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 a
 XMP9  p1ep  p1en  VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 XMN10 PHI1E p1en  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
 XMP10 PHI1E p1en  VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMN11 PHI1EB p1ep  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
-XMP11 PHI1EB p1ep  VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
+XMN11 PHI1EB p1ep  VSS   VSS   sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 0.3 ns edge into 300 fF
+XMP11 PHI1EB p1ep  VDD   VDD   sky130_fd_pr__pfet_01v8  w=7.5  l=0.15 ad=2.175  as=2.175  pd=15.58 ps=15.58
 
 * ------------------------------------------------------------------------------
 * Phase 2
@@ -65,10 +69,10 @@ XMN12A n2    clkd  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 
 XMN12B n2    PHI1  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 XMP12A s12   clkd  VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
 XMP12B n2    PHI1  s12   VDD   sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3   ps=7.3  
-XMND21 d21   n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long channel for delay
-XMPD21 d21   n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
-XMND22 d22   d21   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
-XMPD22 d22   d21   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMND21 d21   n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.45  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ long channel for delay
+XMPD21 d21   n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.45  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
+XMND22 d22   d21   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1.45  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
+XMPD22 d22   d21   VDD   VDD   sky130_fd_pr__pfet_01v8  w=0.84 l=1.45  ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 
 * Predrivers
 XMN13 p2n   d22   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
@@ -86,10 +90,11 @@ XMP16 PHI2B p2p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   a
 * Comparator clock
 * ------------------------------------------------------------------------------
 
-* LATCH is taken ahead of the phase-2 delay line, so it rises just after
-* PHI1 falls and falls at the rise of CLK, before PHI1 returns.
-XMN17 ln    n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
-XMP17 ln    n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+* LATCH is taken ahead of the phase-2 delay line, so it rises shortly after
+* PHI1 falls, once the comparators' held inputs have settled, and falls at
+* the rise of CLK, before PHI1 returns.
+XMN17 ln    n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ long channel, held inputs settle first
+XMP17 ln    n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=1    ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 XMN18 LATCH ln    VSS   VSS   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ six comparator clocks and wire
 XMP18 LATCH ln    VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58 
 

@@ -1,19 +1,68 @@
 * ------------------------------------------------------------------------------
-* comparator.spice      four-input StrongARM with NAND RS latch
+* comparator.spice      sampled four-input StrongARM with NAND RS latch
 * ------------------------------------------------------------------------------
 
-.subckt comparator INP INN REFP REFN CLK Q QB VDD VSS
+* ------------------------------------------------------------------------------
+* Input sampler channels
+* ------------------------------------------------------------------------------
+
+* A one-eighth replica of one MDAC side's track network: the bottom plate
+* follows IN through a half-size copy of a sampling switch, and the top plate
+* is held at VCM through an eighth of the summing-node switch, which opens at
+* the fall of phi1e as the MDAC's does. Once phi1 falls the bottom plate is
+* parked at VCM, so HOLD carries VCM - a (IN - VCM), inverted and scaled by
+* the share a of the hold cap against the gate load.
+.subckt comparator_track IN VCM HOLD PHI1 PHI1B PHI1E PHI1EB VDD VSS
+XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                $ 16 units, one eighth of a side
+XINN  IN    PHI1   bot  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ half of a sampling switch
+XINP  IN    PHI1B  bot  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XTOPN HOLD  PHI1E  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ eighth of the summing-node switch
+XTOPP HOLD  PHI1EB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XPRKN bot   PHI1B  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ CMOS, mid-rail at 1.7 V
+XPRKP bot   PHI1   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
+CW1   bot   VSS 2f $ wire
+CW2   HOLD  VSS 2f $ wire
+.ends comparator_track
+
+* The references are still, so their input switches are the smallest that
+* settle in track. The cap, the top switch and the park switch match the
+* signal channel, because they set the scale a and when it is reached.
+.subckt comparator_track_ref IN VCM HOLD PHI1 PHI1B PHI1E PHI1EB VDD VSS
+XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XINN  IN    PHI1   bot  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINP  IN    PHI1B  bot  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTOPN HOLD  PHI1E  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XTOPP HOLD  PHI1EB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XPRKN bot   PHI1B  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XPRKP bot   PHI1   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
+CW1   bot   VSS 2f $ wire
+CW2   HOLD  VSS 2f $ wire
+.ends comparator_track_ref
+
+.subckt comparator INP INN REFP REFN VCM CLK PHI1 PHI1B PHI1E PHI1EB Q QB VDD VSS
+
+* ------------------------------------------------------------------------------
+* Sampler
+* ------------------------------------------------------------------------------
+
+* The references take the same channel as the signal, so all four gates see
+* the same scale and the threshold stays at REFP - REFN.
+XTINP INP  VCM hinp  PHI1 PHI1B PHI1E PHI1EB VDD VSS comparator_track
+XTINN INN  VCM hinn  PHI1 PHI1B PHI1E PHI1EB VDD VSS comparator_track
+XTRFP REFP VCM hrefp PHI1 PHI1B PHI1E PHI1EB VDD VSS comparator_track_ref
+XTRFN REFN VCM hrefn PHI1 PHI1B PHI1E PHI1EB VDD VSS comparator_track_ref
 
 * ------------------------------------------------------------------------------
 * Input pairs
 * ------------------------------------------------------------------------------
 
-* Side A carries INP and REFN, side B carries INN and REFP, so side A wins
-* and Q rises when INP - INN > REFP - REFN. The four devices set the offset.
-XM1   xa    INP   tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ offset, 4 devices in the sum
-XM2   xb    INN   tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
-XM3   xb    REFP  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
-XM4   xa    REFN  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+* The held levels are inverted, so side A takes the held INN and REFP and
+* side B the held INP and REFN. Side A then wins and Q rises when
+* INP - INN > REFP - REFN. The four devices set the offset.
+XM1   xa    hinn  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ offset, 4 devices in the sum
+XM2   xb    hinp  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+XM3   xb    hrefn tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+XM4   xa    hrefp tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
 
 * A narrow tail makes the input devices draw their turn-on charge over about
 * a nanosecond. A fast tail let six comparators pull enough charge through a

@@ -11,7 +11,7 @@
 
 * 2 kohm a segment, 32 kohm in all, about 20 uW across 0.8 V. The wide body
 * holds each tap within a fraction of a millivolt over mismatch.
-XR1  VREFN n1    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR1  n0    n1    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR2  n1    n2    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR3  n2    n3    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR4  n3    n4    VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
@@ -27,6 +27,16 @@ XR13 n12   n13   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR14 n13   n14   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR15 n14   n15   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR16 n15   VREFP VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+
+* ------------------------------------------------------------------------------
+* Power-down switch
+* ------------------------------------------------------------------------------
+
+* The string opens at its VREFN end, where an NMOS has 1.2 V of drive, so in
+* power-down every tap rests at VREFP rather than floating.
+XMPD   n0    pdb   VREFN VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 80 ohm at ss_cold, 0.25 % of the string
+XMINVN pdb   PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMINVP pdb   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Tap decoupling
@@ -65,6 +75,8 @@ RW5N TAP5N n3  sky130_fd_pr__res_generic_m1 w=0.14 l=40
 * Wire loads
 * ------------------------------------------------------------------------------
 
+CW0    n0    VSS 3f   $ wire
+CWPD   pdb   VSS 2f   $ wire
 CW3    n3    VSS 3f   $ wire
 CW5    n5    VSS 3f   $ wire
 CW7    n7    VSS 3f   $ wire

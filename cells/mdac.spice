@@ -44,11 +44,18 @@ XN A ON  B VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ shortest lvt length
 .ends mdac_switch
 
-* Feedback plate to output, inside the hold loop
+* Feedback plate to output, inside the hold loop, and input to each group
 .subckt mdac_switch_wide A B ON ONB VDD VSS
 XN A ON  B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 1.6 kohm at ss_cold, pole above the loop
 XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends mdac_switch_wide
+
+* Summing node to VCMI. All 128 units of a side charge through it in track,
+* at mid-rail where the pair is weakest, so it sets most of the tracking lag.
+.subckt mdac_switch_sum A B ON ONB VDD VSS
+XN A ON  B VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4x, lag under 3 ns at ss_cold
+XP A ONB B VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends mdac_switch_sum
 
 * X reset, kept small because its junctions count in the X load
 .subckt mdac_switch_small A B ON ONB VDD VSS
@@ -168,19 +175,19 @@ XCS1 SUM B1 mdac_unit32
 XCS0 SUM B0 mdac_unit32
 XCF  SUM BF mdac_unit32
 
-XSUM SUM VCMI PHI1E PHI1EB VDD VSS mdac_switch              $ opens first, bottom-plate sampling
-XINF BF  VIN  PHI1  PHI1B  VDD VSS mdac_switch
+XSUM SUM VCMI PHI1E PHI1EB VDD VSS mdac_switch_sum          $ opens first, bottom-plate sampling
+XINF BF  VIN  PHI1  PHI1B  VDD VSS mdac_switch_wide
 XOUT BF  OUT  PHI2  PHI2B  VDD VSS mdac_switch_wide
 
-XIN2 B2 VIN   PHI1  PHI1B  VDD VSS mdac_switch
+XIN2 B2 VIN   PHI1  PHI1B  VDD VSS mdac_switch_wide
 XHI2 B2 REFHI ONP2  ONP2B  VDD VSS mdac_switch
 XLO2 B2 REFLO ONN2  ONN2B  VDD VSS mdac_switch
 XMD2 B2 VCM   ONM2  ONM2B  VDD VSS mdac_switch
-XIN1 B1 VIN   PHI1  PHI1B  VDD VSS mdac_switch
+XIN1 B1 VIN   PHI1  PHI1B  VDD VSS mdac_switch_wide
 XHI1 B1 REFHI ONP1  ONP1B  VDD VSS mdac_switch
 XLO1 B1 REFLO ONN1  ONN1B  VDD VSS mdac_switch
 XMD1 B1 VCM   ONM1  ONM1B  VDD VSS mdac_switch
-XIN0 B0 VIN   PHI1  PHI1B  VDD VSS mdac_switch
+XIN0 B0 VIN   PHI1  PHI1B  VDD VSS mdac_switch_wide
 XHI0 B0 REFHI ONP0  ONP0B  VDD VSS mdac_switch
 XLO0 B0 REFLO ONN0  ONN0B  VDD VSS mdac_switch
 XMD0 B0 VCM   ONM0  ONM0B  VDD VSS mdac_switch

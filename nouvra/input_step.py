@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# input_step.py      sampled-input error after column steps
+# input_step.py      tracking, sub-ADC aperture and overrange recovery
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -10,11 +10,16 @@ import numpy as np
 from .waveform import MeasureError, at, crossings, read_columns
 
 BITS = ("t5", "t4", "t3", "t2", "t1", "t0")
-COLUMNS = ("time", "phi1e", "clk", "sampled", "level", "vrefp", "vrefn", *BITS)
+COMPARATORS = 6
+COLUMNS = ("time", "phi1e", "phi2", "latch", "sampled", "level", "residue", "vrefp", "vrefn", *BITS,
+           *(f"{kind}{k}" for k in range(COMPARATORS) for kind in ("in", "ref", "tap", "dec")))
 DECISION_DELAY = 40e-9          # s after the sample, well inside phi2
 EDGE = 0.95                     # share of the supply where phi1e's fall is read
+LATCH_EDGE = 0.1                # share of the supply where LATCH starts to rise
+KICK_WINDOW = 5e-9              # s after LATCH rises, the longest wait for a decision
 SLOPE_SPAN = 1e-9               # s either side of the sample for the level's slope
 MOVING = 1e6                    # V/s, 1 mV/ns
+LSB = 1.6 / 1024                # 10-bit LSB of the 1.6 V differential full scale
 
 
 def thermometer(level, vr):
@@ -24,53 +29,123 @@ def thermometer(level, vr):
 
 
 def conversions(data, vdd):
-    """Sample instant, sampled input, source level, its slope and step, and word error of each conversion.
+    """Per conversion: sample instant, MDAC sample, source level, slope, step, reference, word,
+    residue, each comparator's view of the input and the kickback on its held inputs.
 
     The sample instant is where phi1e starts to fall, at 95 % of the supply.
-    Later in the edge the switches couple a level-dependent error of about
-    0.06 mV into the plates, which a still input shows as well. The step is
-    the level's change from the conversion before, so the first has none.
+    A comparator's view is its held signal difference scaled by the ratio of
+    its tap difference to its held reference difference, read just before
+    LATCH rises, so the sampler's scale and sign drop out. The kickback is the
+    largest move of the held signal difference from then until the latch
+    nodes have split by half the supply, the decision, or for at most 5 ns.
+    The residue is the next stage's held level 1 ns after phi2 falls.
     """
     time, half = data["time"], vdd / 2
     instants = crossings(time, data["phi1e"], EDGE * vdd, rising=False)
-    instants = instants[(instants + DECISION_DELAY <= time[-1]) & (instants - SLOPE_SPAN >= time[0])]
+    latches = crossings(time, data["latch"], LATCH_EDGE * vdd, rising=True)
+    ends = crossings(time, data["phi2"], half, rising=False)
+    keep = (instants + DECISION_DELAY <= time[-1]) & (instants - SLOPE_SPAN >= time[0])
+    instants = instants[keep]
     if instants.size < 2:
         raise MeasureError("the record holds fewer than two samples with their decisions")
-    sampled = at(time, data["sampled"], instants)
+    latch = _next(latches, instants, "LATCH rise")
+    end = _next(ends, instants, "phi2 fall") + 1e-9
+    if end[-1] > time[-1] or np.any(latch + KICK_WINDOW > time[-1]):
+        raise MeasureError("the record ends before the last residue is held")
+
     level = at(time, data["level"], instants)
     slope = (at(time, data["level"], instants + SLOPE_SPAN) - at(time, data["level"], instants - SLOPE_SPAN)) / (2 * SLOPE_SPAN)
-    step = np.concatenate(([0.0], np.diff(level)))
     vr = at(time, data["vrefp"] - data["vrefn"], instants)
-    words = np.column_stack([at(time, data[bit], instants + DECISION_DELAY) > half for bit in BITS])
-    wrong = np.array([np.any(word != thermometer(value, ref)) for word, value, ref in zip(words, level, vr)])
-    return instants, sampled, level, slope, step, wrong
+    words = np.column_stack([at(time, data[bit], instants + DECISION_DELAY) > half for bit in BITS]).astype(int)
+
+    view = np.empty((instants.size, COMPARATORS))
+    kick = np.empty((instants.size, COMPARATORS))
+    before = latch - 0.05e-9
+    for k in range(COMPARATORS):
+        held = at(time, data[f"in{k}"], before)
+        reference = at(time, data[f"ref{k}"], before)
+        if np.any(np.abs(reference) < 1e-3):
+            raise MeasureError(f"comparator {k} holds no reference difference")
+        view[:, k] = held / reference * at(time, data[f"tap{k}"], before)
+        split = np.abs(data[f"dec{k}"]) > half
+        for index, (start, value) in enumerate(zip(before, held)):
+            window = (time >= start) & (time <= start + KICK_WINDOW)
+            decided = np.flatnonzero(window & split)
+            if decided.size:
+                window &= time <= time[decided[0]]
+            kick[index, k] = np.max(np.abs(data[f"in{k}"][window] - value))
+    return {
+        "instant": instants,
+        "sampled": at(time, data["sampled"], instants),
+        "level": level,
+        "slope": slope,
+        "step": np.concatenate(([0.0], np.diff(level))),
+        "vr": vr,
+        "word": words,
+        "residue": at(time, data["residue"], end),
+        "view": view,
+        "kick": kick,
+    }
 
 
-def figures(instants, sampled, level, slope, step, wrong, skip):
-    """Worst sampled-input error of stepped and still conversions in mV, and the tracking lag in ns.
+def _next(edges, instants, name):
+    """The first edge after each instant."""
+    index = np.searchsorted(edges, instants)
+    if np.any(index >= edges.size):
+        raise MeasureError(f"no {name} after a sample")
+    return edges[index]
 
-    A conversion whose level moves by more than 1 mV/ns at its sample gives a
-    lag, the error divided by the slope, and no error or word.
+
+def reconstruct(word, residue, vr):
+    """Stage input from the decision and the residue, (D VR + residue) / 4."""
+    decision = word.sum(axis=1) - 3
+    return (decision * vr + residue) / 4
+
+
+def figures(record, skip):
+    """Rows of the input_step bench, in mV and ns, over the conversions after the first skip.
+
+    A conversion is moving when its level moves by more than 1 mV/ns at the
+    sample, stepped when its level differs from the conversion before by more
+    than 1 mV, and overrange when its level lies beyond the reference. The
+    first in-range conversion after an overrange one is a recovery, whose
+    reconstruction less the mean of the still conversions' is held to one LSB.
     """
-    if skip < 0 or instants.size <= skip:
-        raise MeasureError(f"{instants.size} conversions, {skip} to skip")
-    error = (sampled - level)[skip:]
-    slope, step, wrong, level = slope[skip:], step[skip:], wrong[skip:], level[skip:]
-    moving = np.abs(slope) > MOVING
-    stepped = ~moving & (np.abs(step) > 1e-3)
-    still = ~moving & ~stepped
-    if not (np.any(moving) and np.any(stepped) and np.any(still)):
-        raise MeasureError("the conversions need stepped, still and moving levels")
+    count = record["instant"].size
+    if skip < 0 or count <= skip:
+        raise MeasureError(f"{count} conversions, {skip} to skip")
+    part = {name: value[skip:] for name, value in record.items()}
+    level, vr = part["level"], part["vr"]
+    error = part["sampled"] - level
+    moving = np.abs(part["slope"]) > MOVING
+    over = np.abs(level) > vr * 1.0001
+    stepped = ~moving & ~over & (np.abs(part["step"]) > 1e-3)
+    still = ~moving & ~over & ~stepped
+    recovery = ~moving & ~over & np.concatenate(([False], over[:-1]))
+    for name, chosen in (("moving", moving), ("stepped", stepped), ("still", still), ("recovery", recovery)):
+        if not np.any(chosen):
+            raise MeasureError(f"the conversions hold no {name} level")
+
     worst = np.flatnonzero(stepped)[np.argmax(np.abs(error[stepped]))]
-    lag = -error[moving] / slope[moving]
+    lag = -error[moving] / part["slope"][moving]
+    aperture = np.abs(part["view"] - part["sampled"][:, None])
+    rebuilt = reconstruct(part["word"], part["residue"], vr) - level
+    offset = np.mean(rebuilt[still])
+    settled = ~moving & ~over
+    wrong = np.array([np.any(word != thermometer(value, ref)) for word, value, ref in zip(part["word"], level, vr)])
     return {
         "sample_error_mv": float(np.abs(error[worst]) * 1000),
-        "worst_step_v": float(step[worst]),
+        "worst_step_v": float(part["step"][worst]),
         "worst_level_v": float(level[worst]),
         "still_error_mv": float(np.max(np.abs(error[still])) * 1000),
         "track_lag_ns": float(np.max(lag) * 1e9),
-        "word_errors": int(np.count_nonzero(wrong[~moving])),
-        "conversions": int(error.size),
+        "decision_error_mv": float(np.max(aperture[moving]) * 1000),
+        "decision_floor_mv": float(np.max(aperture[settled]) * 1000),
+        "kickback_mv": float(np.max(part["kick"]) * 1000),
+        "overrange_error_lsb": float(np.max(np.abs(rebuilt[recovery] - offset)) / LSB),
+        "reconstruction_error_lsb": float(np.max(np.abs(rebuilt[settled] - offset)) / LSB),
+        "word_errors": int(np.count_nonzero(wrong[settled])),
+        "conversions": int(count - skip),
     }
 
 
@@ -82,7 +157,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         data = read_columns(args.data, COLUMNS)
-        result = figures(*conversions(data, args.vdd), args.skip)
+        result = figures(conversions(data, args.vdd), args.skip)
     except MeasureError as error:
         print(f"input_step: {error}", file=sys.stderr)
         return 1
