@@ -4,6 +4,7 @@
 .include ../cells/amp.spice
 
 .param vdd=1.8
+.param ibias=10u
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -17,7 +18,7 @@ vrefp   vrefp_s 0       1.3
 rrefp   vrefp_s vrefp   50 noisy=0
 vrefn   vrefn_s 0       0.5
 rrefn   vrefn_s vrefn   50 noisy=0
-ibias   vdd     ibias   10u
+ibias   vdd     ibias   {ibias}
 
 * ------------------------------------------------------------------------------
 * Static phases, hold by default

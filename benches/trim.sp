@@ -8,6 +8,7 @@ trim: hold-phase gain of the MDAC and amplifier at all 64 trim codes
 .include ../cells/amp.spice
 
 .param vdd=1.8
+.param ibias=10u
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -23,7 +24,7 @@ VREFP refp0   0 DC 1.3 AC 0.5
 RREFP refp0   vrefp 25
 VREFN refn0   0 DC 0.5 AC -0.5
 RREFN refn0   vrefn 25
-IBIAS vdd     ibias 10u
+IBIAS vdd     ibias {ibias}
 
 * ------------------------------------------------------------------------------
 * Hold phase held static, D = +1
