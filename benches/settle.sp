@@ -1,4 +1,4 @@
-settle: residue settling of the MDAC and amplifier for a 0.4 V step at 10 MS/s
+settle: residue settling of the MDAC and amplifier for a 0.4 V step
 * ------------------------------------------------------------------------------
 * settle.sp      residue settling at the stage's own sample instant
 * ------------------------------------------------------------------------------
@@ -9,7 +9,11 @@ settle: residue settling of the MDAC and amplifier for a 0.4 V step at 10 MS/s
 .include ../cells/clkgen.spice
 
 .param vdd=1.8
+.param period=100n
+.param ibias=10u
 .param vstep=0.1
+.param tstop={4.5*period + 400n}
+.csparam tstop={tstop}
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -23,17 +27,19 @@ vrefp   vrefp_s 0       1.3
 rrefp   vrefp_s vrefp   50
 vrefn   vrefn_s 0       0.5
 rrefn   vrefn_s vrefn   50
-ibias   vdd     ibias   10u
+ibias   vdd     ibias   {ibias}
 
 * ------------------------------------------------------------------------------
 * Clock and phases
 * ------------------------------------------------------------------------------
 
-* Four cycles of 100 ns, phi1 while CLK is high. CLK stays low after the
+* Four clock periods, phi1 while CLK is high. CLK stays low after the
 * fourth fall, so the last phi2 never ends and the residue runs on to its
 * final value.
-vclk    clk_s   0 pwl(0 0 0.2n {vdd} 49.8n {vdd} 50n 0 99.8n 0 100n {vdd} 149.8n {vdd} 150n 0
-+ 199.8n 0 200n {vdd} 249.8n {vdd} 250n 0 299.8n 0 300n {vdd} 349.8n {vdd} 350n 0)
+vclk    clk_s   0 pwl(0 0 0.2n {vdd} {period/2 - 0.2n} {vdd} {period/2} 0
++ {period - 0.2n}   0 {period}   {vdd} {1.5*period - 0.2n} {vdd} {1.5*period} 0
++ {2*period - 0.2n} 0 {2*period} {vdd} {2.5*period - 0.2n} {vdd} {2.5*period} 0
++ {3*period - 0.2n} 0 {3*period} {vdd} {3.5*period - 0.2n} {vdd} {3.5*period} 0)
 rclk    clk_s   clk     50
 
 xgen clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vdd 0 clkgen
@@ -46,9 +52,9 @@ xgen clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vdd 0 clkgen
 * the first nanosecond of the fourth track phase, so the residue moves from 0
 * to 0.4 V against a next-stage capacitor that still holds the previous
 * cycle's zero.
-vinp    vinp_s  0       pwl(0 0.9 300n 0.9 301n {0.9 + vstep/2})
+vinp    vinp_s  0       pwl(0 0.9 {3*period} 0.9 {3*period + 1n} {0.9 + vstep/2})
 rinp    vinp_s  vinp    100
-vinn    vinn_s  0       pwl(0 0.9 300n 0.9 301n {0.9 - vstep/2})
+vinn    vinn_s  0       pwl(0 0.9 {3*period} 0.9 {3*period + 1n} {0.9 - vstep/2})
 rinn    vinn_s  vinn    100
 
 * sub-DAC at zero, trim at code 32
@@ -95,9 +101,9 @@ xlp2p dpn  phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=6    l=0.15 ad=1.74   as=1.74 
 * that the switches inject as they open, which the held cycle lacks.
 .control
 save v(outp) v(outn) v(phi2) v(vdd)
-tran 0.1n 850n 0 0.2n
+tran 0.1n $&tstop 0 0.2n
 let vdiff = v(outp) - v(outn)
-meas tran vsupply avg v(vdd) from=0 to=850n
+meas tran vsupply avg v(vdd) from=0 to=$&tstop
 let half = vsupply / 2
 meas tran rise_clocked when v(phi2)=$&half rise=3
 meas tran fall_clocked when v(phi2)=$&half fall=1 td=$&rise_clocked
