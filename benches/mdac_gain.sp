@@ -8,6 +8,8 @@ mdac_gain: untrimmed gain of the MDAC and amplifier, trim at code 32
 .include ../cells/amp.spice
 
 .param vdd=1.8
+.param period=100n
+.param ibias=10u
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -21,18 +23,18 @@ VREFP refp0 0 1.3
 RREFP refp0 vrefp 25
 VREFN refn0 0 0.5
 RREFN refn0 vrefn 25
-IBIAS vdd   ibias 10u
+IBIAS vdd   ibias {ibias}
 
 * ------------------------------------------------------------------------------
-* Phases, 100 ns period with 2 ns of non-overlap
+* Phases with 2 ns of non-overlap
 * ------------------------------------------------------------------------------
 
-VP1   p10  0 PULSE({vdd} 0 48n 0.2n 0.2n 51.6n 100n)
-VP1B  p1b0 0 PULSE(0 {vdd} 48n 0.2n 0.2n 51.6n 100n)
-VP1E  e10  0 PULSE({vdd} 0 47n 0.2n 0.2n 52.6n 100n)
-VP1EB e1b0 0 PULSE(0 {vdd} 47n 0.2n 0.2n 52.6n 100n)
-VP2   p20  0 PULSE(0 {vdd} 50.2n 0.2n 0.2n 47.4n 100n)
-VP2B  p2b0 0 PULSE({vdd} 0 50.2n 0.2n 0.2n 47.4n 100n)
+VP1   p10  0 PULSE({vdd} 0 {period/2 - 2n}   0.2n 0.2n {period/2 + 1.6n} {period})
+VP1B  p1b0 0 PULSE(0 {vdd} {period/2 - 2n}   0.2n 0.2n {period/2 + 1.6n} {period})
+VP1E  e10  0 PULSE({vdd} 0 {period/2 - 3n}   0.2n 0.2n {period/2 + 2.6n} {period})
+VP1EB e1b0 0 PULSE(0 {vdd} {period/2 - 3n}   0.2n 0.2n {period/2 + 2.6n} {period})
+VP2   p20  0 PULSE(0 {vdd} {period/2 + 0.2n} 0.2n 0.2n {period/2 - 2.6n} {period})
+VP2B  p2b0 0 PULSE({vdd} 0 {period/2 + 0.2n} 0.2n 0.2n {period/2 - 2.6n} {period})
 RP1   p10  phi1   100
 RP1B  p1b0 phi1b  100
 RP1E  e10  phi1e  100
@@ -44,8 +46,8 @@ RP2B  p2b0 phi2b  100
 * Input alternating +-0.1 V, sub-DAC at zero, trim at code 32
 * ------------------------------------------------------------------------------
 
-VINP inp0 0 PULSE(0.95 0.85 99n 1n 1n 99n 200n)
-VINN inn0 0 PULSE(0.85 0.95 99n 1n 1n 99n 200n)
+VINP inp0 0 PULSE(0.95 0.85 {period - 1n} 1n 1n {period - 1n} {2*period})
+VINN inn0 0 PULSE(0.85 0.95 {period - 1n} 1n 1n {period - 1n} {2*period})
 RINP inp0 vinp 100
 RINN inn0 vinn 100
 
@@ -72,10 +74,10 @@ XCLN loadn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * ------------------------------------------------------------------------------
 
 .ic v(xamp.cmsense)=0.72
-.tran 0.5n 600n
-.meas tran residue_plus  find par('v(loadp)-v(loadn)') at=497.5n
-.meas tran residue_minus find par('v(loadp)-v(loadn)') at=597.5n
-.meas tran input_plus    find par('v(vinp)-v(vinn)')   at=447n
-.meas tran input_minus   find par('v(vinp)-v(vinn)')   at=547n
+.tran 0.5n {6*period}
+.meas tran residue_plus  find par('v(loadp)-v(loadn)') at={5*period - 2.5n}
+.meas tran residue_minus find par('v(loadp)-v(loadn)') at={6*period - 2.5n}
+.meas tran input_plus    find par('v(vinp)-v(vinn)')   at={4.5*period - 3n}
+.meas tran input_minus   find par('v(vinp)-v(vinn)')   at={5.5*period - 3n}
 .meas tran gain_error_pct param='((residue_plus - residue_minus)/(input_plus - input_minus)/4 - 1)*100'
 .end

@@ -5,6 +5,11 @@
 
 .param vdd=1.8
 .param ramp=500n
+.param period=100n
+.param ibias=10u
+.param tstop=3u
+.csparam period={period}
+.csparam tstop={tstop}
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -18,25 +23,25 @@ vrefp   vrefp_s 0       pwl(0 0 {ramp} 1.3)
 rrefp   vrefp_s vrefp   50
 vrefn   vrefn_s 0       pwl(0 0 {ramp} 0.5)
 rrefn   vrefn_s vrefn   50
-ibias   vdd     ibias   pwl(0 0 {ramp} 10u)
+ibias   vdd     ibias   pwl(0 0 {ramp} {ibias})
 
 * ------------------------------------------------------------------------------
 * Clock phases
 * ------------------------------------------------------------------------------
 
-* 10 MHz from t = 0, 0.2 ns edges, 2 ns of non-overlap. Each phase passes an
+* Clock from t = 0, 0.2 ns edges, 2 ns of non-overlap. Each phase passes an
 * inverter on the ramping supply, so no gate sees more than the supply.
 .subckt phase_buffer IN OUT VDD VSS
 XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends phase_buffer
 
-vclk1   clk1_s   0  pulse(0 1.8 48n 0.2n 0.2n 51.8n 100n)
-vclk1b  clk1b_s  0  pulse(1.8 0 48n 0.2n 0.2n 51.8n 100n)
-vclk1e  clk1e_s  0  pulse(0 1.8 47n 0.2n 0.2n 52.8n 100n)
-vclk1eb clk1eb_s 0  pulse(1.8 0 47n 0.2n 0.2n 52.8n 100n)
-vclk2   clk2_s   0  pulse(1.8 0 50.2n 0.2n 0.2n 47.4n 100n)
-vclk2b  clk2b_s  0  pulse(0 1.8 50.2n 0.2n 0.2n 47.4n 100n)
+vclk1   clk1_s   0  pulse(0 1.8 {period/2 - 2n}   0.2n 0.2n {period/2 + 1.8n} {period})
+vclk1b  clk1b_s  0  pulse(1.8 0 {period/2 - 2n}   0.2n 0.2n {period/2 + 1.8n} {period})
+vclk1e  clk1e_s  0  pulse(0 1.8 {period/2 - 3n}   0.2n 0.2n {period/2 + 2.8n} {period})
+vclk1eb clk1eb_s 0  pulse(1.8 0 {period/2 - 3n}   0.2n 0.2n {period/2 + 2.8n} {period})
+vclk2   clk2_s   0  pulse(1.8 0 {period/2 + 0.2n} 0.2n 0.2n {period/2 - 2.6n} {period})
+vclk2b  clk2b_s  0  pulse(0 1.8 {period/2 + 0.2n} 0.2n 0.2n {period/2 - 2.6n} {period})
 rclk1   clk1_s   clk1   100
 rclk1b  clk1b_s  clk1b  100
 rclk1e  clk1e_s  clk1e  100
@@ -83,22 +88,23 @@ xcnn nextn vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .control
 save v(outp) v(outn) v(xamp.vcmo)
-tran 0.5n 3000n
+tran 0.5n $&tstop
 let cm_error = (v(outp) + v(outn)) / 2 - v(xamp.vcmo)
 let cm = (v(outp) + v(outn)) / 2
 linearize cm_error cm
+let reads = floor(tstop / period + 0.5)
 let settled = 0
 let k = 0
-while k < 30
-  let index = 195 + 200 * k
+while k < reads
+  let index = floor(((k + 1) * period - 2.5n) / 0.5n + 0.5)
   if abs(cm_error[index]) ge 0.01
-    let settled = (k + 1) * 100n + 97.5n
+    let settled = (k + 2) * period - 2.5n
   end
   let k = k + 1
 end
 let time_us = settled * 1e6
-let final_mv = cm_error[5995] * 1000
-let final_v = cm[5995]
+let final_mv = cm_error[index] * 1000
+let final_v = cm[index]
 echo "time_us = $&time_us"
 echo "cm_error_mv = $&final_mv"
 echo "cm_final_v = $&final_v"
