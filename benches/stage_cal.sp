@@ -8,6 +8,7 @@ stage_cal: whole stage, start-up calibration and a 64-point ramp
 
 .param vdd=1.8
 .param period=100n
+.param ibias=10u
 .param rise=0.2u
 .param release=0.3u
 .param tramp=6u
@@ -29,7 +30,7 @@ VREFN refn0 0 PWL(0 0 {rise} 0.5)
 RREFN refn0 vrefn 25
 VVCM  vcm0  0 PWL(0 0 {rise} 0.9)
 RVCM  vcm0  vcm 50
-IBIAS vdd0  ibias PWL(0 0 {rise} 10u)
+IBIAS vdd0  ibias PWL(0 0 {rise} {ibias})
 
 * ------------------------------------------------------------------------------
 * Clock
