@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------------------
+# test_model_half_rate.py      block decks at the half-rate period and bias
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from nouvra import model_half_rate
+from nouvra.waveform import MeasureError
+
+DECK = "deck: test\n.param vdd=1.8\n.param period=100n\n.param ibias=10u\n.param vstep=0.1\n"
+
+
+def parameter(text, name):
+    found = re.findall(rf"^\.param {name}=(\S+)$", text, flags=re.MULTILINE)
+    assert len(found) == 1
+    return float(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Parameter lines
+# ------------------------------------------------------------------------------
+
+def test_settle_takes_both_values_the_right_way_round():
+    text = model_half_rate.rate_deck("settle", DECK, 2e-7, 5e-6)
+    assert parameter(text, "period") == pytest.approx(2e-7, rel=1e-12)
+    assert parameter(text, "ibias") == pytest.approx(5e-6, rel=1e-12)
+    assert ".param vstep=0.1\n" in text
+
+
+def test_trim_takes_ibias_alone():
+    text = model_half_rate.rate_deck("trim", DECK, 2e-7, 5e-6)
+    assert parameter(text, "ibias") == pytest.approx(5e-6, rel=1e-12)
+    assert ".param period=100n\n" in text
+
+
+def test_missing_parameter_line_fails():
+    with pytest.raises(MeasureError, match="matched 0 times"):
+        model_half_rate.rate_deck("settle", DECK.replace(".param ibias=10u\n", ""), 2e-7, 5e-6)
+
+
+def test_repeated_parameter_line_fails():
+    with pytest.raises(MeasureError, match="matched 2 times"):
+        model_half_rate.rate_deck("noise", DECK + ".param ibias=10u\n", 2e-7, 5e-6)
+
+
+def test_values_that_are_not_positive_fail():
+    with pytest.raises(MeasureError, match="positive"):
+        model_half_rate.rate_deck("settle", DECK, -2e-7, 5e-6)
+    with pytest.raises(MeasureError, match="positive"):
+        model_half_rate.rate_deck("settle", DECK, 2e-7, 0)
+    with pytest.raises(MeasureError, match="positive"):
+        model_half_rate.rate_deck("settle", DECK, float("nan"), 5e-6)
+
+
+def test_unknown_deck_fails():
+    with pytest.raises(MeasureError, match="no rate settings"):
+        model_half_rate.rate_deck("loop", DECK, 2e-7, 5e-6)
+
+
+# ------------------------------------------------------------------------------
+# Sub-ADC clock
+# ------------------------------------------------------------------------------
+
+def test_subadc_clock_at_half_rate():
+    text = "VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)\nlet period = 100e-9\n"
+    result = model_half_rate.rate_deck("subadc", text, 2e-7, 5e-6)
+    assert "PULSE(0 {vdd} 1e-07 0.2n 0.2n 9.7e-08 2e-07)" in result
+    assert "let period = 2e-07\n" in result
+
+
+def test_subadc_clock_at_full_rate_keeps_its_timing():
+    text = "VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)\nlet period = 100e-9\n"
+    result = model_half_rate.rate_deck("subadc", text, 1e-7, 1e-5)
+    assert "PULSE(0 {vdd} 5e-08 0.2n 0.2n 4.7e-08 1e-07)" in result
+
+
+def test_subadc_with_another_clock_fails():
+    text = "VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 45n 100n)\nlet period = 100e-9\n"
+    with pytest.raises(MeasureError, match="matched 0 times"):
+        model_half_rate.rate_deck("subadc", text, 2e-7, 5e-6)
+
+
+# ------------------------------------------------------------------------------
+# Project decks
+# ------------------------------------------------------------------------------
+
+def test_project_decks_are_written_at_half_rate(tmp_path):
+    root = model_half_rate.write_rate_decks(tmp_path, Path.cwd(), 2e-7, 5e-6)
+    decks = {name: (root / "benches" / f"{name}.sp").read_text() for name in ("trim", "settle", "noise", "subadc")}
+    assert parameter(decks["settle"], "period") == pytest.approx(2e-7, rel=1e-12)
+    for name in ("trim", "settle", "noise"):
+        assert parameter(decks[name], "ibias") == pytest.approx(5e-6, rel=1e-12)
+    assert "let period = 2e-07" in decks["subadc"]
+    # model_cal sets the 0.8 V residue step on this line
+    assert re.search(r"^\.param vstep=0\.1$", decks["settle"], flags=re.MULTILINE)
+
+
+def test_missing_project_deck_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    with pytest.raises(OSError):
+        model_half_rate.write_rate_decks(tmp_path / "out", tmp_path, 2e-7, 5e-6)
+
+
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_half_rate.main([]) == 1
+    assert "run through signoff" in capsys.readouterr().err
