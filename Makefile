@@ -96,6 +96,13 @@ input-step: cosim layout
 	$(RECORD) run doc/runs/input_step.md "input_step, locked corners" build/input_step -- \
 	    $(SIGNOFF) sim benches/input_step.toml input_step --corner $(LOCKED) -j $(JOBS) --out build/input_step
 
+.PHONY: half-rate
+half-rate: cosim layout
+	$(RECORD) head doc/runs/half_rate.md $@ "Whole stage at half rate" \
+	    "stage_cal at tt with IBIAS at 5 uA and a 200 ns clock (corner tt_half of benches/half_rate.toml), with the calibration and the 64-point ramp of the full-rate run and the amplifier extracted from its layout."
+	$(RECORD) run doc/runs/half_rate.md "stage_cal, tt at half rate" build/half_rate -- \
+	    $(SIGNOFF) sim benches/half_rate.toml stage_cal_half_rate --corner tt_half --out build/half_rate
+
 crossings: cosim layout
 	$(RECORD) head doc/runs/crossings.md $@ "Corner crossings" "$(CROSSINGS_TEXT)"
 	status=0; \
