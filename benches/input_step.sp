@@ -41,18 +41,19 @@ RCLK  clk0  clk 50
 * A new level lands in the first nanosecond of each track phase, through
 * 50 ohm a side. Two conversions ramp through their sample at 21 mV/ns, one
 * rising through mid-scale and one falling through the +0.3 V threshold.
-* The overrange blocks sit at 125 % of full scale.
+* The overrange blocks sit at 125 % of full scale, and the first and last
+* levels lie 5 mV and 20 mV beyond a threshold, where kickback counts.
 *
-*   conversion  0  1  2     3     4  5           6-8   9      10-12  13     14          15
-*   level (V)   0  0  +0.8  -0.8  0  -0.42..0.21 +1.0  -0.45  -1.0   +0.45  0.72..0.09  0
-VINP  inp0  0 PWL(0n 0.9 201n 0.9 202n 1.3 301n 1.3 302n 0.5 401n 0.5 402n 0.9 501n 0.9
-+ 502n 0.69 531n 0.69 561n 1.005 601n 1.005 602n 1.4 901n 1.4 902n 0.675 1001n 0.675
-+ 1002n 0.4 1301n 0.4 1302n 1.125 1401n 1.125 1402n 1.26 1431n 1.26 1461n 0.945
-+ 1501n 0.945 1502n 0.9)
-VINN  inn0  0 PWL(0n 0.9 201n 0.9 202n 0.5 301n 0.5 302n 1.3 401n 1.3 402n 0.9 501n 0.9
-+ 502n 1.11 531n 1.11 561n 0.795 601n 0.795 602n 0.4 901n 0.4 902n 1.125 1001n 1.125
-+ 1002n 1.4 1301n 1.4 1302n 0.675 1401n 0.675 1402n 0.54 1431n 0.54 1461n 0.855
-+ 1501n 0.855 1502n 0.9)
+*   conversion  0-1     2     3     4  5           6-8   9      10-12  13     14          15
+*   level (V)   +0.105  +0.8  -0.8  0  -0.42..0.21 +1.0  -0.45  -1.0   +0.45  0.72..0.09  -0.28
+VINP  inp0  0 PWL(0n 0.9525 201n 0.9525 202n 1.3 301n 1.3 302n 0.5 401n 0.5 402n 0.9
++ 501n 0.9 502n 0.69 531n 0.69 561n 1.005 601n 1.005 602n 1.4 901n 1.4 902n 0.675
++ 1001n 0.675 1002n 0.4 1301n 0.4 1302n 1.125 1401n 1.125 1402n 1.26 1431n 1.26
++ 1461n 0.945 1501n 0.945 1502n 0.76)
+VINN  inn0  0 PWL(0n 0.8475 201n 0.8475 202n 0.5 301n 0.5 302n 1.3 401n 1.3 402n 0.9
++ 501n 0.9 502n 1.11 531n 1.11 561n 0.795 601n 0.795 602n 0.4 901n 0.4 902n 1.125
++ 1001n 1.125 1002n 1.4 1301n 1.4 1302n 0.675 1401n 0.675 1402n 0.54 1431n 0.54
++ 1461n 0.855 1501n 0.855 1502n 1.04)
 RINP  inp0  vinp 50
 RINN  inn0  vinn 50
 

@@ -9,6 +9,7 @@ subadc: trip points of the six comparators on their ladder taps
 .include ../cells/clkgen.spice
 
 .param vdd=1.8
+.param period=100n
 .options reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -30,7 +31,7 @@ RVCM  vcm0  vcm 50
 * The comparators sample at the fall of CLK and decide on LATCH, as in the
 * stage, with phases from the stage's own generator on its own supply.
 VDDG  vddg  0 {vdd}
-VCLK clk0 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+VCLK clk0 0 PULSE({vdd} 0 {period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 RCLK clk0 clk 50
 XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 
@@ -97,6 +98,7 @@ CQ5 q5 0 5f
 let vcm    = 0.9
 let span   = 0.03
 let step   = 0.5e-3
+* must equal the .param period
 let period = 100e-9
 let tramp  = 2 * span / step * period
 let nominal = -0.5

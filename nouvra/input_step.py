@@ -19,6 +19,8 @@ LATCH_EDGE = 0.1                # share of the supply where LATCH starts to rise
 KICK_WINDOW = 5e-9              # s after LATCH rises, the longest wait for a decision
 SLOPE_SPAN = 1e-9               # s either side of the sample for the level's slope
 MOVING = 1e6                    # V/s, 1 mV/ns
+NEAR = 0.1                      # V from a threshold, the redundancy, where a view counts
+KICK_NEAR = 0.025               # V from a threshold where kickback counts
 LSB = 1.6 / 1024                # 10-bit LSB of the 1.6 V differential full scale
 
 
@@ -82,6 +84,7 @@ def conversions(data, vdd):
         "step": np.concatenate(([0.0], np.diff(level))),
         "vr": vr,
         "word": words,
+        "threshold": np.column_stack([at(time, data[f"tap{k}"], instants) for k in range(COMPARATORS)]),
         "residue": at(time, data["residue"], end),
         "view": view,
         "kick": kick,
@@ -110,6 +113,9 @@ def figures(record, skip):
     than 1 mV, and overrange when its level lies beyond the reference. The
     first in-range conversion after an overrange one is a recovery, whose
     reconstruction less the mean of the still conversions' is held to one LSB.
+    A comparator's view counts where the MDAC's sample lies within 100 mV of
+    its threshold, because elsewhere the redundancy takes any error, and its
+    kickback where the sample lies within 25 mV, where a decision can turn.
     """
     count = record["instant"].size
     if skip < 0 or count <= skip:
@@ -128,10 +134,15 @@ def figures(record, skip):
 
     worst = np.flatnonzero(stepped)[np.argmax(np.abs(error[stepped]))]
     lag = -error[moving] / part["slope"][moving]
-    aperture = np.abs(part["view"] - part["sampled"][:, None])
+    distance = np.abs(part["sampled"][:, None] - part["threshold"])
+    near, close = distance <= NEAR, distance <= KICK_NEAR
+    aperture = np.where(near, np.abs(part["view"] - part["sampled"][:, None]), 0.0)
+    settled = ~moving & ~over
+    for name, chosen in (("moving", moving[:, None] & near), ("settled", settled[:, None] & near), ("kickback", close)):
+        if not np.any(chosen):
+            raise MeasureError(f"no {name} conversion lies near a comparator's threshold")
     rebuilt = reconstruct(part["word"], part["residue"], vr) - level
     offset = np.mean(rebuilt[still])
-    settled = ~moving & ~over
     wrong = np.array([np.any(word != thermometer(value, ref)) for word, value, ref in zip(part["word"], level, vr)])
     return {
         "sample_error_mv": float(np.abs(error[worst]) * 1000),
@@ -141,7 +152,8 @@ def figures(record, skip):
         "track_lag_ns": float(np.max(lag) * 1e9),
         "decision_error_mv": float(np.max(aperture[moving]) * 1000),
         "decision_floor_mv": float(np.max(aperture[settled]) * 1000),
-        "kickback_mv": float(np.max(part["kick"]) * 1000),
+        "kickback_mv": float(np.max(part["kick"][close]) * 1000),
+        "kickback_wide_mv": float(np.max(part["kick"][near]) * 1000),
         "overrange_error_lsb": float(np.max(np.abs(rebuilt[recovery] - offset)) / LSB),
         "reconstruction_error_lsb": float(np.max(np.abs(rebuilt[settled] - offset)) / LSB),
         "word_errors": int(np.count_nonzero(wrong[settled])),

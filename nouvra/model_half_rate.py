@@ -48,12 +48,10 @@ def rate_deck(name, text, period, ibias):
                                 f".param {parameter}={spice_number(values[parameter])}", name)
         return text
 
-    # The sub-ADC deck writes its 100 ns clock out in full, with a 3 ns gap
-    # before each rise, and needs no IBIAS.
+    # The sub-ADC deck's control block needs the period as a vector too, and
+    # the deck needs no IBIAS.
     if name == "subadc":
-        clock = (f"PULSE(0 {{vdd}} {spice_number(period / 2)} 0.2n 0.2n "
-                 f"{spice_number(period / 2 - 3e-9)} {spice_number(period)})")
-        text = replace_once(text, r"PULSE\(0 \{vdd\} 50n 0\.2n 0\.2n 47n 100n\)", clock, name)
+        text = replace_once(text, r"^\.param period=\S+$", f".param period={spice_number(period)}", name)
         return replace_once(text, r"^let period = 100e-9$", f"let period = {spice_number(period)}", name)
     raise MeasureError(f"no rate settings for the deck {name}")
 

@@ -14,7 +14,7 @@ PERIOD = 100e-9
 FALL = 51e-9                    # phi1e reaches zero; 95 % of the supply is at 50.05 ns
 LATCH = 52e-9                   # LATCH rises over 0.5 ns from here
 PHI2_END = 97e-9
-LEVELS = (0.0, 0.0, 0.8, -0.8, 0.0, (-0.4, 0.4), 1.0, 1.0, -0.45, 0.45)
+LEVELS = (-0.09, -0.09, 0.8, -0.8, -0.11, (-0.4, 0.4), 1.0, 1.0, -0.45, 0.45)
 ALPHA = 0.85                    # sampler scale, with its sign inverted
 DECIDE = 1.5e-9                 # latch nodes split this long after LATCH rises
 
@@ -93,12 +93,12 @@ def test_clean_record():
 def test_known_errors():
     errors = [0, 0.05e-3, 0.3e-3, -0.1e-3, 0, 0, 0, 0, 0, 0]
     views = [0, 0, 0, 0, 0, 12e-3, 0, 0, 0, 0]
-    kicks = [0, 0, 0, 4e-3, 0, 0, 0, 0, 0, 0]
+    kicks = [0, 4e-3, 0, 0, 0, 0, 0, 0, 0, 0]
     residues = [0, 0, 0, 0, 0, 0, 0, 0, 8e-3, 0]
     result = measure(record(errors=errors, lags=[0] * 5 + [2e-9] + [0] * 4, views=views, kicks=kicks,
                             residue_errors=residues))
     assert result["sample_error_mv"] == pytest.approx(0.3, rel=1e-6)
-    assert result["worst_step_v"] == pytest.approx(0.8)
+    assert result["worst_step_v"] == pytest.approx(0.89)
     assert result["still_error_mv"] == pytest.approx(0.05, rel=1e-6)
     assert result["track_lag_ns"] == pytest.approx(2.0, rel=1e-3)
     assert result["decision_error_mv"] == pytest.approx(12.0, rel=1e-3)
@@ -128,12 +128,17 @@ def test_worst_in_either_order(first, second):
 
 @pytest.mark.parametrize("first, second", [(3e-3, -9e-3), (-9e-3, 3e-3)])
 def test_kick_worst_in_either_order(first, second):
-    result = measure(record(kicks=[0, 0, first, second, 0, 0, 0, 0, 0, 0]))
+    result = measure(record(kicks=[0, first, 0, 0, second, 0, 0, 0, 0, 0]))
     assert result["kickback_mv"] == pytest.approx(9.0, rel=1e-6)
 
 
+def test_kick_far_from_threshold_not_counted():
+    result = measure(record(kicks=[0, 0, 0, 30e-3, 0, 0, 0, 0, 0, 0]))
+    assert result["kickback_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_kick_after_decision_not_counted():
-    kicks = [0, 0, 0, 20e-3, 0, 0, 0, 0, 0, 0]
+    kicks = [0, 20e-3, 0, 0, 0, 0, 0, 0, 0, 0]
     assert measure(record(kicks=kicks, kick_delay=2e-9))["kickback_mv"] == pytest.approx(0.0, abs=1e-9)
     assert measure(record(kicks=kicks, kick_delay=1e-9))["kickback_mv"] == pytest.approx(20.0, rel=1e-6)
 
@@ -148,7 +153,12 @@ def test_word_fault_counted():
 
 def test_no_overrange_fails():
     with pytest.raises(MeasureError, match="recovery"):
-        measure(record(levels=(0.0, 0.0, 0.8, -0.8, 0.0, (-0.4, 0.4), 0.5, 0.5, -0.45, 0.45)))
+        measure(record(levels=(-0.09, -0.09, 0.8, -0.8, -0.11, (-0.4, 0.4), 0.5, 0.5, -0.45, 0.45)))
+
+
+def test_nothing_near_a_threshold_fails():
+    with pytest.raises(MeasureError, match="kickback"):
+        measure(record(levels=(0.0, 0.0, 0.8, -0.8, 0.0, (-0.4, 0.4), 1.0, 1.0, -0.45, 0.45)))
 
 
 def test_missing_latch_fails():

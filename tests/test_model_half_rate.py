@@ -65,20 +65,21 @@ def test_unknown_deck_fails():
 # ------------------------------------------------------------------------------
 
 def test_subadc_clock_at_half_rate():
-    text = "VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)\nlet period = 100e-9\n"
+    text = ".param period=100n\nlet period = 100e-9\n"
     result = model_half_rate.rate_deck("subadc", text, 2e-7, 5e-6)
-    assert "PULSE(0 {vdd} 1e-07 0.2n 0.2n 9.7e-08 2e-07)" in result
+    assert ".param period=2e-07\n" in result
     assert "let period = 2e-07\n" in result
 
 
 def test_subadc_clock_at_full_rate_keeps_its_timing():
-    text = "VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 47n 100n)\nlet period = 100e-9\n"
+    text = ".param period=100n\nlet period = 100e-9\n"
     result = model_half_rate.rate_deck("subadc", text, 1e-7, 1e-5)
-    assert "PULSE(0 {vdd} 5e-08 0.2n 0.2n 4.7e-08 1e-07)" in result
+    assert ".param period=1e-07\n" in result
+    assert "let period = 1e-07\n" in result
 
 
-def test_subadc_with_another_clock_fails():
-    text = "VCLK clk0 0 PULSE(0 {vdd} 50n 0.2n 0.2n 45n 100n)\nlet period = 100e-9\n"
+def test_subadc_without_its_period_vector_fails():
+    text = ".param period=100n\nlet period = 1e-7\n"
     with pytest.raises(MeasureError, match="matched 0 times"):
         model_half_rate.rate_deck("subadc", text, 2e-7, 5e-6)
 
