@@ -9,26 +9,29 @@
 module cal_cosim #(
     parameter int WAIT = 32
 ) (
-    input  logic [19:0] din,
-    output logic [13:0] dout
+    input  logic [20:0] din,
+    output logic [14:0] dout
 );
 
     logic [5:0] trim;
     logic       force_dac;
     logic [5:0] fcode;
     logic       done;
+    logic       err;
 
     cal_logic #(.WAIT(WAIT)) logic_core (
         .clk       (din[0]),
         .rst_n     (din[1]),
         .avg       (din[5:2]),
         .code      (din[19:6]),
+        .pd        (din[20]),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
-        .done      (done)
+        .done      (done),
+        .err       (err)
     );
 
-    assign dout = {done, fcode, force_dac, trim};
+    assign dout = {err, done, fcode, force_dac, trim};
 
 endmodule

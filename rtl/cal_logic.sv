@@ -9,12 +9,14 @@ module cal_logic #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        pd,
     input  logic [3:0]  avg,
     input  logic [13:0] code,
     output logic [5:0]  trim,
     output logic        force_dac,
     output logic [5:0]  fcode,
-    output logic        done
+    output logic        done,
+    output logic        err
 );
 
     // -------------------------------------------------------------------------
@@ -24,6 +26,8 @@ module cal_logic #(
     localparam logic [5:0]         CODE_ZERO  = 6'b000111;
     localparam logic [5:0]         CODE_PLUS  = 6'b001111;
     localparam logic [5:0]         TRIM_RESET = 6'd32;
+    localparam logic [13:0]        WORD_LOW   = 14'd0;
+    localparam logic [13:0]        WORD_HIGH  = 14'd16383;
     localparam logic signed [23:0] TARGET     = 24'sd8188;
     localparam int                 WAIT_BITS  = $clog2(WAIT + 1) + 1;
 
@@ -32,12 +36,14 @@ module cal_logic #(
     state_t                 state;
     logic [1:0]             reset_sync;
     logic                   reset_n;
+    logic                   interrupted;
     logic [WAIT_BITS-1:0]   settle_count;
     logic [3:0]             avg_shift;
     logic [9:0]             slot;
     logic [5:0]             bit_mask;
     logic [13:0]            word;
     logic signed [23:0]     step_sum;
+    logic                   rail_seen;
 
     // Tag of each conversion, one stage per cycle of latency
     logic                   launch_valid, launch_minus;
@@ -65,7 +71,7 @@ module cal_logic #(
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n)
             word <= '0;
-        else
+        else if (!pd)
             word <= code;
     end
 
@@ -75,35 +81,46 @@ module cal_logic #(
 
     logic signed [23:0] word_value;
     logic signed [23:0] sum_next;
+    logic               rail_next;
     logic signed [23:0] threshold;
     logic [9:0]         slot_end;
     logic               keep;
     logic [5:0]         result;
+    logic               failed;
 
     always_comb begin
         word_value = signed'({10'd0, word});
         sum_next   = step_sum;
-        if (held_valid)
-            sum_next = held_minus ? step_sum - word_value : step_sum + word_value;
+        rail_next  = rail_seen;
+        if (held_valid) begin
+            sum_next  = held_minus ? step_sum - word_value : step_sum + word_value;
+            rail_next = rail_seen || word == WORD_LOW || word == WORD_HIGH;
+        end
 
         threshold = TARGET <<< avg_shift;
         slot_end  = 10'd2 << avg_shift;
         keep      = sum_next > threshold;
         result    = keep ? trim : (trim & ~bit_mask);
+        failed    = rail_next || result == 6'd0 || result == 6'd63;
     end
 
     // -------------------------------------------------------------------------
     // Sequencer
     // -------------------------------------------------------------------------
 
+    // While PD is high every register holds. A search that PD caught before
+    // its end starts again at the first edge with PD low, as from reset but
+    // without the synchroniser, so the settling wait counts from the fall.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             state        <= SETTLE;
+            interrupted  <= 1'b0;
             settle_count <= '0;
             avg_shift    <= '0;
             slot         <= '0;
             bit_mask     <= 6'b100000;
             step_sum     <= '0;
+            rail_seen    <= 1'b0;
             launch_valid <= 1'b0;
             launch_minus <= 1'b0;
             held_valid   <= 1'b0;
@@ -112,14 +129,37 @@ module cal_logic #(
             force_dac    <= 1'b0;
             fcode        <= CODE_ZERO;
             done         <= 1'b0;
+            err          <= 1'b0;
+        end else if (pd) begin
+            if (state != FINISHED)
+                interrupted <= 1'b1;
+        end else if (interrupted) begin
+            state        <= SETTLE;
+            interrupted  <= 1'b0;
+            settle_count <= '0;
+            slot         <= '0;
+            bit_mask     <= 6'b100000;
+            step_sum     <= '0;
+            rail_seen    <= 1'b0;
+            launch_valid <= 1'b0;
+            launch_minus <= 1'b0;
+            held_valid   <= 1'b0;
+            held_minus   <= 1'b0;
+            trim         <= TRIM_RESET;
+            force_dac    <= 1'b0;
+            fcode        <= CODE_ZERO;
+            done         <= 1'b0;
+            err          <= 1'b0;
         end else begin
             held_valid   <= launch_valid;
             held_minus   <= launch_minus;
             launch_valid <= 1'b0;
             launch_minus <= 1'b0;
 
-            if (held_valid)
-                step_sum <= sum_next;
+            if (held_valid) begin
+                step_sum  <= sum_next;
+                rail_seen <= rail_next;
+            end
 
             case (state)
                 SETTLE: begin
@@ -149,10 +189,13 @@ module cal_logic #(
                     end
                 end
 
+                // A word at either end of the back-end's range, or a search
+                // that runs out of trim, gives the reset code and err.
                 DECIDE: begin
                     step_sum <= '0;
                     if (bit_mask[0]) begin
-                        trim      <= result;
+                        trim      <= failed ? TRIM_RESET : result;
+                        err       <= failed;
                         force_dac <= 1'b0;
                         done      <= 1'b1;
                         state     <= FINISHED;
