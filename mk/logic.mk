@@ -8,7 +8,7 @@ NGSPICE  ?= ngspice
 
 LOGIC_RTL     := rtl/cal_logic.sv
 LOGIC_MODEL   := model/stage_model.sv model/backend.sv tests/logic/stage_harness.sv
-LOGIC_BENCHES := tb_cal_search tb_cal_wait tb_cal_reset
+LOGIC_BENCHES := tb_cal_search tb_cal_wait tb_cal_reset tb_cal_power tb_stage_model
 LOGIC_MISSES  := tests/logic/misses.txt
 LOGIC_DIR     := build/logic
 COSIM_TOP     := rtl/cal_cosim.sv

@@ -6,6 +6,7 @@
 
 module stage_model (
     input  logic        clk,
+    input  logic        pd,
     input  real         vin,
     input  logic [5:0]  trim,
     input  logic        force_dac,
@@ -29,8 +30,12 @@ module stage_model (
     real    slew;                   // V/ns, largest rate of the output
     real    hold;                   // ns, from the start of hold to the sample
     real    noise;                  // V rms, referred to the input
+    real    clip;                   // V, largest residue either way, differential
+    integer wake;                   // conversions after PD falls that are not valid
     integer seed;
     bit     loaded = 1'b0;
+
+    localparam int COUNT = 1 + 6 + 64 + 7;
 
     task automatic load(input string path);
         integer file;
@@ -39,7 +44,7 @@ module stage_model (
         string  name;
         real    value;
         int     seen;
-        bit     given [1 + 6 + 64 + 5];
+        bit     given [COUNT];
         int     slot;
 
         file = $fopen(path, "r");
@@ -75,6 +80,16 @@ module stage_model (
             end else if (name == "noise") begin
                 noise = value;
                 slot  = 75;
+            end else if (name == "clip") begin
+                if (value <= 0.0)
+                    $fatal(1, "stage_model: clip %g in %s is not positive", value, path);
+                clip = value;
+                slot = 76;
+            end else if (name == "wake") begin
+                if (value < 0.0 || value != $floor(value))
+                    $fatal(1, "stage_model: wake %g in %s is not a count", value, path);
+                wake = $rtoi(value);
+                slot = 77;
             end
             if (slot < 0)
                 $fatal(1, "stage_model: unknown parameter %s %0d in %s", name, index, path);
@@ -84,8 +99,8 @@ module stage_model (
             seen = seen + 1;
         end
         $fclose(file);
-        if (seen != 1 + 6 + 64 + 5)
-            $fatal(1, "stage_model: %s holds %0d values, expected %0d", path, seen, 1 + 6 + 64 + 5);
+        if (seen != COUNT)
+            $fatal(1, "stage_model: %s holds %0d values, expected %0d", path, seen, COUNT);
         loaded = 1'b1;
     endtask
 
@@ -136,21 +151,43 @@ module stage_model (
     real        target;
     logic [5:0] levels;
     logic [5:0] held_trim;
+    integer     waking = 0;
 
     initial begin
         thermometer = 'x;
         residue     = 0.0;
     end
 
+    function automatic real clipped(input real value);
+        if (value > clip)
+            return clip;
+        if (value < -clip)
+            return -clip;
+        return value;
+    endfunction
+
+    // An unknown PD counts as power-down. The first wake conversions after
+    // PD falls leave the residue at zero, as a stage whose amplifier is not
+    // yet biased, while the comparators decide from the first one.
     always @(negedge clk) begin
         if (loaded) begin
-            sampled   = vin + noise * gaussian();
-            held_trim = trim;
-            for (int k = 0; k < 6; k++)
-                thermometer[k] = (sampled > threshold[k]);
-            levels = (force_dac === 1'b1) ? fcode : thermometer;
-            target = gain[held_trim] * (4.0 * sampled - decision(levels) * vr) + offset;
-            residue   = settled(target);
+            if (pd !== 1'b0) begin
+                waking  = wake;
+                residue = 0.0;
+            end else begin
+                sampled   = vin + noise * gaussian();
+                held_trim = trim;
+                for (int k = 0; k < 6; k++)
+                    thermometer[k] = (sampled > threshold[k]);
+                levels = (force_dac === 1'b1) ? fcode : thermometer;
+                target = gain[held_trim] * (4.0 * sampled - decision(levels) * vr) + offset;
+                if (waking > 0) begin
+                    waking  = waking - 1;
+                    residue = 0.0;
+                end else begin
+                    residue = clipped(settled(target));
+                end
+            end
         end
     end
 

@@ -16,12 +16,14 @@ module tb_cal_reset;
     logic        clk     = 1'b0;
     logic        running = 1'b0;
     logic        rst_n   = 1'b1;
+    logic        pd      = 1'b0;
     logic [3:0]  avg     = 4'd0;
     logic [13:0] code;
     logic [5:0]  trim;
     logic        force_dac;
     logic [5:0]  fcode;
     logic        done;
+    logic        err;
 
     // CLK high is track
     always #50 if (running) clk = ~clk;
@@ -29,16 +31,19 @@ module tb_cal_reset;
     cal_logic dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .pd        (pd),
         .avg       (avg),
         .code      (code),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
-        .done      (done)
+        .done      (done),
+        .err       (err)
     );
 
     stage_harness stage (
         .clk       (clk),
+        .pd        (pd),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
@@ -53,8 +58,8 @@ module tb_cal_reset;
     // Every output is sampled at both clock edges and on any change from the
     // first assertion of reset to the end of the run. Icarus 13 gives a wrong
     // $isunknown on a concatenation, so the outputs are gathered in a vector.
-    logic [13:0] outputs;
-    assign outputs = {trim, force_dac, fcode, done};
+    logic [14:0] outputs;
+    assign outputs = {trim, force_dac, fcode, done, err};
 
     bit  watching      = 1'b0;
     int  x_outputs     = 0;
@@ -63,7 +68,8 @@ module tb_cal_reset;
     int  force_edge    = -1;
 
     function automatic bit at_reset_values();
-        return trim === 6'd32 && force_dac === 1'b0 && fcode === CODE_ZERO && done === 1'b0;
+        return trim === 6'd32 && force_dac === 1'b0 && fcode === CODE_ZERO && done === 1'b0
+            && err === 1'b0;
     endfunction
 
     task automatic sample(string where);
@@ -71,8 +77,8 @@ module tb_cal_reset;
             return;
         if ($isunknown(outputs)) begin
             if (x_outputs < 8)
-                $display("unknown output at %0d ns (%s): trim %b force %b fcode %b done %b",
-                         $time, where, trim, force_dac, fcode, done);
+                $display("unknown output at %0d ns (%s): trim %b force %b fcode %b done %b err %b",
+                         $time, where, trim, force_dac, fcode, done, err);
             x_outputs = x_outputs + 1;
         end
         if (rst_n === 1'b0 && !at_reset_values())
@@ -108,23 +114,30 @@ module tb_cal_reset;
         rst_n = 1'b0;
         #1;
         check({name, " immediate"}, at_reset_values(),
-              $sformatf("1 ns after reset: trim %b force %b fcode %b done %b",
-                        trim, force_dac, fcode, done));
+              $sformatf("1 ns after reset: trim %b force %b fcode %b done %b err %b",
+                        trim, force_dac, fcode, done, err));
         repeat (3) @(posedge clk);
     endtask
 
-    task automatic finish_search(string name, int pairs, int expected);
+    // PD changes 1 ns after a rising edge, as a pin synchronous to CLK
+    task automatic set_pd(logic level);
+        @(posedge clk);
+        #1 pd = level;
+    endtask
+
+    task automatic finish_search(string name, int pairs, int expected, bit flagged = 1'b0,
+                                 int force_expected = WAIT_DEFAULT + SYNC_EDGES + 1);
         int limit;
 
-        limit = WAIT_DEFAULT + SYNC_EDGES + 1 + TRIALS * (2 * pairs + 1) + 20;
+        limit = force_expected + TRIALS * (2 * pairs + 1) + 20;
         while (done !== 1'b1 && edge_count < limit)
             @(posedge clk);
         #1;
         check({name, " result"},
-              done === 1'b1 && trim === 6'(expected)
-                  && force_edge == WAIT_DEFAULT + SYNC_EDGES + 1,
-              $sformatf("trim %0d done %b force at edge %0d, expected trim %0d force at %0d",
-                        trim, done, force_edge, expected, WAIT_DEFAULT + SYNC_EDGES + 1));
+              done === 1'b1 && trim === 6'(expected) && err === flagged
+                  && force_edge == force_expected,
+              $sformatf("trim %0d done %b err %b force at edge %0d, expected trim %0d err %b force at %0d",
+                        trim, done, err, force_edge, expected, flagged, force_expected));
     endtask
 
     // -------------------------------------------------------------------------
@@ -132,18 +145,24 @@ module tb_cal_reset;
     // -------------------------------------------------------------------------
 
     initial begin
+        int fall_edge;
+
         read_misses();
         stage.set_stage(21.3, 0.0, 1);
 
-        // Asynchronous assertion with the clock stopped
+        // Asynchronous assertion with the clock stopped and PD high
+        pd = 1'b1;
         #5 rst_n = 1'b0;
         #1 watching = 1'b1;
         check("reset without clock", at_reset_values(),
-              $sformatf("trim %b force %b fcode %b done %b", trim, force_dac, fcode, done));
+              $sformatf("trim %b force %b fcode %b done %b err %b", trim, force_dac, fcode, done, err));
 
-        // Reset held over running clock, then a whole search
+        // Reset held over running clock while PD toggles, then a whole search
         #4 running = 1'b1;
-        repeat (4) @(posedge clk);
+        repeat (2) @(posedge clk);
+        set_pd(1'b0);
+        set_pd(1'b1);
+        set_pd(1'b0);
         release_reset();
         finish_search("first search", 1, 21);
 
@@ -157,6 +176,44 @@ module tb_cal_reset;
         reset_at(71, "mid-search in phi2");
         release_reset();
         finish_search("search after reset", 1, 21);
+
+        // Reset released with PD high, so the search waits for the fall of PD
+        reset_at(20, "pd before reset");
+        set_pd(1'b1);
+        release_reset();
+        repeat (12) @(posedge clk);
+        #1;
+        check("pd over reset release", at_reset_values() && force_edge == -1,
+              $sformatf("after 12 edges with PD high: trim %b force %b fcode %b done %b err %b",
+                        trim, force_dac, fcode, done, err));
+        set_pd(1'b0);
+        fall_edge = edge_count;
+        finish_search("search after pd in reset", 1, 21, 1'b0, fall_edge + 1 + WAIT_DEFAULT + 1);
+
+        // Reset asserted in power-down, mid-search and after done
+        reset_at(20, "done to reset again");
+        release_reset();
+        repeat (WAIT_DEFAULT + SYNC_EDGES + 5) @(posedge clk);
+        set_pd(1'b1);
+        repeat (2) @(posedge clk);
+        reset_at(15, "reset in pd mid-search");
+        release_reset();
+        repeat (5) @(posedge clk);
+        set_pd(1'b0);
+        fall_edge = edge_count;
+        finish_search("search after reset in pd", 1, 21, 1'b0, fall_edge + 1 + WAIT_DEFAULT + 1);
+        set_pd(1'b1);
+        reset_at(60, "reset in pd after done");
+        set_pd(1'b0);
+
+        // Error flag cleared by reset
+        stage.set_stage(-3.0, 0.0, 1);
+        release_reset();
+        finish_search("flagged search", 1, 32, 1'b1);
+        reset_at(25, "err to reset");
+        stage.set_stage(21.3, 0.0, 1);
+        release_reset();
+        finish_search("search after err", 1, 21);
 
         // Reset inside an average, so a partial sum must be dropped
         stage.set_stage(42.7, 0.0, 1);

@@ -23,6 +23,7 @@ module tb_cal_search;
     logic        force_dac;
     logic [5:0]  fcode;
     logic        done;
+    logic        err;
     real         shift = 0.0;
 
     // CLK high is track
@@ -32,16 +33,19 @@ module tb_cal_search;
     cal_logic dut (
         .clk       (clk),
         .rst_n     (rst_n),
+        .pd        (1'b0),
         .avg       (avg),
         .code      (code),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
-        .done      (done)
+        .done      (done),
+        .err       (err)
     );
 
     stage_harness stage (
         .clk       (clk),
+        .pd        (1'b0),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
@@ -53,8 +57,10 @@ module tb_cal_search;
     // Forced conversions and input
     // -------------------------------------------------------------------------
 
-    // A run is a stretch of forced conversions at one trim code.
+    // A run is a stretch of forced conversions at one trim code. Offset moves
+    // the input for the whole case, in back-end codes at the residue.
     real        dither = 0.0;
+    real        input_offset = 0.0;
     int         runs;
     int         run_length [MAX_RUNS];
     logic [5:0] run_trim   [MAX_RUNS];
@@ -81,7 +87,7 @@ module tb_cal_search;
         int pair;
 
         #1;
-        shift = 0.0;
+        shift = input_offset;
         if (force_dac === 1'b1) begin
             if (runs == 0 || trim !== run_trim[runs - 1] || position == 0) begin
                 if (runs < MAX_RUNS) begin
@@ -95,7 +101,7 @@ module tb_cal_search;
 
             pair = position / 2;
             if (fcode === CODE_ZERO)
-                shift = (pair % 2 == 1) ? -dither : dither;
+                shift = input_offset + ((pair % 2 == 1) ? -dither : dither);
 
             position = position + 1;
             if (runs > 0)
@@ -113,6 +119,7 @@ module tb_cal_search;
     int  force_edge;
     int  release_edge;
     int  done_edge;
+    int  err_edge;
     int  off_edge_changes;
     time last_rise;
 
@@ -124,8 +131,9 @@ module tb_cal_search;
     always @(posedge force_dac) if (rst_n) force_edge   = edge_count;
     always @(negedge force_dac) if (rst_n) release_edge = edge_count;
     always @(posedge done)      if (rst_n) done_edge    = edge_count;
+    always @(posedge err)       if (rst_n) err_edge     = edge_count;
 
-    always @(trim or force_dac or fcode or done)
+    always @(trim or force_dac or fcode or done or err)
         if (rst_n === 1'b1 && $time != last_rise)
             off_edge_changes = off_edge_changes + 1;
 
@@ -136,8 +144,11 @@ module tb_cal_search;
     // residue offset in back-end codes
     real residue_offset = 37.0;
 
-    task automatic run_case(string name, real balance, int avg_pins, real sigma,
-                            real dither_codes, int seed, int expected);
+    // A flagged search ends with err, done and the reset code, and its last
+    // trial shows where the search itself would have ended.
+    task automatic search_case(string name, real balance, int avg_pins, real sigma,
+                               real dither_codes, real offset_codes, int seed,
+                               int expected, bit flagged, int last_trial);
         int         pairs;
         int         limit;
         int         length_errors;
@@ -150,8 +161,9 @@ module tb_cal_search;
         // Reset and settings
         @(negedge clk);
         #10 rst_n = 1'b0;
-        avg    = 4'(avg_pins);
-        dither = dither_codes;
+        avg          = 4'(avg_pins);
+        dither       = dither_codes;
+        input_offset = offset_codes;
         stage.set_stage(balance, sigma, seed);
         stage.model.offset = residue_offset * stage.VR / 8192.0;
         repeat (3) @(posedge clk);
@@ -161,6 +173,7 @@ module tb_cal_search;
         force_edge       = -1;
         release_edge     = -1;
         done_edge        = -1;
+        err_edge         = -1;
         off_edge_changes = 0;
         rst_n            = 1'b1;
 
@@ -172,14 +185,18 @@ module tb_cal_search;
         repeat (10) begin
             @(posedge clk);
             #1;
-            if (trim !== final_trim || done !== 1'b1 || force_dac !== 1'b0)
+            if (trim !== final_trim || done !== 1'b1 || force_dac !== 1'b0 || err !== flagged)
                 held = 1'b0;
         end
 
         // Result
-        check({name, " result"}, done === 1'b1 && final_trim == 6'(expected),
-              $sformatf("balance %.2f avg %0d gave trim %0d (done %b), expected %0d",
-                        balance, avg_pins, final_trim, done, expected));
+        check({name, " result"}, done === 1'b1 && final_trim == 6'(expected) && err === flagged,
+              $sformatf("balance %.2f avg %0d offset %.0f gave trim %0d (done %b err %b), expected %0d (err %b)",
+                        balance, avg_pins, offset_codes, final_trim, done, err, expected, flagged));
+        if (flagged)
+            check({name, " last trial"}, runs == TRIALS && run_trim[TRIALS - 1] == 6'(last_trial),
+                  $sformatf("%0d runs, last at trim %0d, expected %0d runs, last at %0d",
+                            runs, run_trim[runs - 1], TRIALS, last_trial));
 
         // Conversions
         length_errors = 0;
@@ -197,9 +214,19 @@ module tb_cal_search;
         check({name, " timing"},
               force_edge == WAIT_DEFAULT + SYNC_EDGES + 1
                   && done_edge == force_edge + TRIALS * (2 * pairs + 1)
-                  && release_edge == done_edge && off_edge_changes == 0 && held,
-              $sformatf("force at edge %0d, done at %0d, force off at %0d, %0d changes off the rising edge, held %b",
-                        force_edge, done_edge, release_edge, off_edge_changes, held));
+                  && release_edge == done_edge && err_edge == (flagged ? done_edge : -1)
+                  && off_edge_changes == 0 && held,
+              $sformatf("force at edge %0d, done at %0d, force off at %0d, err at %0d, %0d changes off the rising edge, held %b",
+                        force_edge, done_edge, release_edge, err_edge, off_edge_changes, held));
+    endtask
+
+    task automatic run_case(string name, real balance, int avg_pins, real sigma,
+                            real dither_codes, int seed, int expected);
+        search_case(name, balance, avg_pins, sigma, dither_codes, 0.0, seed, expected, 1'b0, 0);
+    endtask
+
+    task automatic flag_case(string name, real balance, real offset_codes, int last_trial);
+        search_case(name, balance, 0, 0.0, 0.0, offset_codes, 1, 32, 1'b1, last_trial);
     endtask
 
     // -------------------------------------------------------------------------
@@ -220,10 +247,8 @@ module tb_cal_search;
         run_case("b47.2",     47.2, 0, 0.0, 0.0, 1, 47);
         run_case("b60.4",     60.4, 0, 0.0, 0.0, 1, 60);
         run_case("b60.6",     60.6, 0, 0.0, 0.0, 1, 61);
-        run_case("b0.2",       0.2, 0, 0.0, 0.0, 1, 0);
         run_case("b0.7",       0.7, 0, 0.0, 0.0, 1, 1);
         run_case("b62.3",     62.3, 0, 0.0, 0.0, 1, 62);
-        run_case("b62.9",     62.9, 0, 0.0, 0.0, 1, 63);
 
         // Half a code of residue offset, so that each word truncates apart
         residue_offset = 37.5;
@@ -231,9 +256,19 @@ module tb_cal_search;
         run_case("b60.6h",    60.6, 0, 0.0, 0.0, 1, 61);
         residue_offset = 37.0;
 
-        // Beyond the ends of the range
-        run_case("below",     -3.0, 0, 0.0, 0.0, 1, 0);
-        run_case("above",     66.0, 0, 0.0, 0.0, 1, 63);
+        // Searches that end at code 0 or 63 give err and the reset code
+        flag_case("b0.2",       0.2,     0.0,  1);
+        flag_case("b62.9",     62.9,     0.0, 63);
+        flag_case("below",     -3.0,     0.0,  1);
+        flag_case("above",     66.0,     0.0, 63);
+
+        // Input far from VR/8, so the words of D = 0 or of D = +1 clip
+        flag_case("far above", 31.0,  8192.0,  1);
+        flag_case("far below", 31.0, -8192.0,  1);
+
+        // One word at a rail in the first trial only, the search ending at 50
+        flag_case("rail high", 50.0,  3950.0, 51);
+        flag_case("rail low",  50.0, -4020.0, 51);
 
         // Averaging with seeded noise
         run_case("avg0n20.0", 20.0, 0, 0.3, 0.0, 11, 20);

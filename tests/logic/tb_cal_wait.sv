@@ -39,20 +39,24 @@ module tb_cal_wait;
         logic        force_dac;
         logic [5:0]  fcode;
         logic        done;
+        logic        err;
 
         cal_logic #(.WAIT(WAIT)) dut (
             .clk       (clk),
             .rst_n     (rst_n),
+            .pd        (1'b0),
             .avg       (4'(AVG)),
             .code      (code),
             .trim      (trim),
             .force_dac (force_dac),
             .fcode     (fcode),
-            .done      (done)
+            .done      (done),
+            .err       (err)
         );
 
         stage_harness stage (
             .clk       (clk),
+            .pd        (1'b0),
             .trim      (trim),
             .force_dac (force_dac),
             .fcode     (fcode),
