@@ -131,17 +131,17 @@ BQ0  q0  0 V = bit(0)
 
 VRST rst 0 PWL(0 0 {release} 0 {release + 1n} 1)
 VLOW low 0 0
-AIN [q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 low low low low rst clk]
-+   [dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 davg3 davg2 davg1 davg0 drst dclk] qin
+AIN [low q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 low low low low rst clk]
++   [dpd dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 davg3 davg2 davg1 davg0 drst dclk] qin
 .model qin adc_bridge in_low=0.45 in_high=0.55 rise_delay=0.1n fall_delay=0.1n
 
 * Bridge delays of 0.1 ns, so that a control edge racing phi2 is not hidden.
-ACAL [dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 davg3 davg2 davg1 davg0 drst dclk]
-+    [ddone dfcode5 dfcode4 dfcode3 dfcode2 dfcode1 dfcode0 dforce dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] cal
+ACAL [dpd dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0 davg3 davg2 davg1 davg0 drst dclk]
++    [derr ddone dfcode5 dfcode4 dfcode3 dfcode2 dfcode1 dfcode0 dforce dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0] cal
 .model cal d_cosim simulation="$ROOT/build/cosim/cal_cosim.so" delay=0.1n
 
-AOUT [ddone dfcode5 dfcode4 dfcode3 dfcode2 dfcode1 dfcode0 dforce dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
-+    [done lfcode5 lfcode4 lfcode3 lfcode2 lfcode1 lfcode0 lforce ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0] qout
+AOUT [derr ddone dfcode5 dfcode4 dfcode3 dfcode2 dfcode1 dfcode0 dforce dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0]
++    [err done lfcode5 lfcode4 lfcode3 lfcode2 lfcode1 lfcode0 lforce ltrim5 ltrim4 ltrim3 ltrim2 ltrim1 ltrim0] qout
 .model qout dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 RF5 lfcode5 fcode5 100

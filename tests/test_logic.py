@@ -11,10 +11,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # Smoke deck timing: first rising edge after reset release, clock period,
-# and edges of settling wait, reset synchroniser and trials at AVG = 1
+# last edge with PD high, and edges of the settling wait that restarts after
+# PD and of the trials at AVG = 1
 FIRST_EDGE_NS = 250.0
 PERIOD_NS     = 100.0
-FORCE_EDGE    = 32 + 2 + 1
+PD_LAST_EDGE  = 14
+FORCE_EDGE    = PD_LAST_EDGE + 1 + 32 + 1
 DONE_EDGE     = FORCE_EDGE + 6 * (2 * 2 + 1)
 PATH_NS       = 0.3
 
@@ -91,10 +93,13 @@ def test_cosim_smoke(library):
     assert "Cannot open" not in result.stdout + result.stderr
     values = figures(result.stdout)
 
+    # The search ends at code 0, so ERR rises with DONE and TRIM is back at 32
     assert values.get("trim_start") == 32
     assert values.get("trim_second") == 16
-    assert values.get("trim_final") == 0
+    assert values.get("trim_final") == 32
     assert values.get("done") == 1
+    assert values.get("err") == 1
     assert values.get("force_on_ns") == pytest.approx(edge_time(FORCE_EDGE), abs=0.5)
     assert values.get("force_off_ns") == pytest.approx(edge_time(DONE_EDGE), abs=0.5)
     assert values.get("done_ns") == pytest.approx(edge_time(DONE_EDGE), abs=0.5)
+    assert values.get("err_ns") == pytest.approx(edge_time(DONE_EDGE), abs=0.5)
