@@ -17,6 +17,7 @@ module tb_model;
     logic        force_dac;
     logic [5:0]  fcode;
     logic        done;
+    logic        err;
     logic [5:0]  thermometer;
     real         residue;
 
@@ -28,6 +29,7 @@ module tb_model;
 
     stage_model stage (
         .clk         (clk),
+        .pd          (1'b0),
         .vin         (vin),
         .trim        (calibrating ? trim : fixed_trim),
         .force_dac   (calibrating ? force_dac : 1'b0),
@@ -46,12 +48,14 @@ module tb_model;
     cal_logic logic_core (
         .clk       (clk),
         .rst_n     (rst_n),
+        .pd        (1'b0),
         .avg       (avg),
         .code      (code),
         .trim      (trim),
         .force_dac (force_dac),
         .fcode     (fcode),
-        .done      (done)
+        .done      (done),
+        .err       (err)
     );
 
     // -------------------------------------------------------------------------
@@ -128,10 +132,10 @@ module tb_model;
             $fatal(1, "tb_model: cannot write %s", out);
 
         if (mode == "cal") begin
-            $fdisplay(file, "seed trim cycles");
+            $fdisplay(file, "seed trim err cycles");
             for (int seed = first_seed; seed < first_seed + seeds; seed++) begin
                 calibrate(seed, result, used);
-                $fdisplay(file, "%0d %0d %0d", seed, result, used);
+                $fdisplay(file, "%0d %0d %0d %0d", seed, result, (err === 1'b1) ? 1 : 0, used);
             end
 
         // Every trim code, without noise, for the gain against code

@@ -20,6 +20,9 @@ from .waveform import MeasureError, read_columns
 VR = 0.8                        # V, VREFP - VREFN of every testbench
 NOISE_BAND = (1e3, 1e10)        # Hz, the band of the noise row
 SETTLE_STEP = 0.2               # V of input, a full-scale 0.8 V residue step
+SWING_STEP = 0.4                # V of input, the 1.6 V residue of a 125 % input at D = +3
+WAKE_LIMIT = 20                 # conversions, the limit of the wake-up row
+WAKE_FIGURE = "wake_cycles"
 CAL_PAIRS_LOG2 = 4              # 16 pairs a comparison on the model
 SINE_POINTS = 4096
 SINE_BIN = 1021
@@ -30,7 +33,7 @@ SEARCH_STOP_US = 3.5
 # the testbench then leaves out the search on the whole stage and says so.
 MODEL_ONLY = "NOUVRA_MODEL_ONLY"
 MODEL_SOURCES = ("rtl/cal_logic.sv", "model/stage_model.sv", "model/backend.sv", "model/tb_model.sv")
-PARAMETER_COUNT = 1 + 6 + 64 + 5
+PARAMETER_COUNT = 1 + 6 + 64 + 7
 
 
 # ------------------------------------------------------------------------------
@@ -121,13 +124,35 @@ def trim_gains(runner, root, header, netlist):
     return model_fit.gains_by_code(data["code"], data["gain"])
 
 
-def settle_parameters(runner, root, header, netlist, vdd):
+def settle_record(runner, root, header, netlist, name, step):
     text = signoff_deck((root / "benches/settle.sp").read_text(), header, netlist, replace=(
-        (r"^\.param vstep=0\.1$", f".param vstep={SETTLE_STEP}", 1),
+        (r"^\.param vstep=0\.1$", f".param vstep={step}", 1),
     ))
-    runner.spice("settle", text, outputs=("settle.dat",))
+    # The deck always writes settle.dat, so each run keeps its record under its own name.
+    runner.spice(name, text, outputs=("settle.dat",))
     data = read_columns(runner.folder / "settle.dat", ("time", "vdiff", "phi2"))
+    (runner.folder / "settle.dat").replace(runner.folder / f"{name}_record.dat")
+    return data
+
+
+def settle_parameters(runner, root, header, netlist, vdd):
+    data = settle_record(runner, root, header, netlist, "settle", SETTLE_STEP)
     return model_fit.settling(data["time"], data["vdiff"], data["phi2"], vdd)
+
+
+def residue_clip(runner, root, header, netlist, vdd):
+    data = settle_record(runner, root, header, netlist, "swing", SWING_STEP)
+    return model_fit.swing(data["time"], data["vdiff"], data["phi2"], vdd, 4 * SWING_STEP)
+
+
+def wake_conversions(runner, root, header, netlist, deck):
+    """Wake-up count of a transistor testbench at this corner, printed as wake_cycles."""
+    text = signoff_deck((root / deck).read_text(), header, netlist)
+    runner.spice("wake", text)
+    value = logged_value(runner.folder / "wake.log", WAKE_FIGURE)
+    if value < 0 or value != int(value):
+        raise MeasureError(f"{deck} gives {WAKE_FIGURE} = {value}, not a count of conversions")
+    return int(value)
 
 
 def noise_rms(runner, root, header, netlist, temp):
@@ -163,15 +188,17 @@ def transistor_search(runner, root, header, netlist, vdd):
     control = "\n".join([
         ".control",
         "set xtrtol=7",
-        "save done trim5 trim4 trim3 trim2 trim1 trim0",
+        "save done err trim5 trim4 trim3 trim2 trim1 trim0",
         f"stop when v(done) > {half}",
         "run",
         "let last = length(time) - 1",
         f"let code = {bits}",
         f"let finished = v(done)[last] gt {half}",
+        f"let flagged = v(err)[last] gt {half}",
         "let done_us = time[last] * 1e6",
         'echo "search_trim = $&code"',
         'echo "search_done = $&finished"',
+        'echo "search_err = $&flagged"',
         'echo "search_done_us = $&done_us"',
         ".endc",
     ])
@@ -189,7 +216,8 @@ def transistor_search(runner, root, header, netlist, vdd):
     log = runner.folder / "search.log"
     if logged_value(log, "search_done") != 1:
         raise MeasureError(f"the transistor search did not finish within {SEARCH_STOP_US} us")
-    return int(logged_value(log, "search_trim")), logged_value(log, "search_done_us")
+    return (int(logged_value(log, "search_trim")), int(logged_value(log, "search_err")),
+            logged_value(log, "search_done_us"))
 
 
 # ------------------------------------------------------------------------------
@@ -200,7 +228,10 @@ def write_parameters(path, params):
     lines = [f"vr 0 {params['vr']:.9e}"]
     lines += [f"threshold {k} {value:.9e}" for k, value in enumerate(params["threshold"])]
     lines += [f"gain {code} {value:.9e}" for code, value in enumerate(params["gain"])]
-    lines += [f"{name} 0 {params[name]:.9e}" for name in ("offset", "tau", "slew", "hold", "noise")]
+    lines += [f"{name} 0 {params[name]:.9e}" for name in ("offset", "tau", "slew", "hold", "noise", "clip")]
+    if not isinstance(params["wake"], int) or params["wake"] < 0:
+        raise MeasureError(f"wake of {params['wake']} is not a count of conversions")
+    lines += [f"wake 0 {params['wake']}"]
     if len(lines) != PARAMETER_COUNT:
         raise MeasureError(f"{len(lines)} model parameters, expected {PARAMETER_COUNT}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -217,11 +248,12 @@ def read_table(path, names):
 
 
 def calibrations(runner, params, pairs_log2, seeds, name):
+    """Trim code, error flag and cycles from reset of each seed's calibration."""
     table = read_table(runner.model(name, params, "cal", avg=pairs_log2, seeds=seeds),
-                       ("seed", "trim", "cycles"))
+                       ("seed", "trim", "err", "cycles"))
     if np.any(table["trim"] < 0):
         raise MeasureError(f"{name}: a calibration on the model did not finish")
-    return table["trim"].astype(int), table["cycles"].astype(int)
+    return table["trim"].astype(int), table["err"].astype(int), table["cycles"].astype(int)
 
 
 def gain_error_by_code(runner, params):
@@ -244,7 +276,7 @@ def sine_record(runner, params, trim, seed=1):
 # Commands
 # ------------------------------------------------------------------------------
 
-def fit(runner, root, header, netlist, vdd, temp):
+def fit(runner, root, header, netlist, vdd, temp, wake):
     gains = trim_gains(runner, root, header, netlist)
     settle = settle_parameters(runner, root, header, netlist, vdd)
     return {
@@ -256,6 +288,8 @@ def fit(runner, root, header, netlist, vdd, temp):
         "slew": settle["slew"],
         "hold": settle["hold"],
         "noise": noise_rms(runner, root, header, netlist, temp),
+        "clip": residue_clip(runner, root, header, netlist, vdd),
+        "wake": wake,
     }
 
 
@@ -265,7 +299,8 @@ def parameter_lines(params):
     lines += [f"gain_code{code} = {value:.8f}" for code, value in enumerate(params["gain"])]
     lines += [f"offset_mv = {params['offset'] * 1e3:.6g}", f"tau_ns = {params['tau']:.6g}",
               f"slew_v_per_us = {params['slew'] * 1e3:.6g}", f"hold_ns = {params['hold']:.6g}",
-              f"noise_uv = {params['noise'] * 1e6:.6g}"]
+              f"noise_uv = {params['noise'] * 1e6:.6g}", f"clip_v = {params['clip']:.6g}",
+              f"wake_conversions = {params['wake']}"]
     return lines
 
 
@@ -281,20 +316,30 @@ def bench(args):
     runner = Runner(environment["SIGNOFF_DIR"])
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
 
-    params = fit(runner, root, header, netlist, vdd, temp)
+    if args.wake_deck:
+        wake, wake_source = wake_conversions(runner, root, header, netlist, args.wake_deck), args.wake_deck
+    elif args.wake is not None:
+        wake, wake_source = args.wake, "--wake"
+    else:
+        wake, wake_source = WAKE_LIMIT, "the limit of the wake-up row, no wake-up testbench given"
+
+    params = fit(runner, root, header, netlist, vdd, temp, wake)
     write_parameters(runner.folder / "stage_params.txt", params)
     runner.compile_model(root)
-    model_trim = calibrations(runner, "stage_params.txt", CAL_PAIRS_LOG2, 1, "calibration")[0][0]
+    trims, flags, _ = calibrations(runner, "stage_params.txt", CAL_PAIRS_LOG2, 1, "calibration")
+    model_trim, model_err = trims[0], flags[0]
     errors = gain_error_by_code(runner, "stage_params.txt")
     record = sine_record(runner, "stage_params.txt", model_trim)
     sndr = spectrum.sndr_db(record, SINE_BIN)
     model_only = os.environ.get(MODEL_ONLY) == "1"
     if not model_only:
-        transistor_trim, done_us = transistor_search(runner, root, header, netlist, vdd)
+        transistor_trim, search_err, done_us = transistor_search(runner, root, header, netlist, vdd)
 
     for line in parameter_lines(params):
         print(line)
+    print(f"# wake_conversions from {wake_source}")
     print(f"model_trim = {model_trim}")
+    print(f"model_err = {model_err}")
     print(f"model_gain_error_pct = {errors[model_trim]:.5f}")
     print(f"sndr_db = {sndr:.4f}")
     if model_only:
@@ -302,6 +347,7 @@ def bench(args):
               f"transistor_trim and no code_diff")
     else:
         print(f"transistor_trim = {transistor_trim}")
+        print(f"search_err = {search_err}")
         print(f"search_done_us = {done_us:.4g}")
         print(f"code_diff = {abs(model_trim - transistor_trim)}")
     for name, seconds in runner.cpu.items():
@@ -321,12 +367,13 @@ def record(args):
     errors = gain_error_by_code(runner, params)
     print(f"Parameters: {args.params}")
     for pairs_log2 in args.pairs_log2:
-        trims, cycles = calibrations(runner, params, pairs_log2, args.seeds, f"calibration_avg{pairs_log2}")
+        trims, flags, cycles = calibrations(runner, params, pairs_log2, args.seeds, f"calibration_avg{pairs_log2}")
         chosen = errors[trims]
         codes, counts = np.unique(trims, return_counts=True)
         print(f"AVG = {pairs_log2} ({2 ** pairs_log2} pairs), {args.seeds} noise seeds, "
               f"{cycles[0]} cycles from reset ({cycles[0] / RATE * 1e6:.1f} us):")
         print("  trim codes " + ", ".join(f"{code} ({count})" for code, count in zip(codes, counts)))
+        print(f"  error flag raised in {np.count_nonzero(flags)} of {args.seeds}")
         print(f"  calibrated gain error mean {chosen.mean():+.4f} %, sigma {chosen.std(ddof=1):.4f} %, "
               f"from {chosen.min():+.4f} to {chosen.max():+.4f} %, "
               f"{np.count_nonzero(np.abs(chosen) > 0.1)} of {args.seeds} beyond 0.1 %")
@@ -348,7 +395,11 @@ def record(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nouvra.model_cal")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("bench", help="block testbenches, model and transistor search at one corner")
+    one_corner = commands.add_parser("bench", help="block testbenches, model and transistor search at one corner")
+    wake = one_corner.add_mutually_exclusive_group()
+    wake.add_argument("--wake", type=int, help=f"conversions after PD falls that are not valid "
+                                               f"(default {WAKE_LIMIT}, the limit of the wake-up row)")
+    wake.add_argument("--wake-deck", help=f"wake-up testbench run at the corner, which prints {WAKE_FIGURE}")
     long_records = commands.add_parser("record", help="calibration over noise seeds and the sine record")
     long_records.add_argument("--params", required=True, help="stage_params.txt of a model_cal run")
     long_records.add_argument("--out", required=True, help="folder for the model's runs")

@@ -27,6 +27,30 @@ def gains_by_code(codes, gains):
 # Settling
 # ------------------------------------------------------------------------------
 
+def held_cycle(time, phi2, vdd):
+    """Instants of the settle testbench's held cycle, in s.
+
+    The third fall of phi2 ends the last clocked hold, where the offset is
+    read. The held cycle starts at the fourth rise, its sample instant lies
+    one clocked phi2 width later, and the final value 400 ns after that.
+    Returns the clocked fall, the phi2 width, the held rise, the sample
+    instant and the final instant.
+    """
+    rises = crossings(time, phi2, vdd / 2, rising=True)
+    falls = crossings(time, phi2, vdd / 2, rising=False)
+    if rises.size < 4:
+        raise MeasureError(f"phi2 rises {rises.size} times, the settle testbench needs 4")
+    clocked = falls[(falls > rises[2]) & (falls < rises[3])]
+    if clocked.size != 1:
+        raise MeasureError("no single fall of phi2 between its third and fourth rise")
+    width = clocked[0] - rises[2]
+    sample = rises[3] + width
+    final_at = sample + 400e-9
+    if final_at > time[-1]:
+        raise MeasureError("the record ends before the final value")
+    return clocked[0], width, rises[3], sample, final_at
+
+
 def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
     """Offset, time constant, slew rate and effective hold of the settle testbench.
 
@@ -40,26 +64,15 @@ def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
     Times in ns, voltages in V.
     """
     time, vdiff, phi2 = (np.asarray(array, dtype=float) for array in (time, vdiff, phi2))
-    rises = crossings(time, phi2, vdd / 2, rising=True)
-    falls = crossings(time, phi2, vdd / 2, rising=False)
-    if rises.size < 4:
-        raise MeasureError(f"phi2 rises {rises.size} times, the settle testbench needs 4")
-    clocked = falls[(falls > rises[2]) & (falls < rises[3])]
-    if clocked.size != 1:
-        raise MeasureError("no single fall of phi2 between its third and fourth rise")
-    width = clocked[0] - rises[2]
-    sample = rises[3] + width
-    final_at = sample + 400e-9
-    if final_at > time[-1]:
-        raise MeasureError("the record ends before the final value")
+    clocked, width, start, sample, final_at = held_cycle(time, phi2, vdd)
 
-    offset = float(at(time, vdiff, [clocked[0]])[0])
+    offset = float(at(time, vdiff, [clocked])[0])
     final = float(at(time, vdiff, [final_at])[0])
     step = abs(final - offset)
     if step < 0.05:
         raise MeasureError(f"the held step is {step * 1e3:.1f} mV, too small to fit")
 
-    held = (time >= rises[3]) & (time <= sample)
+    held = (time >= start) & (time <= sample)
     error = np.abs(final - vdiff[held])
     inside = (error < window[0] * step) & (error > window[1] * step)
     if np.count_nonzero(inside) < 5:
@@ -88,3 +101,30 @@ def settling(time, vdiff, phi2, vdd, window=(0.1, 0.001)):
         "step": step,
         "width": width * 1e9,
     }
+
+
+# ------------------------------------------------------------------------------
+# Output swing
+# ------------------------------------------------------------------------------
+
+def swing(time, vdiff, phi2, vdd, asked, flat=1e-3, beyond=1.05):
+    """Residue of the settle testbench driven to the overrange ask, as the model's clip.
+
+    The held residue asks for asked volts (4 vstep), the residue of an input
+    at 125 % of full scale with D = +3, where the amplifier compresses. The
+    final value is taken as the clip, applied both ways. The record must be
+    flat over the last 100 ns before the final instant, within flat volts,
+    and the final value must be positive and below beyond times the ask.
+    Volts.
+    """
+    time, vdiff, phi2 = (np.asarray(array, dtype=float) for array in (time, vdiff, phi2))
+    if asked <= 0:
+        raise MeasureError(f"the asked residue of {asked} V is not positive")
+    final_at = held_cycle(time, phi2, vdd)[4]
+    final, earlier = at(time, vdiff, [final_at, final_at - 100e-9])
+    if abs(final - earlier) > flat:
+        raise MeasureError(f"the residue still moves by {abs(final - earlier) * 1e3:.2f} mV "
+                           f"in the last 100 ns")
+    if not 0 < final < beyond * asked:
+        raise MeasureError(f"the residue ends at {final:.4f} V against an ask of +{asked:.3f} V")
+    return float(final)

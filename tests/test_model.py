@@ -125,6 +125,45 @@ def test_settling_needs_the_held_phase():
 
 
 # ------------------------------------------------------------------------------
+# Output swing
+# ------------------------------------------------------------------------------
+
+def clipped_record(clip, step=1.6, tau=4e-9, **options):
+    time, vdiff, phi2 = settle_record(step=step, tau=tau, **options)
+    return time, np.minimum(vdiff, clip), phi2
+
+
+def test_swing_of_clipped_record():
+    assert model_fit.swing(*clipped_record(1.15), vdd=1.8, asked=1.6) == pytest.approx(1.15, abs=1e-6)
+    assert model_fit.swing(*clipped_record(0.6), vdd=1.8, asked=1.6) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_swing_of_unclipped_record():
+    assert model_fit.swing(*clipped_record(2.0), vdd=1.8, asked=1.6) == pytest.approx(1.603, abs=1e-6)
+    with pytest.raises(MeasureError):
+        model_fit.swing(*clipped_record(2.0), vdd=1.8, asked=0.8)
+
+
+def test_swing_needs_a_flat_end():
+    time, vdiff, phi2 = clipped_record(1.15)
+    drifting = vdiff + np.where(time > 400e-9, 0.02e6 * (time - 400e-9), 0)
+    with pytest.raises(MeasureError):
+        model_fit.swing(time, drifting, phi2, vdd=1.8, asked=1.6)
+
+
+def test_swing_rejects_bad_records():
+    time, vdiff, phi2 = clipped_record(1.15)
+    with pytest.raises(MeasureError):
+        model_fit.swing(time, -vdiff, phi2, vdd=1.8, asked=1.6)
+    with pytest.raises(MeasureError):
+        model_fit.swing(time, vdiff, phi2, vdd=1.8, asked=0.0)
+    with pytest.raises(MeasureError):
+        model_fit.swing(*clipped_record(1.15, rises=3), vdd=1.8, asked=1.6)
+    with pytest.raises(MeasureError):
+        model_fit.swing(time[:4000], vdiff[:4000], phi2[:4000], vdd=1.8, asked=1.6)
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
@@ -157,9 +196,46 @@ def test_deck_replacement_must_match():
 
 def test_parameters_need_every_value(tmp_path):
     params = {"vr": VR, "threshold": [0.0] * 6, "gain": [1.0] * 63, "offset": 0.0,
-              "tau": 3.0, "slew": 0.2, "hold": 47.0, "noise": 1e-4}
+              "tau": 3.0, "slew": 0.2, "hold": 47.0, "noise": 1e-4, "clip": 1.15, "wake": 20}
     with pytest.raises(MeasureError):
         model_cal.write_parameters(tmp_path / "p.txt", params)
     params["gain"] = [1.0] * 64
     model_cal.write_parameters(tmp_path / "p.txt", params)
-    assert len((tmp_path / "p.txt").read_text().splitlines()) == model_cal.PARAMETER_COUNT
+    lines = (tmp_path / "p.txt").read_text().splitlines()
+    assert len(lines) == model_cal.PARAMETER_COUNT
+    assert lines[-2:] == ["clip 0 1.150000000e+00", "wake 0 20"]
+
+
+def test_parameters_need_a_count_for_wake(tmp_path):
+    params = {"vr": VR, "threshold": [0.0] * 6, "gain": [1.0] * 64, "offset": 0.0,
+              "tau": 3.0, "slew": 0.2, "hold": 47.0, "noise": 1e-4, "clip": 1.15}
+    for wake in (-1, 2.5, None):
+        params["wake"] = wake
+        with pytest.raises(MeasureError):
+            model_cal.write_parameters(tmp_path / "p.txt", params)
+    del params["wake"]
+    with pytest.raises(KeyError):
+        model_cal.write_parameters(tmp_path / "p.txt", params)
+
+
+class WakeRunner:
+    """Stands in for the runner, writing the log that a wake-up testbench would print."""
+
+    def __init__(self, folder, printed):
+        self.folder = folder
+        self.printed = printed
+        self.decks = []
+
+    def spice(self, name, text):
+        self.decks.append(text)
+        (self.folder / f"{name}.log").write_text(f"Circuit: wake\n{self.printed}\n")
+
+
+def test_wake_from_a_testbench(tmp_path):
+    (tmp_path / "wake.sp").write_text("wake: a deck\n.lib /kit/models.lib tt\nV1 a 0 1\n.end\n")
+    runner = WakeRunner(tmp_path, "wake_cycles = 7")
+    assert model_cal.wake_conversions(runner, tmp_path, "h.spice", "n.spice", "wake.sp") == 7
+    assert ".include h.spice" in runner.decks[0]
+    for printed in ("wake_cycles = 2.5", "wake_cycles = -1", "wake_conversions = 7", ""):
+        with pytest.raises(MeasureError):
+            model_cal.wake_conversions(WakeRunner(tmp_path, printed), tmp_path, "h", "n", "wake.sp")
