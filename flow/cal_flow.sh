@@ -58,8 +58,8 @@ set_load 0.02 [all_outputs]
 # it has until 10 ns before the falling edge that captures it.
 set_input_delay -clock clk -max 40 [get_ports {code[*]}]
 set_input_delay -clock clk -min 0 [get_ports {code[*]}]
-set_input_delay -clock clk -max 20 [get_ports {avg[*]}]
-set_input_delay -clock clk -min 0 [get_ports {avg[*]}]
+set_input_delay -clock clk -max 20 [get_ports {avg[*] pd}]
+set_input_delay -clock clk -min 0 [get_ports {avg[*] pd}]
 set_input_delay -clock clk 0 [get_ports rst_n]
 
 # The phi1 latches of the stage open after the fall of CLK and close just
