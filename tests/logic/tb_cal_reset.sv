@@ -178,7 +178,7 @@ module tb_cal_reset;
         finish_search("search after reset", 1, 21);
 
         // Reset released with PD high, so the search waits for the fall of PD
-        reset_at(20, "pd before reset");
+        reset_at(20, "done to reset, then pd");
         set_pd(1'b1);
         release_reset();
         repeat (12) @(posedge clk);
