@@ -172,9 +172,15 @@ RT0 ltrim0  trim0  100
 * doubled the timepoints of the analog stage. xtrtol restores the default
 * that every other testbench runs with.
 set xtrtol=7
-save clk vinp vinn backp backn vrefp vrefn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done
+save clk vinp vinn backp backn vrefp vrefn t5 t4 t3 t2 t1 t0 trim5 trim4 trim3 trim2 trim1 trim0 done err
 + vdd0 refp0 refn0 vcm0 vvdd#branch vrefp#branch vrefn#branch vvcm#branch
 run
+
+* error flag of the search at the end of the run, 1 when raised
+let flag_end = v(err)[length(v(err)) - 1]
+let cal_error = flag_end > 0.5
+echo "cal_error = $&cal_error"
+
 let power = -(v(vdd0)*i(vvdd) + v(refp0)*i(vrefp) + v(refn0)*i(vrefn) + v(vcm0)*i(vvcm))
 let energy = integ(power)
 linearize

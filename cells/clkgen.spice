@@ -93,8 +93,8 @@ XMP16 PHI2B p2p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   a
 * LATCH is taken ahead of the phase-2 delay line, so it rises shortly after
 * PHI1 falls, once the comparators' held inputs have settled, and falls at
 * the rise of CLK, before PHI1 returns.
-XMN17 ln    n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ long channel, held inputs settle first
-XMP17 ln    n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=1    ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
+XMN17 ln    n2    VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=1.3  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ long channel, held inputs settle first
+XMP17 ln    n2    VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=1.3  ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 XMN18 LATCH ln    VSS   VSS   sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ six comparator clocks and wire
 XMP18 LATCH ln    VDD   VDD   sky130_fd_pr__pfet_01v8  w=3.5  l=0.15 ad=1.015  as=1.015  pd=7.58  ps=7.58 
 

@@ -14,9 +14,11 @@ COMPARATORS = 6
 COLUMNS = ("time", "phi1e", "phi2", "latch", "sampled", "level", "residue", "vrefp", "vrefn", *BITS,
            *(f"{kind}{k}" for k in range(COMPARATORS) for kind in ("in", "ref", "tap", "dec")))
 DECISION_DELAY = 40e-9          # s after the sample, well inside phi2
+HOLD_LEAD = 0.1e-9              # s before phi2 starts to fall, where the residue is read
 EDGE = 0.95                     # share of the supply where phi1e's fall is read
 LATCH_EDGE = 0.1                # share of the supply where LATCH starts to rise
 KICK_WINDOW = 5e-9              # s after LATCH rises, the longest wait for a decision
+SPLIT = 0.02                    # share of the supply between the latch nodes once regeneration runs
 SLOPE_SPAN = 1e-9               # s either side of the sample for the level's slope
 MOVING = 1e6                    # V/s, 1 mV/ns
 NEAR = 0.1                      # V from a threshold, the redundancy, where a view counts
@@ -38,20 +40,27 @@ def conversions(data, vdd):
     A comparator's view is its held signal difference scaled by the ratio of
     its tap difference to its held reference difference, read just before
     LATCH rises, so the sampler's scale and sign drop out. The kickback is the
-    largest move of the held signal difference from then until the latch
-    nodes have split by half the supply, the decision, or for at most 5 ns.
-    The residue is the next stage's held level 1 ns after phi2 falls.
+    largest move of that view from then until the latch nodes have split by 2 %
+    of the supply, after which the regeneration no longer follows the input,
+    or for at most 5 ns. A move that scales
+    the signal and reference pairs alike, as the gates' own capacitance does
+    when the input pairs turn on, leaves the comparison and the view as they
+    are.
+
+    The residue is read on the next stage's load where phi2 starts to fall,
+    as a bottom-plate sampler would take it, ahead of the load switch's own
+    charge injection.
     """
     time, half = data["time"], vdd / 2
     instants = crossings(time, data["phi1e"], EDGE * vdd, rising=False)
     latches = crossings(time, data["latch"], LATCH_EDGE * vdd, rising=True)
-    ends = crossings(time, data["phi2"], half, rising=False)
+    ends = crossings(time, data["phi2"], EDGE * vdd, rising=False)
     keep = (instants + DECISION_DELAY <= time[-1]) & (instants - SLOPE_SPAN >= time[0])
     instants = instants[keep]
     if instants.size < 2:
         raise MeasureError("the record holds fewer than two samples with their decisions")
     latch = _next(latches, instants, "LATCH rise")
-    end = _next(ends, instants, "phi2 fall") + 1e-9
+    end = _next(ends, instants, "phi2 fall") - HOLD_LEAD
     if end[-1] > time[-1] or np.any(latch + KICK_WINDOW > time[-1]):
         raise MeasureError("the record ends before the last residue is held")
 
@@ -64,18 +73,18 @@ def conversions(data, vdd):
     kick = np.empty((instants.size, COMPARATORS))
     before = latch - 0.05e-9
     for k in range(COMPARATORS):
-        held = at(time, data[f"in{k}"], before)
         reference = at(time, data[f"ref{k}"], before)
-        if np.any(np.abs(reference) < 1e-3):
-            raise MeasureError(f"comparator {k} holds no reference difference")
-        view[:, k] = held / reference * at(time, data[f"tap{k}"], before)
-        split = np.abs(data[f"dec{k}"]) > half
-        for index, (start, value) in enumerate(zip(before, held)):
+        _nonzero(reference, k)
+        tap = at(time, data[f"tap{k}"], before)
+        view[:, k] = at(time, data[f"in{k}"], before) / reference * tap
+        split = np.abs(data[f"dec{k}"]) > SPLIT * vdd
+        for index, start in enumerate(before):
             window = (time >= start) & (time <= start + KICK_WINDOW)
             decided = np.flatnonzero(window & split)
             if decided.size:
                 window &= time <= time[decided[0]]
-            kick[index, k] = np.max(np.abs(data[f"in{k}"][window] - value))
+            held = data[f"in{k}"][window] / _nonzero(data[f"ref{k}"][window], k) * tap[index]
+            kick[index, k] = np.max(np.abs(held - view[index, k]))
     return {
         "instant": instants,
         "sampled": at(time, data["sampled"], instants),
@@ -89,6 +98,12 @@ def conversions(data, vdd):
         "view": view,
         "kick": kick,
     }
+
+
+def _nonzero(values, k):
+    if np.any(np.abs(values) < 1e-3):
+        raise MeasureError(f"comparator {k} holds no reference difference")
+    return values
 
 
 def _next(edges, instants, name):

@@ -11,7 +11,8 @@ from .waveform import MeasureError, at, crossings, read_columns
 
 TRIM_BITS = ("trimq5", "trimq4", "trimq3", "trimq2", "trimq1", "trimq0")
 COLUMNS = ("time", "phi2", "pd", "residue", *TRIM_BITS)
-HOLD_DELAY = 1e-9               # s after the fall of phi2, the next stage's held residue
+EDGE = 0.95                     # share of the supply where phi2's fall is read
+HOLD_LEAD = 0.1e-9              # s before phi2 starts to fall, where the residue is read
 TOLERANCE = 0.5e-3              # V of residue
 STEADY = 3                      # last conversions of the wake-up block that set the steady residue
 
@@ -25,7 +26,9 @@ def trim_code(data, instant, vdd):
 def figures(data, vdd):
     """Conversions from the fall of PD to the first residue within 0.5 mV of the steady one, and the trim code's move.
 
-    The wake-up block runs from the first fall of PD to its second rise. Its
+    The residue is read on the next stage's load where phi2 starts to fall,
+    ahead of the load switch's own charge injection. The wake-up block runs
+    from the first fall of PD to its second rise. Its
     last three residues set the steady value, so a wake-up that has not ended
     before them cannot be counted and fails.
     """
@@ -35,7 +38,7 @@ def figures(data, vdd):
     if falls.size < 1 or rises.size < 2 or not rises[0] < falls[0] < rises[1]:
         raise MeasureError("PD must rise, fall and rise again")
     wake, again = falls[0], rises[1]
-    instants = crossings(time, data["phi2"], vdd / 2, rising=False) + HOLD_DELAY
+    instants = crossings(time, data["phi2"], EDGE * vdd, rising=False) - HOLD_LEAD
     block = instants[(instants > wake) & (instants < again)]
     if block.size <= STEADY:
         raise MeasureError(f"{block.size} conversions between the wake-up and the next power-down")

@@ -51,7 +51,7 @@ def record(levels=LEVELS, errors=None, lags=None, views=None, kicks=None, residu
         "latch": VDD * np.clip((phase - LATCH) / 0.5e-9, 0, 1) * (phase < 98e-9),
         "sampled": np.where(good, level - slope * lags[cycle] + errors[cycle], level + 0.2),
         "level": level,
-        "residue": np.where(phase > PHI2_END + 0.5e-9, residue[cycle], 0.3),
+        "residue": np.where((phase > 80e-9) & (phase < PHI2_END), residue[cycle], 0.3),
         "vrefp": np.full(time.size, 0.9 + VR / 2),
         "vrefn": np.full(time.size, 0.9 - VR / 2),
     }
@@ -102,7 +102,7 @@ def test_known_errors():
     assert result["still_error_mv"] == pytest.approx(0.05, rel=1e-6)
     assert result["track_lag_ns"] == pytest.approx(2.0, rel=1e-3)
     assert result["decision_error_mv"] == pytest.approx(12.0, rel=1e-3)
-    assert result["kickback_mv"] == pytest.approx(4.0, rel=1e-6)
+    assert result["kickback_mv"] == pytest.approx(4.0 / ALPHA, rel=1e-6)
     assert result["overrange_error_lsb"] == pytest.approx((2e-3 - 0.05e-3) / input_step.LSB, rel=1e-3)
 
 
@@ -129,7 +129,7 @@ def test_worst_in_either_order(first, second):
 @pytest.mark.parametrize("first, second", [(3e-3, -9e-3), (-9e-3, 3e-3)])
 def test_kick_worst_in_either_order(first, second):
     result = measure(record(kicks=[0, first, 0, 0, second, 0, 0, 0, 0, 0]))
-    assert result["kickback_mv"] == pytest.approx(9.0, rel=1e-6)
+    assert result["kickback_mv"] == pytest.approx(9.0 / ALPHA, rel=1e-6)
 
 
 def test_kick_far_from_threshold_not_counted():
@@ -140,7 +140,16 @@ def test_kick_far_from_threshold_not_counted():
 def test_kick_after_decision_not_counted():
     kicks = [0, 20e-3, 0, 0, 0, 0, 0, 0, 0, 0]
     assert measure(record(kicks=kicks, kick_delay=2e-9))["kickback_mv"] == pytest.approx(0.0, abs=1e-9)
-    assert measure(record(kicks=kicks, kick_delay=1e-9))["kickback_mv"] == pytest.approx(20.0, rel=1e-6)
+    assert measure(record(kicks=kicks, kick_delay=1e-9))["kickback_mv"] == pytest.approx(20.0 / ALPHA, rel=1e-6)
+
+
+def test_scaling_of_both_pairs_is_no_kick():
+    data = record()
+    after = (data["time"] % PERIOD) > LATCH + 0.5e-9
+    for k in range(input_step.COMPARATORS):
+        data[f"in{k}"] = np.where(after, 0.9 * data[f"in{k}"], data[f"in{k}"])
+        data[f"ref{k}"] = np.where(after, 0.9 * data[f"ref{k}"], data[f"ref{k}"])
+    assert measure(data)["kickback_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_word_fault_counted():
