@@ -27,7 +27,7 @@ corner_ff := ff_cold
 
 include mk/logic.mk
 
-.PHONY: all test check typ corner trim-mismatch cal-mismatch input-step crossings cputime
+.PHONY: all test check typ corner trim-mismatch cal-mismatch cal-error crossings cputime
 .PHONY: layout pex flow model-cal datasheet signoff-record clean
 
 all: cosim
@@ -65,7 +65,7 @@ JOBS           := 2
 LOCKED         := tt,ss_cold,ss_hot,ff_cold
 CROSSINGS      := ss_cold_hv,ff_hot_lv,ss_cold_lowrc,ff_cold_highrc
 CROSSINGS_RC   := ss_cold_lowrc,ff_cold_highrc
-SHORT_BENCHES  := settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race
+SHORT_BENCHES  := settle loop comp_offset noise trim startup mdac_gain clkgen_check dac_race input_step power_down
 CAL_SEEDS      := 8
 
 CROSSINGS_TEXT := Every bench but stage_cal, at the supply, temperature and passive \
@@ -90,11 +90,11 @@ cal-mismatch: cosim layout
 	    || status=1; \
 	exit $$status
 
-input-step: cosim layout
-	$(RECORD) head doc/runs/input_step.md $@ "Sampled input after column steps" \
-	    "The input_step deck (benches/input_step.toml) at the four locked corners: the whole stage converting a new column level every cycle, with full-scale steps both ways."
-	$(RECORD) run doc/runs/input_step.md "input_step, locked corners" build/input_step -- \
-	    $(SIGNOFF) sim benches/input_step.toml input_step --corner $(LOCKED) -j $(JOBS) --out build/input_step
+cal-error: cosim layout
+	$(RECORD) head doc/runs/cal_error.md $@ "Calibration with the input off VR/8" \
+	    "stage_cal at tt with the input held at +0.35 V through the calibration, where the forced residue of D = 0 passes the range that the amplifier resolves. The error flag must rise with done and TRIM must return to 32. The ramp after it runs at that code, so the gain error rows are not met by design."
+	$(RECORD) run doc/runs/cal_error.md "stage_cal, tt, calibration input 0.35 V" build/cal_error -- \
+	    $(SIGNOFF) sim $(CONFIG) stage_cal --corner tt --at vcal=0.35 --out build/cal_error
 
 .PHONY: half-rate
 half-rate: cosim layout

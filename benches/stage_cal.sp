@@ -12,6 +12,7 @@ stage_cal: whole stage, start-up calibration and a 64-point ramp
 .param rise=0.2u
 .param release=0.3u
 .param tramp=6u
+.param vcal=0.1
 .param tstop={tramp + 66*period}
 .options reltol=1e-4
 
@@ -47,8 +48,8 @@ RCLK  clk0  clk 50
 .param vstep={1.6/63}
 .func cycle() {floor((time - tramp)/period)}
 .func edge() {min(1, (time - tramp - period*cycle())/1n)}
-BDIFF vdiff 0 V = time < tramp ? 0.1 :
-+ (cycle() < 1 ? 0.1 - 0.9*edge() : -0.8 + vstep*min(63, cycle() - 1 + edge()))
+BDIFF vdiff 0 V = time < tramp ? vcal :
++ (cycle() < 1 ? vcal - (vcal + 0.8)*edge() : -0.8 + vstep*min(63, cycle() - 1 + edge()))
 BINP  inp0  0 V = min(1, time/rise) * (0.9 + v(vdiff)/2)
 BINN  inn0  0 V = min(1, time/rise) * (0.9 - v(vdiff)/2)
 RINP  inp0  vinp 50

@@ -420,6 +420,7 @@ STAGE_PINS = {
     "VCM": ("in", "0.9 V", "Input common mode and reference midpoint"),
     "IBIAS": ("in", "10 uA", "Bias current, sunk by the stage"),
     "CLK": ("in", "0 / VDD", "Conversion clock, high is track (phi1), low is amplify (phi2)"),
+    "PD": ("in", "0 / VDD", "Power-down, high: bias, IBIAS path and ladder open, phases held in track, LATCH low"),
     "TRIM": ("in", "0 / VDD", "Feedback trim code, MSB first, 32 untrimmed, latched while CLK is high"),
     "FORCE": ("in", "0 / VDD", "High: the sub-DAC takes FCODE instead of T, latched as TRIM"),
     "FCODE": ("in", "0 / VDD", "Forced sub-DAC word, thermometer coded as T"),
@@ -439,6 +440,8 @@ LOGIC_PINS = {
     "force_dac": ("out", "To FORCE. High during the search"),
     "fcode": ("out", "To FCODE. 000111 (D = 0) and 001111 (D = +1) during the search"),
     "done": ("out", "High once the search has ended, until the next reset"),
+    "pd": ("in", "Stage power-down PD, taken at the rising edge. The state holds while it is high, and a search not yet done restarts after its fall with the full settling wait"),
+    "err": ("out", "Rises with done when a word of the search lay at 0 or 16383 or the search ended at code 0 or 63. TRIM then returns to 32"),
 }
 
 
@@ -536,29 +539,89 @@ Each of the six comparisons of the search takes 2^AVG pairs of conversions, one 
 When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage converts its input. A low rst_n restarts the search from code 32."""
 
 
-def section_input(record_path):
-    figures = bench_lines(record_path, "input_step")
-    missing = [corner for corner in CORNERS if corner not in figures]
+INPUT_ROWS = ("column_step", "track_lag", "decision_aperture", "kickback", "overrange_recovery")
+
+
+def corner_values(values, name):
+    """Value of a row at each of the four corners, which must all be there."""
+    found = {row["where"]: row["value"] for row in values if row["row"] == name and row["where"] in CORNERS}
+    missing = [corner for corner in CORNERS if corner not in found]
     if missing:
-        raise MeasureError(f"{record_path} has no input_step figures at {', '.join(missing)}")
-    rows, lags = [], {}
-    for corner in CORNERS:
-        values = figures[corner]
-        try:
-            lag, error = values["track_lag_ns"], values["sample_error_mv"]
-        except KeyError as name:
-            raise MeasureError(f"{record_path}: input_step at {corner} printed no {name}") from None
-        lags[corner] = lag
-        rows.append((corner, f"{error:.3g}", f"{lag:.2f}", f"{1e3 / (2 * math.pi * lag):.0f}"))
+        raise MeasureError(f"the stage1 values hold no {name} row at {', '.join(missing)}")
+    return [found[corner] for corner in CORNERS]
+
+
+def section_input(values, values_path):
+    columns = [corner_values(values, name) for name in INPUT_ROWS]
+    rows = []
+    for index, corner in enumerate(CORNERS):
+        step, lag, aperture, kick, recovery = (column[index] for column in columns)
+        rows.append((corner, f"{step:.3g}", f"{lag:.2f}", f"{1e3 / (2 * math.pi * lag):.0f}", f"{aperture:.2g}",
+                     f"{kick:.2g}", f"{recovery:.2f}"))
+    lags = dict(zip(CORNERS, columns[1]))
     slowest = max(lags, key=lags.get)
     slope = LSB * 1e3 / lags[slowest]
-    return f"""## 5 Input settling
+    return f"""## 5 Input sampling
 
-The sampling capacitors track the input through the bottom-plate switches and the summing-node switch while CLK is high, and the sample is taken as phi1e falls, ahead of phi1. The input_step testbench presents a new column level at every conversion, switched within the first nanosecond of the high phase through 50 ohm a side, with full-scale steps both ways, and reads the sampled input at the fall of phi1e. Its record ({record_path}) gives the figures below. The tracking lag is the delay of the sample behind an input ramp of 8 mV/ns, and the bandwidth is 1/(2 pi lag) of a single pole.
+The sampling capacitors track the input through the bottom-plate switches and the summing-node switch while CLK is high, and the sample is taken as phi1e falls, ahead of phi1. Each comparator samples its input and its two taps at the same instant on 16-unit capacitors behind a one-eighth copy of that track network, so both paths lag the input alike. The comparators decide on the held levels once LATCH rises after phi1 falls, and their kickback stays on their own hold capacitors.
 
-{markdown_table(("Corner", "Worst sampled-input error (mV)", "Tracking lag (ns)", "Input bandwidth (MHz)"), rows)}
+The input_step testbench presents a new column level at every conversion, switched within the first nanosecond of the high phase through 50 ohm a side. It takes full-scale steps both ways, two inputs moving at 21 mV/ns through the sample (one through mid-scale, one through the +0.3 V threshold), and three conversions each at +1.0 V and -1.0 V differential (125 % of full scale). The following table gives its rows at each corner from the sign-off values ({values_path}). The step error is the worst sampled input after a step, and the tracking lag is the delay of the sample behind the moving input at mid-scale, with the bandwidth 1/(2 pi lag) of a single pole. The aperture error is the difference between a comparator's held input and the MDAC's sample for the moving inputs, counted for comparators within 100 mV of their threshold. The kickback is the move of a comparator's held input before its latch regenerates, counted for comparators within 25 mV of their threshold. The recovery error is that of the first in-range conversion after each overrange block, reconstructed as (D VR + residue)/4.
 
-The input source must present each new level within the first nanosecond of the high phase of CLK, through no more than 50 ohm a side, as the testbench does. The stage then settles a full-scale step to within the errors above. An input that is still moving at the fall of phi1e is sampled as it was one tracking lag earlier, so its slope at that instant must stay below {slope:.2f} mV/ns to keep the error within one 10-bit LSB ({LSB * 1e3:.2f} mV) at {slowest}."""
+{markdown_table(("Corner", "Step error (mV)", "Tracking lag (ns)", "Input bandwidth (MHz)", "Aperture error (mV)", "Kickback (mV)", "Recovery error (LSB)"), rows)}
+
+The input source must present each new level within the first nanosecond of the high phase of CLK, through no more than 50 ohm a side, as the testbench does. An input that is still moving at the fall of phi1e is sampled as it was one tracking lag earlier, so its slope at that instant must stay below {slope:.2f} mV/ns to keep the error within one 10-bit LSB ({LSB * 1e3:.2f} mV) at {slowest}. The comparators see the same lag, so a moving input costs the redundancy only the aperture error."""
+
+
+MODE_ROWS = ("power_down_supply", "power_down_bias_on", "power_down_reference", "wake_up", "trim_kept")
+HALF_RATE_ROWS = ("settle_half_rate", "phase_margin_half_rate", "cm_phase_margin_half_rate")
+
+
+def tt_value(values, name):
+    found = [row for row in values if row["row"] == name and row["where"].split(",")[0].strip() == "tt"]
+    if not found:
+        raise MeasureError(f"the stage1 values hold no {name} row at tt")
+    return found[0]["value"], found[0]["unit"]
+
+
+def calibration_window(vr, back_end, residue):
+    """Calibration inputs for which both forced residues, 4 Vin and 4 Vin - VR, lie within the ranges."""
+    span = min(back_end, residue)
+    return (vr - span) / 4, span / 4
+
+
+def section_modes(values, values_path, rows_by_name, half_rate_record):
+    down = [(rows_by_name[name]["about"], *(number(value) for value in corner_values(values, name)))
+            for name in MODE_ROWS]
+    half = [(rows_by_name[name]["about"], *(number(value) for value in corner_values(values, name)))
+            for name in HALF_RATE_ROWS]
+    power, power_unit = tt_value(values, "power_half_rate")
+    gain, gain_unit = tt_value(values, "gain_error_half_rate")
+    low, high = calibration_window(0.8, 0.8, 0.8)
+    if half_rate_record.exists():
+        stage = f"The whole stage at half rate, calibration and ramp on transistors at tt, is recorded outside CI in {half_rate_record} (make half-rate)."
+    else:
+        stage = f"The whole stage at half rate has not been run on transistors: {half_rate_record} is missing."
+    return f"""## 9 Modes
+
+### 9.1 Power-down
+
+PD high opens the IBIAS path inside the amplifier, cuts its bias with every gate parked at a rail, opens the ladder at its VREFN end so the taps rest at VREFP, and holds the clock generator in track with LATCH low. The trim latches stay transparent and keep the code that the logic holds, and cal_logic holds its state while its pd input is high. The power_down testbench converts a constant input at trim code 32, enters power-down with the chip's bias generator switched off by the same PD, wakes up, and enters power-down again with the bias generator left on, so its output rises to its compliance at the IBIAS pin. Each current is the average over the second microsecond of a power-down. The wake-up is the number of conversions from the fall of PD to the first residue within 0.5 mV of the steady one. The following table gives its rows ({values_path}).
+
+{markdown_table(("Row", *CORNERS), down)}
+
+### 9.2 Half rate
+
+With IBIAS at 5 uA and a 200 ns clock every current of the amplifier halves. The following rows were simulated at those values at every corner, the loop rows at 5 uA alone since that testbench has no clock.
+
+{markdown_table(("Row", *CORNERS), half)}
+
+The power at half rate is {number(power)} {power_unit} at tt (power_down testbench at 5 uA and 200 ns), and the gain error at the model's calibrated code is {number(gain)} {gain_unit} at tt, from the model fed by the block testbenches run at half rate. {stage} IBIAS of 5 and 10 uA and clock periods of 100 and 200 ns are the only values simulated.
+
+### 9.3 Overrange and calibration input
+
+An input beyond full scale saturates the residue, which compresses towards the amplifier's swing rather than clipping hard. The first in-range conversion after three at 125 % of full scale reconstructs within the recovery error of section 5.
+
+The search forces D = 0 and D = +1, whose residues are 4 Vin and 4 Vin - VR. Both must lie within the back-end's range of +-VR and the residue's range of +-0.8 V, so the search is valid for a calibration input from {low * 1e3:.0f} mV to {high * 1e3:.0f} mV differential, VR/8 at its centre. Outside it a word reaches a rail of the back-end, or the step compresses until the search runs to code 0 or 63, and err rises with done while TRIM returns to 32. A whole-stage run with the input at 0.35 V during calibration is recorded outside CI in doc/runs/cal_error.md (make cal-error)."""
 
 
 def row_names(table, rows_by_about, path):
@@ -632,7 +695,7 @@ def section_amplifier(table_path, layout_png):
     rows = [(row["Row"], row["Limit"], row["Worst"], row["Unit"], row["Where"], row["Status"]) for row in table]
     area = "" if any(row["Row"].startswith("Area") for row in table) else \
         " The copy holds no area row, because only `signoff run` measures the layout."
-    return f"""## 9 Drawn amplifier
+    return f"""## 10 Drawn amplifier
 
 The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by layout/amp.tcl from the kit's device generators. The input pair is 18 fingers of 5 um in ABBA order about the centre, with a dummy finger at each end. Every port is labelled on a vertical metal 3 trunk at the left. CMFB and CMGATE are the two ends of the wire to the M10 gates and must be joined, as they are in `stage1`.
 
@@ -729,11 +792,12 @@ def datasheet(args):
         section_pins(args.stage, args.logic),
         section_conditions(args.deck),
         section_start_up(args.deck, args.logic, read_values(stage_values)[1]),
-        section_input(args.input_step),
+        section_input(read_values(stage_values)[1], stage_values),
         section_results(stage_table, stage_values, rows_by_name),
         section_curves(folders, args.config, out),
         section_model(stage_table, rows_by_name, args.spectrum, args.model_record, out / "datasheet_spectrum.png",
                       args.no_model),
+        section_modes(read_values(stage_values)[1], stage_values, rows_by_name, Path(args.half_rate)),
         section_amplifier(record / "amp" / "table.md", out / "amp_layout.png"),
     ]
     head = ("# Nouvra first pipeline stage: datasheet\n\n"
@@ -750,7 +814,7 @@ def main(argv=None):
     parser.add_argument("--stage", default="cells/stage1.spice")
     parser.add_argument("--logic", default="rtl/cal_logic.sv")
     parser.add_argument("--deck", default="benches/stage_cal.sp")
-    parser.add_argument("--input-step", default="doc/runs/input_step.md")
+    parser.add_argument("--half-rate", default="doc/runs/half_rate.md")
     parser.add_argument("--spectrum", default="build/model_cal/spectrum.csv")
     parser.add_argument("--model-record", default="doc/runs/model_cal.md")
     parser.add_argument("--no-model", action="store_true", help="write the model section as not built")

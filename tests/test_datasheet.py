@@ -128,11 +128,14 @@ def test_table_and_values_of_different_runs_fail(tmp_path, at_root):
 def test_pins_follow_the_cell(at_root):
     lines = datasheet.section_pins("cells/stage1.spice", "rtl/cal_logic.sv").splitlines()
     assert any(line.startswith("| 1 | VINP | in |") for line in lines)
-    assert any(line.startswith("| 8 to 13 | TRIM[5:0] | in |") for line in lines)
-    assert any(line.startswith("| 21 to 26 | T[5:0] | out |") for line in lines)
-    assert any(line.startswith("| 30 | VSS | supply |") for line in lines)
+    assert any(line.startswith("| 8 | PD | in |") for line in lines)
+    assert any(line.startswith("| 9 to 14 | TRIM[5:0] | in |") for line in lines)
+    assert any(line.startswith("| 22 to 27 | T[5:0] | out |") for line in lines)
+    assert any(line.startswith("| 31 | VSS | supply |") for line in lines)
     assert any(line.startswith("| code[13:0] | in |") for line in lines)
     assert any(line.startswith("| done | out |") for line in lines)
+    assert any(line.startswith("| pd | in |") for line in lines)
+    assert any(line.startswith("| err | out |") for line in lines)
 
 
 def test_undescribed_port_fails(tmp_path):
@@ -173,23 +176,31 @@ def test_calibration_time_table(at_root, times, worst):
     assert any(worst in line for line in lines)
 
 
-def test_input_settling_from_the_record(tmp_path):
-    record = tmp_path / "input_step.md"
-    record.write_text("```text\n" + "".join(
-        f"input_step {corner}: sample_error_mv={error}, track_lag_ns={lag}, word_errors=0\n"
-        for corner, error, lag in (("tt", 0.0095, 2.2091), ("ss_cold", 0.55012, 6.0583),
-                                   ("ss_hot", 0.22697, 5.4399), ("ff_cold", 0.0073, 0.82919))) + "```\n")
-    lines = datasheet.section_input(record).splitlines()
-    assert "| ss_cold | 0.55 | 6.06 | 26 |" in lines
-    assert "| tt | 0.0095 | 2.21 | 72 |" in lines
-    assert "0.26 mV/ns" in lines[-1] and "at ss_cold" in lines[-1]
+def input_values(skip=None):
+    figures = {"column_step": (0.0026, 0.0026, 0.013, 0.019), "track_lag": (0.71, 1.89, 1.6, 0.32),
+               "decision_aperture": (0.8, 13.9, 9.0, 0.6), "kickback": (4.1, 3.0, 3.5, 4.4),
+               "overrange_recovery": (0.28, 0.26, 0.3, 0.27)}
+    return [{"row": name, "where": corner, "value": value, "unit": "", "netlist": "schematic"}
+            for name, row in figures.items() for corner, value in zip(datasheet.CORNERS, row)
+            if (name, corner) != skip]
 
 
-def test_input_record_missing_a_corner_fails(tmp_path):
-    record = tmp_path / "input_step.md"
-    record.write_text("input_step tt: sample_error_mv=0.0095, track_lag_ns=2.2\n")
-    with pytest.raises(MeasureError, match="ss_cold"):
-        datasheet.section_input(record)
+def test_input_sampling_from_the_values():
+    lines = datasheet.section_input(input_values(), "values.csv").splitlines()
+    assert "| ss_cold | 0.0026 | 1.89 | 84 | 14 | 3 | 0.26 |" in lines
+    assert "| ff_cold | 0.019 | 0.32 | 497 | 0.6 | 4.4 | 0.27 |" in lines
+    assert "0.83 mV/ns" in lines[-1] and "at ss_cold" in lines[-1]
+
+
+def test_input_values_missing_a_corner_fails():
+    with pytest.raises(MeasureError, match="kickback row at ss_hot"):
+        datasheet.section_input(input_values(skip=("kickback", "ss_hot")), "values.csv")
+
+
+@pytest.mark.parametrize("vr, span, window", [(0.8, 0.8, (0.0, 0.2)), (0.8, 0.6, (0.05, 0.15))])
+def test_calibration_window(vr, span, window):
+    assert datasheet.calibration_window(vr, 0.8, span) == pytest.approx(window)
+    assert datasheet.calibration_window(vr, span, 0.8) == pytest.approx(window)
 
 
 # ------------------------------------------------------------------------------
