@@ -6,20 +6,20 @@
 * Input sampler channels
 * ------------------------------------------------------------------------------
 
-* A one-eighth replica of one MDAC side's track network: the bottom plate
-* follows IN through a half-size copy of a sampling switch, and the top plate
-* is held at VCM through an eighth of the summing-node switch, which opens at
-* the fall of phi1e as the MDAC's does. Once phi1 falls the bottom plate is
+* A scaled replica of one MDAC side's track network, 25 of its 128 units:
+* the bottom plate follows IN through a copy of a sampling switch scaled to
+* its units, and the top plate is held at VCM through a fifth of the
+* summing-node switch, which opens at the fall of phi1e as the MDAC's does. Once phi1 falls the bottom plate is
 * parked at VCM, so HOLD carries VCM - a (IN - VCM), inverted and scaled by
 * the share a of the hold cap against the gate load.
 .subckt comparator_track IN VCM HOLD PHI1 PHI1B PHI1E PHI1EB VDD VSS
-XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=8 l=8                                                $ 16 units, one eighth of a side
-XINN  IN    PHI1   bot  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ half of a sampling switch
-XINP  IN    PHI1B  bot  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
-XTOPN HOLD  PHI1E  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ eighth of the summing-node switch
-XTOPP HOLD  PHI1EB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XPRKN bot   PHI1B  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58  $ CMOS, mid-rail at 1.7 V
-XPRKP bot   PHI1   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                              $ 25 units, kickback under 5 mV
+XINN  IN    PHI1   bot  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ 0.75 of a sampling switch
+XINP  IN    PHI1B  bot  VDD sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74   as=1.74   pd=12.58 ps=12.58
+XTOPN HOLD  PHI1E  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78 ps=3.78  $ a fifth of the summing-node switch
+XTOPP HOLD  PHI1EB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=3.2  l=0.35 ad=0.928  as=0.928  pd=7.18 ps=7.18
+XPRKN bot   PHI1B  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ CMOS, mid-rail at 1.7 V
+XPRKP bot   PHI1   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74   as=1.74   pd=12.58 ps=12.58
 CW1   bot   VSS 2f $ wire
 CW2   HOLD  VSS 2f $ wire
 .ends comparator_track
@@ -28,13 +28,13 @@ CW2   HOLD  VSS 2f $ wire
 * settle in track. The cap, the top switch and the park switch match the
 * signal channel, because they set the scale a and when it is reached.
 .subckt comparator_track_ref IN VCM HOLD PHI1 PHI1B PHI1E PHI1EB VDD VSS
-XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XINN  IN    PHI1   bot  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINP  IN    PHI1B  bot  VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTOPN HOLD  PHI1E  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XTOPP HOLD  PHI1EB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XPRKN bot   PHI1B  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58
-XPRKP bot   PHI1   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=4    l=0.35 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XTOPN HOLD  PHI1E  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=1.6  l=0.15 ad=0.464  as=0.464  pd=3.78 ps=3.78
+XTOPP HOLD  PHI1EB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=3.2  l=0.35 ad=0.928  as=0.928  pd=7.18 ps=7.18
+XPRKN bot   PHI1B  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58
+XPRKP bot   PHI1   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=6    l=0.35 ad=1.74   as=1.74   pd=12.58 ps=12.58
 CW1   bot   VSS 2f $ wire
 CW2   HOLD  VSS 2f $ wire
 .ends comparator_track_ref
