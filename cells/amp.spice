@@ -13,7 +13,7 @@ XM1P    drainn      INP      tail        VSS  sky130_fd_pr__nfet_01v8       w=40
 XM1N    drainp      INN      tail        VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.15  nf=8   ad=11.6    as=11.6    pd=80.58   ps=80.58
 XM2P    foldn       vci      drainn      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=2   ad=11.6    as=11.6    pd=80.58   ps=80.58  $ hides the pair's gds from the fold
 XM2N    foldp       vci      drainp      VSS  sky130_fd_pr__nfet_01v8       w=40     l=0.25  nf=2   ad=11.6    as=11.6    pd=80.58   ps=80.58
-XMT     tail        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=160    l=1     nf=4   ad=46.4    as=46.4    pd=320.58  ps=320.58  $ 200 uA, 20 times MB0, low Vdsat for ff at 85 C
+XMT     tail        ibias_in VSS         VSS  sky130_fd_pr__nfet_01v8       w=160    l=1     nf=4   ad=46.4    as=46.4    pd=320.58  ps=320.58  $ 200 uA, 20 times MB0, low Vdsat for ff at 85 C
 
 * Folding sources, 222 uA. A 49.9 um finger carries about 2.4 % less than
 * the 17.5 um reference MP1 at equal density, and the wide NMOS fingers of
@@ -100,12 +100,12 @@ XSB8P   bbank_ctln  PHI1B    cmsense     VDD  sky130_fd_pr__pfet_01v8_lvt   w=1 
 * ------------------------------------------------------------------------------
 
 * IBIAS reference
-XMB0    ibias_mid   IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 10 uA, width bin of the MT fingers
-XMB0C   IBIAS       vcn      ibias_mid   VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58  $ same drain level as the tail
+XMB0    ibias_mid   ibias_in VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58  $ 10 uA, width bin of the MT fingers
+XMB0C   ibias_in    vcn      ibias_mid   VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58  $ same drain level as the tail
 
 * PMOS cascode gate. MP4X runs in triode and holds the folding sources at
 * about 0.22 V, MP4Y copies M5.
-XMB4    vcp         IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58
+XMB4    vcp         ibias_in VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58
 XMP4X   vcp_mid     vcp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=3      l=1            ad=0.87    as=0.87    pd=6.58    ps=6.58
 XMP4Y   vcp         vcp      vcp_mid     VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
 
@@ -117,7 +117,7 @@ XMN3Y   vcn         vcn      vcn_low     VSS  sky130_fd_pr__nfet_01v8       w=9 
 XMN3X   vcn_low     vcn      VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=1.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ triode, 0.25 V on the sinks
 
 * folding-source reference
-XMB1    vbp_low     IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58
+XMB1    vbp_low     ibias_in VSS         VSS  sky130_fd_pr__nfet_01v8       w=8      l=1            ad=2.32    as=2.32    pd=16.58   ps=16.58
 XMB1C   vbp         vcn      vbp_low     VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.5          ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMP1    vbp_high    vbp      VDD         VDD  sky130_fd_pr__pfet_01v8       w=17.5   l=1            ad=5.075   as=5.075   pd=35.58   ps=35.58  $ one finger of M3
 XMP1C   vbp         vcp      vbp_high    VDD  sky130_fd_pr__pfet_01v8       w=21.45  l=0.75         ad=6.2205  as=6.2205  pd=43.48   ps=43.48
@@ -143,11 +143,50 @@ XRC     vci_low     VSS      VSS  sky130_fd_pr__res_high_po w=0.69 l=110  $ 52 k
 
 * output common-mode target, 25 mV under VCM for the output PMOS
 XRM     VCM         vcmo     VSS  sky130_fd_pr__res_high_po w=0.69 l=21  $ 10 kohm
-XMB6    vcmo        IBIAS    VSS         VSS  sky130_fd_pr__nfet_01v8       w=2      l=1            ad=0.58    as=0.58    pd=4.58    ps=4.58  $ 2.5 uA
+XMB6    vcmo        ibias_in VSS         VSS  sky130_fd_pr__nfet_01v8       w=2      l=1            ad=0.58    as=0.58    pd=4.58    ps=4.58  $ 2.5 uA
 
 * decoupling
 XCDI    VCMI        VSS      sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 0.3 pF
 XCDB    vbn         VSS      sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCDO    vcmo        VSS      sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+* With PD high the IBIAS pin is cut off and every bias gate sits at the rail
+* that turns its devices off. The outputs and the CMFB gate are held at VSS
+* together, so the sense capacitors wake up 0.3 V from their charge in
+* operation, and VCMI is held at VSS, the off side of its replica.
+
+* PD complement
+XMPDN   pdb         PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.15         ad=0.29    as=0.29    pd=2.58    ps=2.58  $ static load of four gates
+XMPDP   pdb         PD       VDD         VDD  sky130_fd_pr__pfet_01v8       w=2      l=0.15         ad=0.58    as=0.58    pd=4.58    ps=4.58
+
+* IBIAS switch. It sits on the pin side of the MB0 diode, so its drop moves
+* the pin and none of the mirrors. With its gate at VSS it blocks with the pin
+* anywhere from VSS to VDD, so a bias source left running draws nothing.
+XMSW    IBIAS       pdb      ibias_in    VSS  sky130_fd_pr__nfet_01v8       w=4      l=0.15         ad=1.16    as=1.16    pd=8.58    ps=8.58  $ 13 mV at 10 uA, ss_cold
+
+* NMOS gates, VCMI and outputs to VSS
+XMK1    ibias_in    PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ l=0.5 for 2 pA of leakage at ss_hot
+XMK2    vcn         PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMK3    vbn         PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMK4    vci         PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMK5    VCMI        PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMK6    CMGATE      PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMK7    OUTP        PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 1 fF on each output
+XMK8    OUTN        PD       VSS         VSS  sky130_fd_pr__nfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* PMOS gates to VDD
+XMK9    vbp         pdb      VDD         VDD  sky130_fd_pr__pfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMK10   vcp         pdb      VDD         VDD  sky130_fd_pr__pfet_01v8       w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* Wake-up boosts. XMW1 lifts VCMI and the summing nodes, about 4 pF, while
+* VCMI is more than a threshold below vci, and XMW2 pulls the folding-source
+* gates down while vbp is more than one above vcp. Both act only in the first
+* 300 ns after PD falls and leak at most 4 nA in operation.
+XMW1    VDD         vci      VCMI        VSS  sky130_fd_pr__nfet_01v8_lvt   w=1      l=0.5          ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 120 uA at the start, off 0.2 V below VCMI's level
+XMW2    VSS         vcp      vbp         VDD  sky130_fd_pr__pfet_01v8_lvt   w=1      l=0.35         ad=0.29    as=0.29    pd=2.58    ps=2.58  $ 70 uA at the start, shortest lvt PMOS
 
 .ends amp
