@@ -21,7 +21,7 @@ set power_tw   1.20
 set trunk_gap  0.50
 set stub_w     0.23
 
-set ports  {INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMGATE VDD VSS}
+set ports  {INP INN OUTP OUTN VCM IBIAS VCMI PHI1 PHI1B PHI2 PHI2B CMFB CMGATE PD VDD VSS}
 set probes {cmsense vbn vcmo}
 set power  {VDD VSS}
 
@@ -486,15 +486,15 @@ row resistors below VSS {
 
 # bias references and replicas, NMOS
 row nbias_low below VSS {
-    {mos n 8 1 1 {VSS ibias_mid} IBIAS}
-    {mos n 8 1 1 {VSS vcp} IBIAS}
-    {mos n 8 1 1 {VSS vbp_low} IBIAS}
-    {mos n 2 1 1 {VSS vcmo} IBIAS}
+    {mos n 8 1 1 {VSS ibias_mid} ibias_in}
+    {mos n 8 1 1 {VSS vcp} ibias_in}
+    {mos n 8 1 1 {VSS vbp_low} ibias_in}
+    {mos n 2 1 1 {VSS vcmo} ibias_in}
     {mos n 1 1.5 1 {VSS vcn_low} vcn}
     {mos n 9 1.5 1 {VSS vbn_low} vbn}
 }
 row nbias_high below VSS {
-    {mos n 4 0.5 1 {ibias_mid IBIAS} vcn}
+    {mos n 4 0.5 1 {ibias_mid ibias_in} vcn}
     {mos n 4 0.5 1 {vbp_low vbp} vcn}
     {mos n 9 0.75 1 {vcn_low vcn} vcn}
     {mos n 9 0.75 1 {vbn_low vbn} vcn}
@@ -503,7 +503,7 @@ row nbias_high below VSS {
 }
 
 # tail, 4 fingers, and the input cascodes, one finger each
-row tail over VSS [list [list mos n 40 1 4 [shared_columns AA VSS tail tail] IBIAS] \
+row tail over VSS [list [list mos n 40 1 4 [shared_columns AA VSS tail tail] ibias_in] \
     {*}[unit_tiles ABBA {mos n 20 0.25 1 {drainn foldn} vci} {mos n 20 0.25 1 {drainp foldp} vci}]]
 
 # Input pair: units ABBA ABBA about the centre, A = M1P, with a dummy
@@ -515,6 +515,27 @@ row pair over VSS [list [list mos n 5 0.15 18 \
 # sinks, all on the CMFB gate, and the NMOS output cascodes, one finger each
 row sinks over VSS [list [list mos n 27 1.5 8 [shared_columns ABBA VSS sinkp sinkn] CMGATE] \
     {*}[unit_tiles ABBA {mos n 54 0.75 1 {sinkp OUTP} vcn} {mos n 54 0.75 1 {sinkn OUTN} vcn}]]
+
+# power-down switches, NMOS then PMOS
+row power_down_n below VSS {
+    {mos n 1 0.15 1 {VSS pdb} PD}
+    {mos n 4 0.15 1 {IBIAS ibias_in} pdb}
+    {mos n 1 0.5 1 {VSS ibias_in} PD}
+    {mos n 1 0.5 1 {VSS vcn} PD}
+    {mos n 1 0.5 1 {VSS vbn} PD}
+    {mos n 1 0.5 1 {VSS vci} PD}
+    {mos n 1 0.5 1 {VSS VCMI} PD}
+    {mos n 1 0.5 1 {VSS CMGATE} PD}
+    {mos n 1 0.5 1 {VSS OUTP} PD}
+    {mos n 1 0.5 1 {OUTN VSS} PD}
+    {mos nl 1 0.5 1 {VCMI VDD} vci}
+}
+row power_down_p below VDD {
+    {mos p 2 0.15 1 {VDD pdb} PD}
+    {mos p 1 0.5 1 {VDD vbp} pdb}
+    {mos p 1 0.5 1 {VDD vcp} pdb}
+    {mos pl 1 0.35 1 {vbp VSS} vcp}
+}
 
 # CMFB, mirrored about the axis: OUTP side on the left
 row cmfb_caps below VSS {
