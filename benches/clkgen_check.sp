@@ -125,7 +125,7 @@ XT4   0    phi2b h4 hb4 l4 lb4 vddl 0 mdac_trim_drive
 XT5   vddl phi2b h5 hb5 l5 lb5 vddl 0 mdac_trim_drive
 
 * Six comparators on LATCH
-XLAD vrefp vrefn t5p t4p t3p t2p t1p t0p t5n t4n t3n t2n t1n t0n 0 vddl 0 ladder
+XLAD vrefp vrefn vcm t5p t4p t3p t2p t1p t0p t5n t4n t3n t2n t1n t0n 0 vddl 0 ladder
 XC0 vcm vcm t0p t0n vcm latch phi1 phi1b phi1e phi1eb q0 qb0 vddc 0 comparator
 XC1 vcm vcm t1p t1n vcm latch phi1 phi1b phi1e phi1eb q1 qb1 vddc 0 comparator
 XC2 vcm vcm t2p t2n vcm latch phi1 phi1b phi1e phi1eb q2 qb2 vddc 0 comparator

@@ -51,7 +51,7 @@ RINN5 inn50 inn5 100
 * Devices under test
 * ------------------------------------------------------------------------------
 
-XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
+XLAD vrefp vrefn vcm tap5p tap4p tap3p tap2p tap1p tap0p
 + tap5n tap4n tap3n tap2n tap1n tap0n 0 vddc 0 ladder
 
 * The +0.1 V comparator has all four input devices conducting. At the

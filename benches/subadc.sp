@@ -66,7 +66,7 @@ RINN5 inn5s inn5 100
 * Ladder and comparators, as in the stage
 * ------------------------------------------------------------------------------
 
-XLAD vrefp vrefn tap5p tap4p tap3p tap2p tap1p tap0p
+XLAD vrefp vrefn vcm tap5p tap4p tap3p tap2p tap1p tap0p
 + tap5n tap4n tap3n tap2n tap1n tap0n 0 vdd 0 ladder
 
 XC0 inp0 inn0 tap0p tap0n vcm latch phi1 phi1b phi1e phi1eb q0 qb0 vdd 0 comparator

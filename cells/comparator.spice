@@ -59,10 +59,10 @@ XTRFN REFN VCM hrefn PHI1 PHI1B PHI1E PHI1EB VDD VSS comparator_track_ref
 * The held levels are inverted, so side A takes the held INN and REFP and
 * side B the held INP and REFN. Side A then wins and Q rises when
 * INP - INN > REFP - REFN. The four devices set the offset.
-XM1   xa    hinn  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ offset, 4 devices in the sum
-XM2   xb    hinp  tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
-XM3   xb    hrefn tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
-XM4   xa    hrefp tail  VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.5  ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matched to XM1
+XM1   xa    hinn  tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ offset, 4 devices in the sum
+XM2   xb    hinp  tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matched to XM1
+XM3   xb    hrefn tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matched to XM1
+XM4   xa    hrefp tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matched to XM1
 
 * A narrow tail makes the input devices draw their turn-on charge over about
 * a nanosecond. A fast tail let six comparators pull enough charge through a

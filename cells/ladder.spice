@@ -2,7 +2,7 @@
 * ladder.spice      sub-ADC threshold ladder, 16 poly segments
 * ------------------------------------------------------------------------------
 
-.subckt ladder VREFP VREFN TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P
+.subckt ladder VREFP VREFN VCM TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P
 + TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N PD VDD VSS
 
 * ------------------------------------------------------------------------------
@@ -26,25 +26,29 @@ XR12 n11   n12   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR13 n12   n13   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR14 n13   n14   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 XR15 n14   n15   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
-XR16 n15   VREFP VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
+XR16 n15   n16   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 
 * ------------------------------------------------------------------------------
 * Power-down switch
 * ------------------------------------------------------------------------------
 
-* The string opens at its VREFN end, where an NMOS has 1.2 V of drive, so in
-* power-down every tap rests at VREFP rather than floating.
-XMPD   n0    pdb   VREFN VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 80 ohm at ss_cold, 0.25 % of the string
-XMINVN pdb   PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMINVP pdb   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The string opens at both ends and rests at VCM in power-down. Left at
+* either reference, its taps put 1.2 to 1.3 V across the gate and drain of
+* the comparators' off park switches, whose gate-induced drain leakage then
+* drew about 90 nA at ss_hot.
+XMPDP  n16   PD    VREFP VDD sky130_fd_pr__pfet_01v8 w=40   l=0.15 ad=11.6   as=11.6   pd=80.58 ps=80.58  $ about 0.4 % of the string at ss_cold
+XMPDN  n0    pdb   VREFN VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58 ps=40.58  $ matched to XMPDP in resistance
+XMPDM  n8    PD    VCM   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ carries no current
+XMINVN pdb   PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
+XMINVP pdb   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
 
 * ------------------------------------------------------------------------------
 * Tap decoupling
 * ------------------------------------------------------------------------------
 
-* 1.9 pF on every tap absorbs the turn-on charge of the two comparator inputs
-* on it and holds their systematic offset within 6 mV. With the tap's own
-* 5 to 8 kohm it recovers in 15 ns at most, long before the next decision.
+* 1.9 pF on every tap keeps it steady while the two comparator reference
+* channels on it recharge from their parked level at the start of each
+* track phase. With the tap's own 5 to 8 kohm it recovers in 15 ns at most.
 XC3  n3  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC5  n5  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC7  n7  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -76,6 +80,7 @@ RW5N TAP5N n3  sky130_fd_pr__res_generic_m1 w=0.14 l=40
 * ------------------------------------------------------------------------------
 
 CW0    n0    VSS 3f   $ wire
+CW16   n16   VSS 3f   $ wire
 CWPD   pdb   VSS 2f   $ wire
 CW3    n3    VSS 3f   $ wire
 CW5    n5    VSS 3f   $ wire

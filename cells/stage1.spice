@@ -17,7 +17,7 @@
 XCLK CLK PD PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B LATCH VDD VSS clkgen
 
 * sub-ADC
-XLAD VREFP VREFN TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N PD VDD VSS ladder
+XLAD VREFP VREFN VCM TAP5P TAP4P TAP3P TAP2P TAP1P TAP0P TAP5N TAP4N TAP3N TAP2N TAP1N TAP0N PD VDD VSS ladder
 XC5 VINP VINN TAP5P TAP5N VCM LATCH PHI1 PHI1B PHI1E PHI1EB T5 T5B VDD VSS comparator
 XC4 VINP VINN TAP4P TAP4N VCM LATCH PHI1 PHI1B PHI1E PHI1EB T4 T4B VDD VSS comparator
 XC3 VINP VINN TAP3P TAP3N VCM LATCH PHI1 PHI1B PHI1E PHI1EB T3 T3B VDD VSS comparator

@@ -14,14 +14,18 @@ The landed stage, with every block on its schematic, was reviewed next.
 Its netlists, benches, run records and CI were read, and some cases were run
 outside CI. That review added cases F1 to F12.
 
+The stage with its amplifier drawn was reviewed as landed, which added cases
+H1 to H4, and the plan for the drawn signal path, the modes, the second stage
+and the pipeline was reviewed before it was built, which added cases G1 to G5.
+
 The table below keeps each fault, its severity, the fix, and the test or run
 that covers it. A result is given only where that run has been made.
 
 2 Findings
 ==========
 
-The findings are listed in the order in which they were raised. Cases R and
-C were found on the plan, cases F on the landed stage.
+The findings are listed in the order in which they were raised. Cases R, C
+and G were found on the plan, cases F and H on the landed stage.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +267,90 @@ C were found on the plan, cases F on the landed stage.
        doc/datasheet.md (section 5, make datasheet) gives the input
        bandwidth of each corner from that record, 26 MHz at ss_cold, and a
        slope below 0.26 mV/ns at the sampling instant for one 10-bit LSB.
+
+   * - G1
+     - The X budget of 130 Cu within 1 % allows a trim that fails: X at
+       128.7 Cu gives a largest step of 0.1002 %, and 30 fF of stray resized
+       away at nominal puts ff_cold at 131.31 Cu and the range below the
+       untrimmed gain at 2.998 %.
+     - high
+     - CX at least 129.6 Cu at cap high and at most 130.6 Cu at cap low,
+       with at most 20 fF of stray that does not follow the cap corners.
+     - Open. The MDAC is not drawn yet (architecture 8.2). The trim bench on
+       the extracted MDAC at the four corners and the passive crossings, and
+       a note of the extracted X, will cover it.
+   * - G2
+     - Residues of +0.4 and -0.4 V make the second stage decide +2 and -2 on
+       the same caps, so the first stage's measured step carries the second
+       stage's DAC mismatch, about 0.04 % sigma for 8-unit groups.
+     - high
+     - The second stage gets FORCE and FCODE, its DAC steps are measured
+       first and the first stage's step is corrected with them.
+     - Open. The second stage is not built (architecture 10). Calibration
+       over mismatch through the chain will cover it.
+   * - G3
+     - A half-rate stage_cal would add about 65 CPU minutes to CI, and a
+       chain of two stages about 28 CPU minutes a corner.
+     - high
+     - The calibrated gain error at half rate comes from the model fed by
+       half-rate block benches (model_half_rate), with the transistor run
+       recorded outside CI (make half-rate). The chain will replace stage_cal
+       as the one whole-circuit run at each corner.
+     - The half-rate rows and make cputime, SIGNOFF_RUN_CPUTIME. The chain is
+       open (architecture 10).
+   * - G4
+     - The comparators latch after phi1 on the bare input, about 5 ns after
+       the MDAC's sample at ss_cold, so an input moving at 11.8 mV/ns gives
+       59 mV of decision error. Latching earlier would put the kickback into
+       the sample.
+     - medium
+     - Each comparator samples its input and taps at the fall of phi1e on
+       hold capacitors behind a scaled copy of the MDAC's track network, and
+       latches on the held value.
+     - The decision_aperture and kickback rows of input_step at the four
+       corners, SIGNOFF_RUN_APERTURE.
+   * - G5
+     - Sinking the IBIAS pin to VSS in power-down keeps the bias source's
+       10 uA flowing from VDD.
+     - medium
+     - A series switch opens the IBIAS path, the row is the current into the
+       stage's own VDD pin, and the bench feeds IBIAS from a mirror that turns
+       off with PD, then once from one left on.
+     - The power_down rows at the four corners, SIGNOFF_RUN_POWER_DOWN.
+   * - H1
+     - At ss_cold the MDAC's sample lags a moving input by 6.1 ns and a
+       0.8 V column step leaves 0.55 mV, because each side's 128 units
+       charge through one small summing-node switch. The comparators decide
+       on the bare input several nanoseconds later.
+     - medium
+     - The summing-node switch is four times and the sampling switches twice
+       their former width, and the comparators are sampled as in G4.
+     - The track_lag, column_step and decision_aperture rows of input_step,
+       SIGNOFF_RUN_TRACK.
+   * - H2
+     - The smallest non-overlap of the clock generator is 1.067 ns at ff_cold
+       against 1 ns, and the drawn MDAC will add wiring on the phase lines.
+     - low
+     - Longer delay lines, phase loads in clkgen_check with the new switches
+       and 60 fF of wiring on each phase line, and a nonoverlap_min row of
+       1.3 ns.
+     - The clkgen rows at the four corners, SIGNOFF_RUN_CLOCK.
+   * - H3
+     - The drawn blocks have no floor plan. The amplifier is 94 by 421 um,
+       and nothing sets the shape of the blocks still to be drawn.
+     - low
+     - Every drawn block at most 100 um wide, and the stage's area reported
+       from its blocks placed in one column.
+     - Open. The MDAC, comparator and ladder are not drawn yet. The
+       amplifier with its power-down rows is SIGNOFF_AMP_SIZE.
+   * - H4
+     - About 4 % of dice fall outside 0.1 % after calibration, from the
+       sigma of 0.048 % over 8 samples in make cal-mismatch.
+     - low
+     - None to the design now. The record is to be re-run with 16 samples
+       on the extracted blocks, and the share outside 0.1 % stated in the
+       datasheet.
+     - Open until the signal path is drawn.
 
 3 Checked and found sound
 =========================

@@ -1,10 +1,10 @@
 # Nouvra: calibrated 2.5-bit first pipeline stage
 
-Nouvra is the first stage of a column-shared 10-bit, 10 MS/s pipeline ADC for an image-sensor readout, on SKY130 at 1.8 V. It samples a 1.6 V differential input, resolves it to seven levels with six StrongARM comparators, and amplifies the residue by four in a flip-around MDAC around a folded-cascode amplifier. The feedback capacitance carries a 6-bit binary trim that joins the summing node through a two-unit bridge capacitor, so each step moves the gain by less than 0.1 % over a range of more than 3 %. At start-up a successive-approximation search in the calibration logic sets the trim from the measured DAC step, and holds the interstage gain error within 0.1 %. Both hold at the four locked corners with the amplifier extracted from its layout, in the sign-off run of 2026-12-21 08:54 (section 2).
+Nouvra is the first stage of a column-shared 10-bit, 10 MS/s pipeline ADC for an image-sensor readout, on SKY130 at 1.8 V. It samples a 1.6 V differential input, resolves it to seven levels with six StrongARM comparators, and amplifies the residue by four in a flip-around MDAC around a folded-cascode amplifier. Each comparator samples its input and taps at the MDAC's own instant through a scaled copy of the MDAC's track network, so a column step or a moving input is seen alike by both paths. The feedback capacitance carries a 6-bit binary trim that joins the summing node through a two-unit bridge capacitor, so each step moves the gain by less than 0.1 % over a range of more than 3 %. At start-up a successive-approximation search in the calibration logic sets the trim from the measured DAC step, and holds the interstage gain error within 0.1 %. Both hold at the four locked corners with the amplifier extracted from its layout, in the sign-off run of 2026-12-21 08:54 (section 2).
 
 ## 1 Block diagram
 
-The stage is one SPICE cell, `cells/stage1.spice`, that wires six leaf blocks. The calibration logic is SystemVerilog and sits outside the cell.
+The stage is one SPICE cell, `cells/stage1.spice`, that wires six leaf blocks. The calibration logic is SystemVerilog and sits outside the cell. A PD pin powers the stage down between rows and frames, and the stage runs at half rate with IBIAS at 5 uA and a 200 ns clock.
 
 ```
            VREFP VREFN VCM                          TRIM[5:0] FORCE FCODE[5:0]
@@ -14,19 +14,19 @@ VINP/VINN --+--|---|----|--> mdac (Cs x3, Cf, bridge, trim) <-- dac_logic (phi1 
             |  v   v    v         v                   |              ^
             +-> ladder + 6 comparators --- T[5:0] ----+--------------+
                                   amp (folded cascode, SC CMFB, bias) --> VOUTP/VOUTN
-CLK --> clkgen --> phi1, phi1e, phi2, LATCH         IBIAS --> amp bias, VCMI
+CLK, PD --> clkgen --> phi1, phi1e, phi2, LATCH     IBIAS, PD --> amp bias, VCMI
 ```
 
 The leaf cells are listed in the following table.
 
 | Cell | File | Contents |
 |---|---|---|
-| amp | cells/amp.spice | folded-cascode OTA, switched-capacitor CMFB, cascode bias from IBIAS, VCMI and VCMO, drawn in layout/amp.tcl (section 3) |
+| amp | cells/amp.spice | folded-cascode OTA, switched-capacitor CMFB, cascode bias from IBIAS, VCMI and VCMO, power-down switch and parking devices, drawn in layout/amp.tcl (section 3) |
 | mdac | cells/mdac.spice | Cs1 to Cs3 and Cf of 32 MIM units a side, bridge, 63-unit trim, bottom-plate CMOS switches and drivers |
-| comparator | cells/comparator.spice | StrongARM latch with four inputs and an RS latch |
-| ladder | cells/ladder.spice | 16 res_high_po segments from VREFP to VREFN |
+| comparator | cells/comparator.spice | four sampled inputs on 25-unit hold capacitors, StrongARM latch with four inputs and an RS latch |
+| ladder | cells/ladder.spice | 16 res_high_po segments from VREFP to VREFN, opened at VREFP in power-down |
 | dac_logic | cells/dac_logic.spice | phi1 latches for TRIM, FORCE and FCODE, force mux, three-level switch codes |
-| clkgen | cells/clkgen.spice | non-overlapping phases and the comparator clock |
+| clkgen | cells/clkgen.spice | non-overlapping phases and the comparator clock, held in track in power-down |
 
 ## 2 Results
 
@@ -134,7 +134,8 @@ The targets are listed in the following table.
 | `make logic-test` | calibration logic testbenches in Icarus |
 | `make trim-mismatch` | trim step over 30 mismatch samples at tt and ss_cold, recorded in doc/runs/ |
 | `make cal-mismatch` | stage_cal over 8 mismatch samples at tt, gain error and trim code of each, recorded in doc/runs/ |
-| `make input-step` | sampled input after full-scale column steps at the four locked corners, recorded in doc/runs/ |
+| `make half-rate` | stage_cal at tt with IBIAS at 5 uA and a 200 ns clock, recorded in doc/runs/half_rate.md |
+| `make cal-error` | stage_cal at tt with the calibration input at 0.35 V, where err must rise and TRIM return to 32, recorded in doc/runs/cal_error.md |
 | `make crossings` | every bench at the corner crossings outside the locked set, stage_cal at the passive ones, recorded in doc/runs/ |
 | `make cputime` | CPU time of every bench at each corner and sample set, with the faults and the two-core estimate, recorded in doc/runs/cputime.txt |
 | `make layout` | draws the amplifier (layout/amp.tcl) into build/layout/amp.gds and renders doc/amp_layout.png |

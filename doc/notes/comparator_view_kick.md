@@ -10,4 +10,6 @@ When the tail turns on, each input device forms its channel and its gate capacit
 
 ## 3 Fix
 
-No change to the circuit. The input_step measurement takes each comparator's view of the input, the held signal difference over the held reference difference times the tap difference, and the kickback is the largest move of that view from the rise of LATCH until the latch nodes have split by 2 % of the supply, for comparators whose input lies within 25 mV of their threshold.
+The input_step measurement takes each comparator's view of the input, the held signal difference over the held reference difference times the tap difference, and the kickback is the largest move of that view from the rise of LATCH until the latch nodes have split by 2 % of the supply, for comparators whose input lies within 25 mV of their threshold.
+
+Measured that way, the kickback was 5.63 mV at ss_cold (comparator 1, 18 mV from its threshold) with hold capacitors of 16 units (8 x 8 um). The hold capacitors were raised to 25 units (10 x 10 um), with the input, top-plate and park switches widened by 1.5 to 1.6 times so that the channel keeps the MDAC's tracking lag, and the kickback fell to 4.77 mV at ss_cold and 1.4 to 3.1 mV at the other corners (input_step at the four corners on the schematic, 2026-12-21).
