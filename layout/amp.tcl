@@ -516,7 +516,9 @@ row pair over VSS [list [list mos n 5 0.15 18 \
 row sinks over VSS [list [list mos n 27 1.5 8 [shared_columns ABBA VSS sinkp sinkn] CMGATE] \
     {*}[unit_tiles ABBA {mos n 54 0.75 1 {sinkp OUTP} vcn} {mos n 54 0.75 1 {sinkn OUTN} vcn}]]
 
-# power-down switches, NMOS then PMOS
+# Power-down switches and wake-up boosts, NMOS then PMOS. They stand above
+# the sinks, so that the output trunks, which they join, stay clear of the
+# INP and INN trunks.
 row power_down_n below VSS {
     {mos n 1 0.15 1 {VSS pdb} PD}
     {mos n 4 0.15 1 {IBIAS ibias_in} pdb}
