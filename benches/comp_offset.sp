@@ -84,13 +84,13 @@ let vcm    = 0.9
 let vth    = 0.1
 let vth5   = 0.5
 let span   = 0.04
-let step   = 0.5e-3
+let step   = 2e-3
 let period = 100e-9
 let tramp  = 2 * span / step * period
 
 * Ramp run
-* Each input rises 40 mV either side of its threshold at 0.5 mV a clock
-* period, and each rising clock edge decides on the input of that instant.
+* Each input rises 40 mV either side of its threshold at 2 mV a clock
+* period, and each conversion decides on the input held at the fall of phi1e.
 let pa  = vcm + (vth - span) / 2
 let pb  = vcm + (vth + span) / 2
 let na  = vcm - (vth - span) / 2
@@ -145,7 +145,7 @@ set offset  = $&offset
 set offset5 = $&offset5
 set power   = $&power
 set power5  = $&power5
-tran 0.01n 500n 0 0.05n
+tran 0.01n 500n 0 0.2n
 meas tran tclkr when v(latch)=$half rise=4
 meas tran tclkf when v(latch)=$half rise=5
 meas tran tqr   when v(q)=$half   rise=1 td=340n

@@ -92,12 +92,12 @@ CQ5 q5 0 5f
 * ------------------------------------------------------------------------------
 
 * Each differential input rises 30 mV either side of its nominal threshold
-* at 0.5 mV a clock period, so a trip point is known within 0.25 mV. The
+* at 2 mV a clock period, so a trip point is known within 1 mV. The
 * model needs no finer figure, because the redundancy takes 100 mV.
 .control
 let vcm    = 0.9
 let span   = 0.03
-let step   = 0.5e-3
+let step   = 2e-3
 * must equal the .param period
 let period = 100e-9
 let tramp  = 2 * span / step * period
