@@ -22,3 +22,5 @@ Fingers were kept where matching needs them: the common-centroid input pair with
 The counts come from `signoff extract signoff/amp.toml amp` on commits 4ae805d and 65ff2c5, 2026-12-21. The stage should hold about 862 MOS. Rows of one device type now share a line of tiles of different finger widths, and the bounding box grew from 36,128 to 39,583 um2.
 
 stage_cal was not run. The startup testbench at tt, which holds the MDAC, the amplifier and six clock buffers, spent 50.0 s loading its matrix with the first drawing and 39.9 s with the new one, at 39,942 and 39,696 Newton iterations (the bench's deck rerun by hand on one thread with `rusage`, 2026-12-21).
+
+The power-down devices added 15 MOS, each drawn as one finger, so the extracted amplifier holds 133 MOS and its bounding box is 96.65 by 451.19 um (43,608 um2), from `signoff run signoff/amp.toml` on 2026-12-22 after the merge of the power-down rows.
