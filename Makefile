@@ -90,14 +90,14 @@ cal-mismatch: cosim layout
 	    || status=1; \
 	exit $$status
 
-cal-error: cosim layout
+cal-error: cosim build/layout/amp.gds
 	$(RECORD) head doc/runs/cal_error.md $@ "Calibration with the input off VR/8" \
 	    "stage_cal at tt with the input held at +0.35 V through the calibration, where the forced residue of D = 0 passes the range that the amplifier resolves. The error flag must rise with done and TRIM must return to 32. The ramp after it runs at that code, so the gain error rows are not met by design."
 	$(RECORD) run doc/runs/cal_error.md "stage_cal, tt, calibration input 0.35 V" build/cal_error -- \
 	    $(SIGNOFF) sim $(CONFIG) stage_cal --corner tt --at vcal=0.35 --out build/cal_error
 
 .PHONY: half-rate
-half-rate: cosim layout
+half-rate: cosim build/layout/amp.gds
 	$(RECORD) head doc/runs/half_rate.md $@ "Whole stage at half rate" \
 	    "stage_cal at tt with IBIAS at 5 uA and a 200 ns clock (corner tt_half of benches/half_rate.toml), with the calibration and the 64-point ramp of the full-rate run and the amplifier extracted from its layout."
 	$(RECORD) run doc/runs/half_rate.md "stage_cal, tt at half rate" build/half_rate -- \

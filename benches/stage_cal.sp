@@ -48,8 +48,8 @@ RCLK  clk0  clk 50
 .param vstep={1.6/63}
 .func cycle() {floor((time - tramp)/period)}
 .func edge() {min(1, (time - tramp - period*cycle())/1n)}
-BDIFF vdiff 0 V = time < tramp ? vcal :
-+ (cycle() < 1 ? vcal - (vcal + 0.8)*edge() : -0.8 + vstep*min(63, cycle() - 1 + edge()))
+BDIFF vdiff 0 V = time < tramp ? {vcal} :
++ (cycle() < 1 ? {vcal} - ({vcal} + 0.8)*edge() : -0.8 + vstep*min(63, cycle() - 1 + edge()))
 BINP  inp0  0 V = min(1, time/rise) * (0.9 + v(vdiff)/2)
 BINN  inn0  0 V = min(1, time/rise) * (0.9 - v(vdiff)/2)
 RINP  inp0  vinp 50
