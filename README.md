@@ -61,21 +61,21 @@ The run's faults check caught all three planted faults of the stage (one-unit br
 
 ## 3 Drawn amplifier
 
-The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by one Magic Tcl script (`layout/amp.tcl`) from the kit's device generators. `make layout` writes `build/layout/amp.gds` and the picture `doc/amp_layout.png`. The devices stand in rows by matching group. The input pair is 18 fingers of 5 um, two-finger units in ABBA order about the centre, with a dummy finger at each end tied to the tail. The cascodes, folding sources and sinks are interdigitated in matched pairs, the two CMFB banks are mirrored about the output axis, and the bias references are single fingers. Every device terminal runs on metal 1 to a horizontal metal 2 bar of its net. Bars of nets that leave their row end on vertical metal 3 trunks in a channel at the left, where every port and the probed nets cmsense, vbn and vcmo are labelled. The extracted cell holds 118 MOS (`signoff extract signoff/amp.toml amp`, doc/notes/amp_extracted_device_count.md).
+The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by one Magic Tcl script (`layout/amp.tcl`) from the kit's device generators. `make layout` writes `build/layout/amp.gds` and the picture `doc/amp_layout.png`. The devices stand in rows by matching group. The input pair is 18 fingers of 5 um, two-finger units in ABBA order about the centre, with a dummy finger at each end tied to the tail. The cascodes, folding sources and sinks are interdigitated in matched pairs, the two CMFB banks are mirrored about the output axis, and the bias references are single fingers. Every device terminal runs on metal 1 to a horizontal metal 2 bar of its net. Bars of nets that leave their row end on vertical metal 3 trunks in a channel at the left, where every port and the probed nets cmsense, vbn and vcmo are labelled. Two rows above the sinks hold the power-down devices: the IBIAS switch, the parking devices that pull every bias gate, VCMI, CMGATE and the outputs to a rail, and two wake-up devices that charge VCMI and pull the folding-source gates down in the first few hundred nanoseconds after PD falls (doc/notes/amp_power_down.md). The extracted cell holds 133 MOS and measures 96.65 by 451.19 um (`signoff run signoff/amp.toml`, doc/notes/amp_extracted_device_count.md).
 
 CMFB and CMGATE are the two ends of the wire from the CMFB gate resistor to the M10 gates. They are one net in use. The stage and every testbench join them, and the loop testbench breaks the common-mode loop there, so the break survives extraction and LVS.
 
-The drawn amplifier passes its own sign-off (`signoff run signoff/amp.toml`, recorded in `doc/runs/signoff_2026-12-21.md`), with the results in the following table.
+The drawn amplifier passes its own sign-off (`signoff run signoff/amp.toml` of 2026-12-22 00:51 on commit 131cce5, verdict SIGNOFF PASS, copied into `doc/runs/signoff/amp/`), with the results in the following table.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS against cells/amp.spice | match |
-| Hold-phase phase margin, extracted, four corners | 82.2 deg (ff_cold) to 98.3 deg, limit 60 deg |
-| Area, bounding box | 39,583 um2 |
+| Hold-phase phase margin, extracted, four corners | 82.2 deg (ff_cold) to 98.2 deg, limit 60 deg |
+| Area, bounding box | 43,608 um2 |
 | Planted fault, one pair finger on INN | caught by lvs |
 
-The following table compares the extracted amplifier with its schematic at the four locked corners, each entry as extracted / schematic. The figures come from `signoff sim signoff/stage1.toml loop settle noise trim startup --corner tt,ss_cold,ss_hot,ff_cold -j 3`, once as it stands and once with `--schematic`, on commit 65ff2c5 on 2026-12-21, whose amplifier is the one signed off.
+The following table compares the extracted amplifier with its schematic at the four locked corners, each entry as extracted / schematic. The figures come from `signoff sim signoff/stage1.toml loop settle noise trim startup --corner tt,ss_cold,ss_hot,ff_cold -j 3`, once as it stands and once with `--schematic`, on commit 65ff2c5 on 2026-12-21, before the power-down rows were added. With them, the extracted phase margin spans 82.2 to 98.2 deg, the common-mode margin 73.2 to 87.6 deg, the settling error at ss_hot is 0.124 mV and start-up 1.00 to 1.10 us, all on the amplifier alone with its MDAC before the track-phase changes (amp-pd branch runs of 2026-12-21). The stage rows of section 2 give the figures with every change in place.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
