@@ -82,7 +82,7 @@ def bench(args):
     header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
 
     decks = write_rate_decks(runner.folder / "rate", root, args.period, args.ibias)
-    params = model_cal.fit(runner, decks, header, netlist, vdd, temp)
+    params = model_cal.fit(runner, decks, header, netlist, vdd, temp, model_cal.WAKE_LIMIT)
     model_cal.write_parameters(runner.folder / "stage_params.txt", params)
     runner.compile_model(root)
     trim = model_cal.calibrations(runner, "stage_params.txt", model_cal.CAL_PAIRS_LOG2, 1, "calibration")[0][0]
