@@ -179,7 +179,7 @@ run
 
 * error flag of the search at the end of the run, 1 when raised
 let flag_end = v(err)[length(v(err)) - 1]
-let cal_error = flag_end > 0.5
+let cal_error = flag_end gt 0.5
 echo "cal_error = $&cal_error"
 
 let power = -(v(vdd0)*i(vvdd) + v(refp0)*i(vrefp) + v(refn0)*i(vrefn) + v(vcm0)*i(vvcm))

@@ -9,9 +9,10 @@
 * A scaled replica of one MDAC side's track network, 25 of its 128 units:
 * the bottom plate follows IN through a copy of a sampling switch scaled to
 * its units, and the top plate is held at VCM through a fifth of the
-* summing-node switch, which opens at the fall of phi1e as the MDAC's does. Once phi1 falls the bottom plate is
-* parked at VCM, so HOLD carries VCM - a (IN - VCM), inverted and scaled by
-* the share a of the hold cap against the gate load.
+* summing-node switch, which opens at the fall of phi1e as the MDAC's does.
+* Once phi1 falls the bottom plate is parked at VCM, so HOLD carries
+* VCM - a (IN - VCM), inverted and scaled by the share a of the hold cap
+* against the gate load.
 .subckt comparator_track IN VCM HOLD PHI1 PHI1B PHI1E PHI1EB VDD VSS
 XCH   HOLD  bot   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                              $ 25 units, kickback under 5 mV
 XINN  IN    PHI1   bot  VSS sky130_fd_pr__nfet_01v8_lvt w=3    l=0.15 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ 0.75 of a sampling switch
@@ -59,15 +60,13 @@ XTRFN REFN VCM hrefn PHI1 PHI1B PHI1E PHI1EB VDD VSS comparator_track_ref
 * The held levels are inverted, so side A takes the held INN and REFP and
 * side B the held INP and REFN. Side A then wins and Q rises when
 * INP - INN > REFP - REFN. The four devices set the offset.
-XM1   xa    hinn  tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ offset, 4 devices in the sum
+XM1   xa    hinn  tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ offset against kickback on the holds
 XM2   xb    hinp  tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matched to XM1
 XM3   xb    hrefn tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matched to XM1
 XM4   xa    hrefp tail  VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matched to XM1
 
-* A narrow tail makes the input devices draw their turn-on charge over about
-* a nanosecond. A fast tail let six comparators pull enough charge through a
-* 100 ohm source to move the +0.5 V threshold by 60 mV. Spread out, the
-* shift stays near 5 mV.
+* The narrow tail spreads the input devices' turn-on over about a
+* nanosecond, so their channel charge leaves the hold capacitors slowly.
 XM5   tail  CLK   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ slow turn-on, decision under 1.8 ns
 
 * ------------------------------------------------------------------------------

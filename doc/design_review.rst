@@ -296,8 +296,9 @@ and G were found on the plan, cases F and H on the landed stage.
        half-rate block benches (model_half_rate), with the transistor run
        recorded outside CI (make half-rate). The chain will replace stage_cal
        as the one whole-circuit run at each corner.
-     - The half-rate rows and make cputime, SIGNOFF_RUN_CPUTIME. The chain is
-       open (architecture 10).
+     - The half-rate rows in the sign-off run of 2026-12-22 00:52 on commit 131cce5. make cputime was not re-run
+       after the comparator samplers, which made each whole-stage run about
+       1.6 times as long. The chain is open (architecture 10).
    * - G4
      - The comparators latch after phi1 on the bare input, about 5 ns after
        the MDAC's sample at ss_cold, so an input moving at 11.8 mV/ns gives
@@ -308,7 +309,8 @@ and G were found on the plan, cases F and H on the landed stage.
        hold capacitors behind a scaled copy of the MDAC's track network, and
        latches on the held value.
      - The decision_aperture and kickback rows of input_step at the four
-       corners, SIGNOFF_RUN_APERTURE.
+       corners: 6.4 mV (ss_hot) and 3.9 mV (ss_cold) at worst in
+       the sign-off run of 2026-12-22 00:52 on commit 131cce5.
    * - G5
      - Sinking the IBIAS pin to VSS in power-down keeps the bias source's
        10 uA flowing from VDD.
@@ -316,7 +318,10 @@ and G were found on the plan, cases F and H on the landed stage.
      - A series switch opens the IBIAS path, the row is the current into the
        stage's own VDD pin, and the bench feeds IBIAS from a mirror that turns
        off with PD, then once from one left on.
-     - The power_down rows at the four corners, SIGNOFF_RUN_POWER_DOWN.
+     - The power_down rows at the four corners: 0.108 uA into VDD with the
+       bias generator off, 0.083 uA with it on, 0.0093 uA into the
+       references and a wake-up of 9 conversions at worst, in
+       the sign-off run of 2026-12-22 00:52 on commit 131cce5.
    * - H1
      - At ss_cold the MDAC's sample lags a moving input by 6.1 ns and a
        0.8 V column step leaves 0.55 mV, because each side's 128 units
@@ -326,7 +331,8 @@ and G were found on the plan, cases F and H on the landed stage.
      - The summing-node switch is four times and the sampling switches twice
        their former width, and the comparators are sampled as in G4.
      - The track_lag, column_step and decision_aperture rows of input_step,
-       SIGNOFF_RUN_TRACK.
+       1.91 ns (ss_cold) and 0.019 mV (tt) at worst in
+       the sign-off run of 2026-12-22 00:52 on commit 131cce5.
    * - H2
      - The smallest non-overlap of the clock generator is 1.067 ns at ff_cold
        against 1 ns, and the drawn MDAC will add wiring on the phase lines.
@@ -334,7 +340,8 @@ and G were found on the plan, cases F and H on the landed stage.
      - Longer delay lines, phase loads in clkgen_check with the new switches
        and 60 fF of wiring on each phase line, and a nonoverlap_min row of
        1.3 ns.
-     - The clkgen rows at the four corners, SIGNOFF_RUN_CLOCK.
+     - The clkgen rows at the four corners, 1.40 ns (ff_cold) to 2.82 ns
+       (ss_hot) in the sign-off run of 2026-12-22 00:52 on commit 131cce5.
    * - H3
      - The drawn blocks have no floor plan. The amplifier is 94 by 421 um,
        and nothing sets the shape of the blocks still to be drawn.
@@ -342,7 +349,8 @@ and G were found on the plan, cases F and H on the landed stage.
      - Every drawn block at most 100 um wide, and the stage's area reported
        from its blocks placed in one column.
      - Open. The MDAC, comparator and ladder are not drawn yet. The
-       amplifier with its power-down rows is SIGNOFF_AMP_SIZE.
+       amplifier with its power-down rows is 96.65 by 451.19 um
+       (signoff run signoff/amp.toml, 2026-12-22 00:51).
    * - H4
      - About 4 % of dice fall outside 0.1 % after calibration, from the
        sigma of 0.048 % over 8 samples in make cal-mismatch.

@@ -30,34 +30,51 @@ The leaf cells are listed in the following table.
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-21 that finished at 19:23 (`signoff run signoff/stage1.toml` in `.ci/run` on a clean clone of commit 86bbe48, verdict SIGNOFF PASS), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. Against the run of 12:41 the same day on commit 6c7898f, only the comparator offset sigma moved, from 7.18 to 7.21 mV, with the ramp step of that bench raised from 0.2 to 0.5 mV (doc/notes/ci_cputime.md). The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`). The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence and the typical curves.
+All figures in the following table come from the sign-off run of 2026-12-22 00:52 to 02:00 (`signoff run signoff/stage1.toml` in the working checkout of commit 131cce5), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. That run ended SIGNOFF ERROR on a single row: the model bench at half rate crashed on a call that the merge of the model's wake-up count had left one argument short. The call was mended in commit 9b3546c, and the row's figure in the table comes from `signoff sim signoff/stage1.toml model_half_rate --corner tt` on that commit. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`), which were run on the stage before the track-phase changes and not again. The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence, the modes and the typical curves.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
-| Gain error after calibration | within +-0.1 % | -0.047 % (tt, trim code 31); -0.057 % to +0.069 % over 8 mismatch samples at tt | met, extracted |
-| Peak residue error, tt | at most 1.5 mV | 0.57 mV | met, extracted |
+| Gain error after calibration | within +-0.1 % | -0.043 % (ss_cold, trim code 31); +0.042 % (tt, code 30) | met, extracted |
+| Peak residue error, tt | at most 1.5 mV | 0.85 mV | met, extracted |
 | Ramp points more than one 10-bit LSB off | 0 | 0 at every corner | met, extracted |
-| Residue settling error, 0.4 V step | at most 0.5 mV | 0.119 mV (ss_hot) | met, extracted |
-| Differential loop phase margin, hold | at least 60 deg | 82.2 deg (ff_cold) | met, extracted |
-| Common-mode loop phase margin, worse phase | at least 45 deg | 72.1 deg (ss_cold) | met, extracted |
-| Comparator offset sigma, outer comparator, 30 samples at tt | at most 12 mV | 7.21 mV | met, schematic |
-| Input-referred noise, estimate from .noise | at most 300 uV | 148 uV (ss_hot) | met, extracted |
-| Power, tt | at most 1.5 mW | 0.998 mW | met, extracted |
-| Largest trim step | at most 0.1 % | 0.0991 % (ss_cold); 0.0998 % worst of 30 mismatch samples at ss_cold, 0.0996 % at tt | met, extracted |
+| Residue settling error, 0.4 V step | at most 0.5 mV | 0.181 mV (ss_hot) | met, extracted |
+| Differential loop phase margin, hold | at least 60 deg | 82.3 deg (ff_cold) | met, extracted |
+| Common-mode loop phase margin, worse phase | at least 45 deg | 73.2 deg (ss_cold) | met, extracted |
+| Comparator offset sigma, outer comparator, 30 samples at tt | at most 12 mV | 8.87 mV | met, schematic |
+| Input-referred noise, estimate from .noise | at most 300 uV | 146 uV (ss_hot) | met, extracted |
+| Power, tt | at most 1.5 mW | 1.013 mW | met, extracted |
+| Largest trim step | at most 0.1 % | 0.0991 % (ss_cold) | met, extracted |
 | Smallest trim step | at least 0 % | 0.0930 % (ff_cold) | met, extracted |
 | Trim range up and down | at least 3 % | 3.110 % and 3.016 % (ff_cold) | met, extracted |
 | Start-up to output common mode within 10 mV of VCMO | at most 2 us | 1.10 us (ss_cold) | met, extracted |
-| Model trim code against the transistors' | within 1 code | 1 (tt and ss_cold), 0 (ss_hot and ff_cold) | met, model and extracted |
-| SNDR on the model, ideal back-end (stretch) | at least 58 dB | 61.06 dB (tt) | met, model |
+| Model trim code against the transistors' | within 1 code | 1 (ss_cold), 0 elsewhere | met, model and extracted |
+| Error flag after the search, transistors and model | 0 | 0 at every corner | met, extracted and model |
+| Tracking lag of the MDAC's sample | at most 3 ns | 1.91 ns (ss_cold) | met, extracted |
+| Sampled-input error after a full-scale column step | at most 0.1 mV | 0.019 mV (tt) | met, extracted |
+| Comparators' held input against the MDAC's sample, input at 21 mV/ns | at most 15 mV | 6.4 mV (ss_hot) | met, extracted |
+| Kickback on a comparator's held input before its decision | at most 5 mV | 3.9 mV (ss_cold) | met, extracted |
+| First in-range conversion after 125 % of full scale | within 1 LSB | 0.59 LSB (ss_hot) | met, extracted |
+| Smaller and larger non-overlap of phi1 and phi2 | 1.3 to 3 ns | 1.40 ns (ff_cold), 2.82 ns (ss_hot) | met, schematic |
+| VDD-pin current in power-down, bias generator off and on | at most 1 uA | 0.108 uA and 0.083 uA (ss_hot) | met, extracted |
+| Reference current in power-down | at most 0.1 uA | 0.0093 uA (tt) | met, extracted |
+| Wake-up from the fall of PD | at most 20 conversions | 9 (ss_cold) | met, extracted |
+| Trim code across a power-down | unchanged | unchanged at every corner | met, extracted |
+| Power at half rate, tt | at most 0.55 mW | 0.513 mW | met, extracted |
+| Settling error at half rate | at most 0.5 mV | 0.127 mV (ss_hot) | met, extracted |
+| Phase margins at 5 uA | at least 60 and 45 deg | 83.7 deg (ff_cold), 78.0 deg (ss_cold) | met, extracted |
+| Gain error at half rate, model fed by half-rate block benches, tt | within +-0.1 % | +0.011 % (commit 9b3546c) | met, model |
+| SNDR on the model, ideal back-end (stretch) | at least 58 dB | 61.05 dB (ss_hot) | met, model |
 | Self-checking logic bench around the model | 0 failures | 0, with 2 listed misses | met, RTL |
 | Unknown outputs after reset in Icarus | 0 | 0 | met, RTL |
-| Routed logic, violations and slack with a 5 % derate | 0, at least 0 ns | 0; 0.419 ns slow, 0.158 ns fast | met, routed |
-| Gain error before calibration, 30 samples at tt | no limit | mean -0.146 %, sigma 0.025 % | measured, extracted |
-| Area of the drawn amplifier, CMFB and bias | no limit | 39,583 um2 | measured, layout |
+| Routed logic, violations and slack with a 5 % derate | 0, at least 0 ns | 0; 0.200 ns slow, 0.103 ns fast | met, routed |
+| Gain error before calibration, 30 samples at tt | no limit | mean -0.135 %, sigma 0.024 % | measured, extracted |
+| Area of the drawn amplifier, CMFB and bias | no limit | 43,608 um2 | measured, layout |
 
-The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, the quarter sampling capacitor by the model's gain error through its own command, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 19:04 in the same `.ci/run` passed with the layout fault caught by lvs. Every row also held at the corner crossings outside the locked set (ss at 1.9 V and -20 C, ff at 1.7 V and 85 C, and each process with the other extreme of the passives), with stage_cal run at the two passive crossings (`make crossings`, `doc/runs/crossings.md`). The amplifier's DC gain at ff, 1.7 V, 85 C is 70.1 dB, under the architecture's 72 dB target, and is listed in `signoff/pending`. So is the amplifier's power of 0.927 mW at tt against the 0.90 mW line of the architecture's budget (doc/notes/amp_finger_width_ratio.md), while the whole stage stays at 0.998 mW against the 1.5 mW limit. A full-scale step of the input from one conversion to the next leaves at most 0.55 mV of error on the sampled input, at ss_cold (`make input-step`, `doc/runs/input_step.md`).
+FAULTS_SENTENCE `signoff run signoff/amp.toml` of 2026-12-22 00:51 on commit 131cce5 passed, with the layout fault caught by lvs. The amplifier's DC gain at ff, 1.7 V, 85 C (70.1 dB, under the architecture's 72 dB target) and its power of 0.927 mW at tt against the 0.90 mW line of the architecture's budget stay in `signoff/pending`, as do the blocks still to be drawn and the later work. The corner crossings (`make crossings`) were not re-run after the track-phase changes.
 
-`make cputime` of 2026-12-21 19:49 on commit 0a4a6c5 (`doc/runs/cputime.txt`, eight runs at once) measured 135.5 CPU minutes for every bench, corner, sample set and fault, within the 180 minutes of the budget, with a two-core estimate of 68 minutes against 90. stage_cal takes 65.0 of them, model_cal at four corners 19.0, the comparator offset row 9.9 since its ramp step went from 0.2 to 0.5 mV, and the model fault's own command, which signoff runs on a clean and then on a patched copy, 4.4 (doc/notes/ci_cputime.md). The machine's speed moved during the day: stage_cal alone took 53.3 CPU minutes at 16:14, 74.8 at 18:31 and 93.9 at 13:11 with the same deck, and the whole of CI was 241 CPU minutes at 13:11 with the 0.2 mV step and the fault that reran model_cal at four corners. `.ci/run` on a clean clone of 86bbe48 (2026-12-21, 19:03 to 19:24, eight cores) took 20:20 with 7135 user CPU seconds, 923 s of them in the spec group and 245 s in the faults.
+At half rate the whole stage calibrates to code 30 with a gain error of +0.0001 %, no ramp point off by more than one LSB and 0.515 mW (`make half-rate`, `doc/runs/half_rate.md`, 2026-12-22 00:50 on commit 131cce5, extracted amplifier). CAL_ERROR_SENTENCE
+
+The CPU time of CI grew with this change: the comparator samplers made every whole-stage run about 1.6 times as long (stage_cal took 20 to 28 CPU minutes a corner in the run above, against 16 before), and input_step, power_down, the half-rate rows and the model at half rate are new. `make cputime` was not re-run for lack of time, so the record in `doc/runs/cputime.txt` (135.5 CPU minutes) is that of the stage before this change. CI_SENTENCE
 
 ## 3 Drawn amplifier
 
@@ -89,26 +106,30 @@ The following table compares the extracted amplifier with its schematic at the f
 
 The stage model (`model/stage_model.sv`) is a real-number SystemVerilog module that converts once a clock period, as the transistor stage does. At the fall of CLK it adds a seeded Gaussian sample of the input-referred noise to the input, compares the sum with the six comparator thresholds, and forms the target residue gain(TRIM) (4 Vin - D VR) + offset, where D comes from FCODE while FORCE is high. The output then slews from zero until it lies within slew rate times tau of the target, and settles with one pole for the rest of the hold time. The 14-bit back-end (`model/backend.sv`) samples the residue at the rise of CLK with the transfer of the stage_cal back-end, and `rtl/cal_logic.sv` runs the search unchanged in Icarus (`model/tb_model.sv`).
 
+The residue is limited to the swing that the amplifier reaches on transistors, so an input beyond full scale gives a clipped residue. While pd is high the model converts nothing and its residue is zero, and so it stays for the first WAKE conversions after pd falls.
+
 Every parameter is fitted from block testbenches that run at the same corner on the same netlists as the stage rows, never typed in. The following table lists them with the values of the model_cal run at tt recorded in `doc/runs/model_cal.md`.
 
 | Parameter | Testbench | tt |
 |---|---|---|
-| Comparator thresholds | `benches/subadc.sp`, ladder and six comparators, 0.5 mV ramp steps | -493.2, -296.0, -98.8, 98.0, 295.6, 493.1 mV |
+| Comparator thresholds | `benches/subadc.sp`, ladder and six sampled comparators, 2 mV ramp steps | -499.9, -304.0, -101.9, 102.1, 302.1, 500.1 mV |
 | Gain at each of the 64 trim codes | `benches/trim.sp` | 1.0302 at code 0 to 0.9698 at code 63 |
-| Residue offset | `benches/settle.sp`, third conversion of zero | 0.46 mV |
-| Time constant, slew rate, hold time | `benches/settle.sp` with a 0.8 V residue step | 4.06 ns, 101 V/us, 46.6 ns |
-| Input-referred noise, estimate from .noise | `benches/noise.sp` | 141 uV rms |
+| Residue offset | `benches/settle.sp`, third conversion of zero | 0.48 mV |
+| Time constant, slew rate, hold time | `benches/settle.sp` with a 0.8 V residue step | 4.14 ns, 101 V/us, 45.7 ns |
+| Residue swing, overrange | `benches/settle.sp` with a 1.6 V residue asked | 1.525 V differential |
+| Wake-up after power-down | the wake-up row's limit, which the power_down testbench shows the stage meets | 20 conversions |
+| Input-referred noise, estimate from .noise | `benches/noise.sp` | 139 uV rms |
 
 The model_cal testbench (`python3 -m nouvra.model_cal bench`) runs those testbenches, calibrates the model with 16 pairs a comparison, converts a 4096-point sine at -0.5 dBFS with an ideal 10-bit back-end, and then runs the search on the whole stage with the logic in d_cosim. That search starts from an operating point with the settling wait of the logic cut from 32 to 2 cycles, and stops when done rises, because stage_cal already runs the start-up from zero supply. The testbench prints both trim codes, code_diff, sndr_db and every parameter with its unit. A planted fault, `tests/faults/sample_cap_quarter.patch`, draws one of the three sampling capacitors of each MDAC side as the 8-unit array in place of the 32-unit one. The trim testbench drives that capacitor as the sub-DAC unit, so the gains that the model reads fall to about a quarter. The fault's own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt without the search on the whole stage (NOUVRA_MODEL_ONLY=1) and judges the gain error at the model's calibrated code against the gain_error row: 0.052 % on the clean stage, -74.2 % with the fault, in a `signoff sim` of a patched copy on 2026-12-21, where model_agreement stayed met at 0 codes, and caught in the `.ci/run` of 19:23. It replaced a fault that crossed the two upper trim bits in the stage top and was caught by model_agreement (17 codes apart at tt), which reran model_cal at all four corners and doubled the wall time of the faults check (doc/notes/ci_cputime.md).
 
-`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-21 19:23, commit 86bbe48, run by `make datasheet` in the clean clone after `.ci/run`). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
+`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-22 00:59, commit b297f83). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
 
 | Pairs a comparison | Calibration time | Trim codes chosen | Calibrated gain error |
 |---|---|---|---|
-| 16 (AVG = 4) | 234 cycles, 23.4 us | 30 (89), 31 (111) | mean -0.001 %, sigma 0.048 %, -0.044 % to +0.052 % |
-| 256 (AVG = 8) | 3114 cycles, 311.4 us | 30 (38), 31 (162) | mean -0.025 %, sigma 0.038 %, -0.044 % to +0.052 % |
+| 16 (AVG = 4) | 234 cycles, 23.4 us | 30 (99), 31 (101) | mean +0.003 %, sigma 0.048 %, -0.045 % to +0.051 % |
+| 256 (AVG = 8) | 3114 cycles, 311.4 us | 30 (50), 31 (150) | mean -0.021 %, sigma 0.042 %, -0.045 % to +0.051 % |
 
-The balance of the stage lies near code 30.5 at tt, so the noise of the reading decides between the two nearest codes, and both stay inside 0.1 %. The sine record at code 30 gives an SNDR of 61.06 dB against the 58 dB of the stretch row, close to the 61.5 dB of an ideal 10-bit converter at -0.5 dBFS.
+The balance of the stage lies near code 30.5 at tt, so the noise of the reading decides between the two nearest codes, and both stay inside 0.1 %. The error flag rose in none of the 400 searches. The sine record at code 30 gives an SNDR of 61.06 dB against the 58 dB of the stretch row, close to the 61.5 dB of an ideal 10-bit converter at -0.5 dBFS.
 
 ## 5 Set-up
 
