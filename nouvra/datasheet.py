@@ -542,9 +542,15 @@ When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage c
 INPUT_ROWS = ("column_step", "track_lag", "decision_aperture", "kickback", "overrange_recovery")
 
 
+def where_corner(where):
+    """Corner of a values.csv place: "tt", "tt, sigma of 30 samples" or "tt ibias=5e-06"."""
+    return where.split(",")[0].split()[0] if where.strip() else ""
+
+
 def corner_values(values, name):
     """Value of a row at each of the four corners, which must all be there."""
-    found = {row["where"]: row["value"] for row in values if row["row"] == name and row["where"] in CORNERS}
+    found = {where_corner(row["where"]): row["value"] for row in values
+             if row["row"] == name and where_corner(row["where"]) in CORNERS}
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise MeasureError(f"the stage1 values hold no {name} row at {', '.join(missing)}")
@@ -577,10 +583,10 @@ HALF_RATE_ROWS = ("settle_half_rate", "phase_margin_half_rate", "cm_phase_margin
 
 
 def tt_value(values, name):
-    found = [row for row in values if row["row"] == name and row["where"].split(",")[0].strip() == "tt"]
-    if not found:
-        raise MeasureError(f"the stage1 values hold no {name} row at tt")
-    return found[0]["value"], found[0]["unit"]
+    """Value and unit of a row at tt, or None where the run measured none."""
+    found = [row for row in values if row["row"] == name and where_corner(row["where"]) == "tt"
+             and row["value"] is not None]
+    return (found[0]["value"], found[0]["unit"]) if found else None
 
 
 def calibration_window(vr, back_end, residue):
@@ -594,8 +600,15 @@ def section_modes(values, values_path, rows_by_name, half_rate_record):
             for name in MODE_ROWS]
     half = [(rows_by_name[name]["about"], *(number(value) for value in corner_values(values, name)))
             for name in HALF_RATE_ROWS]
-    power, power_unit = tt_value(values, "power_half_rate")
-    gain, gain_unit = tt_value(values, "gain_error_half_rate")
+    power = tt_value(values, "power_half_rate")
+    if power is None:
+        raise MeasureError("the stage1 values hold no power_half_rate row at tt")
+    gain = tt_value(values, "gain_error_half_rate")
+    if gain is None:
+        model = "The gain error at half rate from the model was not measured in the run that these values come from."
+    else:
+        model = (f"The gain error at the model's calibrated code is {number(gain[0])} {gain[1]} at tt, from the model "
+                 "fed by the block testbenches run at half rate.")
     low, high = calibration_window(0.8, 0.8, 0.8)
     if half_rate_record.exists():
         stage = f"The whole stage at half rate, calibration and ramp on transistors at tt, is recorded outside CI in {half_rate_record} (make half-rate)."
@@ -605,7 +618,7 @@ def section_modes(values, values_path, rows_by_name, half_rate_record):
 
 ### 9.1 Power-down
 
-PD high opens the IBIAS path inside the amplifier, cuts its bias with every gate parked at a rail, opens the ladder at its VREFN end so the taps rest at VREFP, and holds the clock generator in track with LATCH low. The trim latches stay transparent and keep the code that the logic holds, and cal_logic holds its state while its pd input is high. The power_down testbench converts a constant input at trim code 32, enters power-down with the chip's bias generator switched off by the same PD, wakes up, and enters power-down again with the bias generator left on, so its output rises to its compliance at the IBIAS pin. Each current is the average over the second microsecond of a power-down. The wake-up is the number of conversions from the fall of PD to the first residue within 0.5 mV of the steady one. The following table gives its rows ({values_path}).
+PD high opens the IBIAS path inside the amplifier, cuts its bias with every gate parked at a rail, opens the ladder at both ends and holds it at VCM, and holds the clock generator in track with LATCH low. The trim latches stay transparent and keep the code that the logic holds, and cal_logic holds its state while its pd input is high. The power_down testbench converts a constant input at trim code 32, enters power-down with the chip's bias generator switched off by the same PD, wakes up, and enters power-down again with the bias generator left on, so its output rises to its compliance at the IBIAS pin. Each current is the average over the second microsecond of a power-down. The wake-up is the number of conversions from the fall of PD to the first residue within 0.5 mV of the steady one. The following table gives its rows ({values_path}).
 
 {markdown_table(("Row", *CORNERS), down)}
 
@@ -615,7 +628,7 @@ With IBIAS at 5 uA and a 200 ns clock every current of the amplifier halves. The
 
 {markdown_table(("Row", *CORNERS), half)}
 
-The power at half rate is {number(power)} {power_unit} at tt (power_down testbench at 5 uA and 200 ns), and the gain error at the model's calibrated code is {number(gain)} {gain_unit} at tt, from the model fed by the block testbenches run at half rate. {stage} IBIAS of 5 and 10 uA and clock periods of 100 and 200 ns are the only values simulated.
+The power at half rate is {number(power[0])} {power[1]} at tt (power_down testbench at 5 uA and 200 ns). {model} {stage} IBIAS of 5 and 10 uA and clock periods of 100 and 200 ns are the only values simulated.
 
 ### 9.3 Overrange and calibration input
 

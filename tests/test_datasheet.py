@@ -313,3 +313,17 @@ def test_first_run_holding_the_data_wins(tmp_path):
     assert datasheet.find_run("trim", "trim.dat", [first, second])[0] == first
     with pytest.raises(MeasureError, match="make datasheet"):
         datasheet.find_run("loop", "loop.dat", [first, second])
+
+
+@pytest.mark.parametrize("where, corner", [("tt", "tt"), ("ss_cold, sigma of 30 samples", "ss_cold"),
+                                           ("ff_cold ibias=5e-06 period=2e-07", "ff_cold"), ("", "")])
+def test_corner_of_a_place(where, corner):
+    assert datasheet.where_corner(where) == corner
+
+
+def test_row_at_other_parameters_counts_at_its_corner():
+    values = [{"row": "settle_half_rate", "where": f"{corner} ibias=5e-06 period=2e-07", "value": value,
+               "unit": "mV", "netlist": "schematic"} for corner, value in zip(datasheet.CORNERS, (1, 2, 3, 4))]
+    assert datasheet.corner_values(values, "settle_half_rate") == [1, 2, 3, 4]
+    assert datasheet.tt_value(values, "settle_half_rate") == (1, "mV")
+    assert datasheet.tt_value(values, "power_half_rate") is None

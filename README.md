@@ -24,13 +24,13 @@ The leaf cells are listed in the following table.
 | amp | cells/amp.spice | folded-cascode OTA, switched-capacitor CMFB, cascode bias from IBIAS, VCMI and VCMO, power-down switch and parking devices, drawn in layout/amp.tcl (section 3) |
 | mdac | cells/mdac.spice | Cs1 to Cs3 and Cf of 32 MIM units a side, bridge, 63-unit trim, bottom-plate CMOS switches and drivers |
 | comparator | cells/comparator.spice | four sampled inputs on 25-unit hold capacitors, StrongARM latch with four inputs and an RS latch |
-| ladder | cells/ladder.spice | 16 res_high_po segments from VREFP to VREFN, opened at VREFP in power-down |
+| ladder | cells/ladder.spice | 16 res_high_po segments from VREFP to VREFN, opened at both ends and held at VCM in power-down |
 | dac_logic | cells/dac_logic.spice | phi1 latches for TRIM, FORCE and FCODE, force mux, three-level switch codes |
 | clkgen | cells/clkgen.spice | non-overlapping phases and the comparator clock, held in track in power-down |
 
 ## 2 Results
 
-All figures in the following table come from the sign-off run of 2026-12-22 00:52 to 02:00 (`signoff run signoff/stage1.toml` in the working checkout of commit 131cce5), copied by `make signoff-record` into `doc/runs/signoff/stage1/`. That run ended SIGNOFF ERROR on a single row: the model bench at half rate crashed on a call that the merge of the model's wake-up count had left one argument short. The call was mended in commit 9b3546c, and the row's figure in the table comes from `signoff sim signoff/stage1.toml model_half_rate --corner tt` on that commit. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`), which were run on the stage before the track-phase changes and not again. The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence, the modes and the typical curves.
+All figures in the following table come from the sign-off run of 2026-12-22 00:52 to 01:55 (`signoff run signoff/stage1.toml`, started in the working checkout of commit 131cce5), copied by `make signoff-record` into `doc/runs/signoff/stage1/`, whose header names the checkout of the copy. That run ended SIGNOFF ERROR on a single row: the model bench at half rate crashed on a call that the merge of the model's wake-up count had left one argument short. The call was mended in commit 9b3546c, and the row's figure in the table comes from `signoff sim signoff/stage1.toml model_half_rate --corner tt` on that commit. The amplifier is simulated as extracted from its layout in every row, and the other blocks from their schematics with estimated wire loads. Every row ran at the four locked corners (tt; ss at 1.7 V, -20 C and 85 C; ff at 1.9 V, -20 C), unless it names fewer. The mismatch figures of the trim step and of the calibration come from `make trim-mismatch` and `make cal-mismatch` (`doc/runs/trim_mismatch.md`, `doc/runs/cal_mismatch.md`), which were run on the stage before the track-phase changes and not again. The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner, the pins, the power-up and calibration sequence, the modes and the typical curves.
 
 | Figure | Limit | Result (worst, where) | Status |
 |---|---|---|---|
@@ -70,9 +70,9 @@ All figures in the following table come from the sign-off run of 2026-12-22 00:5
 | Gain error before calibration, 30 samples at tt | no limit | mean -0.135 %, sigma 0.024 % | measured, extracted |
 | Area of the drawn amplifier, CMFB and bias | no limit | 43,608 um2 | measured, layout |
 
-FAULTS_SENTENCE `signoff run signoff/amp.toml` of 2026-12-22 00:51 on commit 131cce5 passed, with the layout fault caught by lvs. The amplifier's DC gain at ff, 1.7 V, 85 C (70.1 dB, under the architecture's 72 dB target) and its power of 0.927 mW at tt against the 0.90 mW line of the architecture's budget stay in `signoff/pending`, as do the blocks still to be drawn and the later work. The corner crossings (`make crossings`) were not re-run after the track-phase changes.
+The run's faults check caught all three planted faults of the stage (one-unit bridge by trim_range_up, the quarter sampling capacitor by the model's gain error through its own command, the keep test on the wrong side by logic_bench), and `signoff run signoff/amp.toml` of 2026-12-22 00:51 on commit 131cce5 passed, with the layout fault caught by lvs. The amplifier's DC gain at ff, 1.7 V, 85 C (70.1 dB, under the architecture's 72 dB target) and its power of 0.927 mW at tt against the 0.90 mW line of the architecture's budget stay in `signoff/pending`, as do the blocks still to be drawn and the later work. The corner crossings (`make crossings`) were not re-run after the track-phase changes.
 
-At half rate the whole stage calibrates to code 30 with a gain error of +0.0001 %, no ramp point off by more than one LSB and 0.515 mW (`make half-rate`, `doc/runs/half_rate.md`, 2026-12-22 00:50 on commit 131cce5, extracted amplifier). CAL_ERROR_SENTENCE
+At half rate the whole stage calibrates to code 30 with a gain error of +0.0001 %, no ramp point off by more than one LSB and 0.515 mW (`make half-rate`, `doc/runs/half_rate.md`, 2026-12-22 00:50 on commit 131cce5, extracted amplifier). With the input at 0.35 V through the calibration, err rose with done and TRIM returned to 32 (`make cal-error`, `doc/runs/cal_error.md`, 2026-12-22 01:16 on commit a8f3819). That record prints the flag's voltage (1.8 V) where a 0 or 1 was meant, because the deck's comparison was read as a redirect (doc/notes/model_search_redirect.md), and the ramp after it runs at code 32, so its gain error rows miss by design.
 
 The CPU time of CI grew with this change: the comparator samplers made every whole-stage run about 1.6 times as long (stage_cal took 20 to 28 CPU minutes a corner in the run above, against 16 before), and input_step, power_down, the half-rate rows and the model at half rate are new. `make cputime` was not re-run for lack of time, so the record in `doc/runs/cputime.txt` (135.5 CPU minutes) is that of the stage before this change. CI_SENTENCE
 

@@ -21,14 +21,15 @@ The subcircuit `stage1` has the ports below, in the order of its `.subckt` line.
 | 5 | VCM | in | 0.9 V | Input common mode and reference midpoint |
 | 6 | IBIAS | in | 10 uA | Bias current, sunk by the stage |
 | 7 | CLK | in | 0 / VDD | Conversion clock, high is track (phi1), low is amplify (phi2) |
-| 8 to 13 | TRIM[5:0] | in | 0 / VDD | Feedback trim code, MSB first, 32 untrimmed, latched while CLK is high |
-| 14 | FORCE | in | 0 / VDD | High: the sub-DAC takes FCODE instead of T, latched as TRIM |
-| 15 to 20 | FCODE[5:0] | in | 0 / VDD | Forced sub-DAC word, thermometer coded as T |
-| 21 to 26 | T[5:0] | out | 0 / VDD | Comparator word, thermometer, T5 at +5VR/8, D = sum(T) - 3, changes after CLK falls |
-| 27 | VOUTP | out | VCMO +- 0.4 V | Positive residue, amplified while CLK is low and sampled at the fall of phi2 |
-| 28 | VOUTN | out | VCMO +- 0.4 V | Negative residue, common mode VCMO up to 50 mV below VCM |
-| 29 | VDD | supply | 1.7 to 1.9 V | Supply |
-| 30 | VSS | supply | 0 V | Ground |
+| 8 | PD | in | 0 / VDD | Power-down, high: bias, IBIAS path and ladder open, phases held in track, LATCH low |
+| 9 to 14 | TRIM[5:0] | in | 0 / VDD | Feedback trim code, MSB first, 32 untrimmed, latched while CLK is high |
+| 15 | FORCE | in | 0 / VDD | High: the sub-DAC takes FCODE instead of T, latched as TRIM |
+| 16 to 21 | FCODE[5:0] | in | 0 / VDD | Forced sub-DAC word, thermometer coded as T |
+| 22 to 27 | T[5:0] | out | 0 / VDD | Comparator word, thermometer, T5 at +5VR/8, D = sum(T) - 3, changes after CLK falls |
+| 28 | VOUTP | out | VCMO +- 0.4 V | Positive residue, amplified while CLK is low and sampled at the fall of phi2 |
+| 29 | VOUTN | out | VCMO +- 0.4 V | Negative residue, common mode VCMO up to 50 mV below VCM |
+| 30 | VDD | supply | 1.7 to 1.9 V | Supply |
+| 31 | VSS | supply | 0 V | Ground |
 
 The module `cal_logic` has the ports below and one parameter, WAIT = 32, the settling wait in clock cycles. Its outputs drive the stage pins of the same name.
 
@@ -36,12 +37,14 @@ The module `cal_logic` has the ports below and one parameter, WAIT = 32, the set
 |---|---|---|
 | clk | in | Stage clock CLK. Outputs change on its rising edge, code is taken on its falling edge |
 | rst_n | in | Asynchronous reset, active low, released through a two-stage synchroniser |
+| pd | in | Stage power-down PD, taken at the rising edge. The state holds while it is high, and a search not yet done restarts after its fall with the full settling wait |
 | avg[3:0] | in | Each comparison averages 2^avg pairs, counts above 8 act as 8. Taken as the search starts |
 | code[13:0] | in | Back-end word over +-(VREFP - VREFN), 8192 at zero residue |
 | trim[5:0] | out | To TRIM. 32 in reset, the calibrated code once done is high |
 | force_dac | out | To FORCE. High during the search |
 | fcode[5:0] | out | To FCODE. 000111 (D = 0) and 001111 (D = +1) during the search |
 | done | out | High once the search has ended, until the next reset |
+| err | out | Rises with done when a word of the search lay at 0 or 16383 or the search ended at code 0 or 63. TRIM then returns to 32 |
 
 ## 3 Operating conditions
 
@@ -81,18 +84,20 @@ Each of the six comparisons of the search takes 2^AVG pairs of conversions, one 
 
 When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage converts its input. A low rst_n restarts the search from code 32.
 
-## 5 Input settling
+## 5 Input sampling
 
-The sampling capacitors track the input through the bottom-plate switches and the summing-node switch while CLK is high, and the sample is taken as phi1e falls, ahead of phi1. The input_step testbench presents a new column level at every conversion, switched within the first nanosecond of the high phase through 50 ohm a side, with full-scale steps both ways, and reads the sampled input at the fall of phi1e. Its record (doc/runs/input_step.md) gives the figures below. The tracking lag is the delay of the sample behind an input ramp of 8 mV/ns, and the bandwidth is 1/(2 pi lag) of a single pole.
+The sampling capacitors track the input through the bottom-plate switches and the summing-node switch while CLK is high, and the sample is taken as phi1e falls, ahead of phi1. Each comparator samples its input and its two taps at the same instant on 16-unit capacitors behind a one-eighth copy of that track network, so both paths lag the input alike. The comparators decide on the held levels once LATCH rises after phi1 falls, and their kickback stays on their own hold capacitors.
 
-| Corner | Worst sampled-input error (mV) | Tracking lag (ns) | Input bandwidth (MHz) |
-|---|---|---|---|
-| tt | 0.0095 | 2.21 | 72 |
-| ss_cold | 0.55 | 6.06 | 26 |
-| ss_hot | 0.227 | 5.44 | 29 |
-| ff_cold | 0.00727 | 0.83 | 192 |
+The input_step testbench presents a new column level at every conversion, switched within the first nanosecond of the high phase through 50 ohm a side. It takes full-scale steps both ways, two inputs moving at 21 mV/ns through the sample (one through mid-scale, one through the +0.3 V threshold), and three conversions each at +1.0 V and -1.0 V differential (125 % of full scale). The following table gives its rows at each corner from the sign-off values (doc/runs/signoff/stage1/values.csv). The step error is the worst sampled input after a step, and the tracking lag is the delay of the sample behind the moving input at mid-scale, with the bandwidth 1/(2 pi lag) of a single pole. The aperture error is the difference between a comparator's held input and the MDAC's sample for the moving inputs, counted for comparators within 100 mV of their threshold. The kickback is the move of a comparator's held input before its latch regenerates, counted for comparators within 25 mV of their threshold. The recovery error is that of the first in-range conversion after each overrange block, reconstructed as (D VR + residue)/4.
 
-The input source must present each new level within the first nanosecond of the high phase of CLK, through no more than 50 ohm a side, as the testbench does. The stage then settles a full-scale step to within the errors above. An input that is still moving at the fall of phi1e is sampled as it was one tracking lag earlier, so its slope at that instant must stay below 0.26 mV/ns to keep the error within one 10-bit LSB (1.56 mV) at ss_cold.
+| Corner | Step error (mV) | Tracking lag (ns) | Input bandwidth (MHz) | Aperture error (mV) | Kickback (mV) | Recovery error (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 0.0188 | 0.74 | 216 | 2 | 1.8 | 0.32 |
+| ss_cold | 0.00545 | 1.91 | 83 | 3.1 | 3.9 | 0.22 |
+| ss_hot | 0.00678 | 1.65 | 97 | 6.4 | 1.8 | 0.59 |
+| ff_cold | 0.0137 | 0.35 | 459 | 0.38 | 1.3 | 0.28 |
+
+The input source must present each new level within the first nanosecond of the high phase of CLK, through no more than 50 ohm a side, as the testbench does. An input that is still moving at the fall of phi1e is sampled as it was one tracking lag earlier, so its slope at that instant must stay below 0.82 mV/ns to keep the error within one 10-bit LSB (1.56 mV) at ss_cold. The comparators see the same lag, so a moving input costs the redundancy only the aperture error.
 
 ## 6 Performance
 
@@ -100,59 +105,88 @@ The table below gives every row of the stage with its limit from the specificati
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Gain error after calibration, ramp slope against 4, whole stage with the extracted amplifier | at least -0.1, at most 0.1 | -0.04734 | % | tt | extracted amplifier | met |
-| Peak residue error over the ramp after calibration, offset removed, differential at the output | at most 1.5 | 0.56706 | mV | tt | extracted amplifier | met |
-| Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | at most 0.5 | 0.119 | mV | ss_hot | extracted amplifier | met |
-| Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | extracted amplifier | met |
-| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 7.2141 | mV | tt, sigma of 30 samples | schematic | met |
-| Input-referred noise, sampled kT/C plus amplifier, differential rms, schematic, estimate from .noise | at most 300 | 147.52 | uV | ss_hot | extracted amplifier | met |
-| Power from the supply, references and bias input during conversion, transistors | at most 1.5 | 0.99768 | mW | tt | extracted amplifier | met |
-| Largest gain step between adjacent trim codes | at most 0.1 | 0.099115 | % | ss_cold | extracted amplifier | met |
-| Smallest gain step between adjacent trim codes, monotonic trim | at least 0 | 0.09303 | % | ff_cold | extracted amplifier | met |
+| Gain error after calibration, ramp slope against 4, whole stage with the extracted amplifier | at least -0.1, at most 0.1 | -0.04305 | % | ss_cold | extracted amplifier | met |
+| Peak residue error over the ramp after calibration, offset removed, differential at the output | at most 1.5 | 0.84774 | mV | tt | extracted amplifier | met |
+| Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | at most 0.5 | 0.1808 | mV | ss_hot | extracted amplifier | met |
+| Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.294 | deg | ff_cold | extracted amplifier | met |
+| Comparator offset sigma, untrimmed, schematic mismatch at typical | at most 12 | 8.8714 | mV | tt, sigma of 30 samples | schematic | met |
+| Input-referred noise, sampled kT/C plus amplifier, differential rms, estimate from .noise | at most 300 | 146.12 | uV | ss_hot | extracted amplifier | met |
+| Power from the supply, references and bias input during conversion, transistors | at most 1.5 | 1.0128 | mW | tt | extracted amplifier | met |
+| Largest gain step between adjacent trim codes | at most 0.1 | 0.099114 | % | ss_cold | extracted amplifier | met |
+| Smallest gain step between adjacent trim codes, monotonic trim | at least 0 | 0.093029 | % | ff_cold | extracted amplifier | met |
 | Gain at trim code 0 above the untrimmed gain | at least 3 | 3.1101 | % | ff_cold | extracted amplifier | met |
 | Untrimmed gain above the gain at trim code 63 | at least 3 | 3.0161 | % | ff_cold | extracted amplifier | met |
 | Ramp points reconstructed more than one 10-bit LSB off after calibration, typical | at most 0 | 0 |  | tt | extracted amplifier | met |
 | Ramp points reconstructed more than one 10-bit LSB off after calibration | at most 0 | 0 |  | tt | extracted amplifier | met |
-| Common-mode loop phase margin, worse of track and hold phases, extracted amplifier | at least 45 | 72.054 | deg | ss_cold | extracted amplifier | met |
+| Common-mode loop phase margin, worse of track and hold phases, extracted amplifier | at least 45 | 73.229 | deg | ss_cold | extracted amplifier | met |
 | Power-up to output common mode within 10 mV of its target, supply and bias ramped from zero | at most 2 | 1.0975 | us | ss_cold | extracted amplifier | met |
-| Calibrated trim code, model against transistors | at most 1 | 1 | codes | tt | model | met |
+| Calibrated trim code, model against transistors | at most 1 | 1 | codes | ss_cold | model | met |
 | Failed checks of the self-checking bench around the stage model | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | RTL in Icarus | met |
 | Violations in the routed calibration logic | at most 0 | 0 |  | tt | routed logic | met |
-| Worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.419 | ns | tt | routed logic | met |
-| Worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.1582 | ns | tt | routed logic | met |
-| SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.056 | dB | tt | model | met (stretch) |
-| Gain error before calibration, mean over mismatch | no limit | -0.14578 | % | tt, mean of 30 samples | extracted amplifier | measured (stretch) |
-| Gain error before calibration, sigma over mismatch | no limit | 0.025472 | % | tt, sigma of 30 samples | extracted amplifier | measured (stretch) |
-| Area of the drawn amplifier core | no limit | 39583 | um2 | the bounding box of amp | layout | measured (stretch) |
-| Smaller non-overlap of phi1 and phi2 | at least 1 | 1.0666 | ns | ff_cold | schematic | met |
-| Larger non-overlap of phi1 and phi2 | at most 3 | 2.0751 | ns | ss_hot | schematic | met |
-| Fall of phi1e ahead of the fall of phi1 | at least 0.5 | 1.2215 | ns | ff_cold | schematic | met |
+| Worst setup and hold slack at the slow corner with a 5% derate | at least 0 | 0.2001 | ns | tt | routed logic | met |
+| Worst setup and hold slack at the fast corner with a 5% derate | at least 0 | 0.1031 | ns | tt | routed logic | met |
+| SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.052 | dB | ss_hot | model | met (stretch) |
+| Gain error before calibration, mean over mismatch | no limit | -0.1349 | % | tt, mean of 30 samples | extracted amplifier | measured (stretch) |
+| Gain error before calibration, sigma over mismatch | no limit | 0.024149 | % | tt, sigma of 30 samples | extracted amplifier | measured (stretch) |
+| Area of the drawn amplifier core | no limit | 43608 | um2 | the bounding box of amp | layout | measured (stretch) |
+| Smaller non-overlap of phi1 and phi2 | at least 1.3 | 1.396 | ns | ff_cold | schematic | met |
+| Larger non-overlap of phi1 and phi2 | at most 3 | 2.8198 | ns | ss_hot | schematic | met |
+| Fall of phi1e ahead of the fall of phi1 | at least 0.5 | 1.5497 | ns | ff_cold | schematic | met |
 | Switch codes or latched trim moving while phi2 is high, controls changed 0.2 ns after CLK rises | at most 0 | 0 |  | tt | schematic | met |
+| Error flag of the start-up search on the whole stage, input at VR/8 | at most 0 | 0 |  | tt | extracted amplifier | met |
+| Error flag of the search on the model, input at VR/8 | at most 0 | 0 |  | tt | model | met |
+| Lag of the MDAC's sample behind an input moving at 21 mV/ns through mid-scale | at most 3 | 1.9082 | ns | ss_cold | extracted amplifier | met |
+| Sampled-input error after a full-scale column step | at most 0.1 | 0.018809 | mV | tt | extracted amplifier | met |
+| Sub-ADC's held input against the MDAC's sample, input moving at 21 mV/ns | at most 15 | 6.3732 | mV | ss_hot | extracted amplifier | met |
+| Move of a comparator's held differential input before its decision | at most 5 | 3.9195 | mV | ss_cold | extracted amplifier | met |
+| First in-range conversion after three at 125 % of full scale, reconstructed, 10-bit LSB | at most 1 | 0.58604 | LSB | ss_hot | extracted amplifier | met |
+| Current into the stage's VDD pin in power-down, bias generator off | at most 1 | 0.10804 | uA | ss_hot | extracted amplifier | met |
+| Current into the stage's VDD pin in power-down, bias generator left on | at most 1 | 0.08349 | uA | ss_hot | extracted amplifier | met |
+| Current into VREFP, VREFN and VCM in power-down | at most 0.1 | 0.0092514 | uA | tt | extracted amplifier | met |
+| Conversions from the fall of PD to the first residue within 0.5 mV of the steady one | at most 20 | 9 |  | ss_cold | extracted amplifier | met |
+| Move of the latched trim code across a power-down | at most 0 | 0 |  | tt | extracted amplifier | met |
+| Power of the stage at IBIAS = 5 uA and a 200 ns period | at most 0.55 | 0.51344 | mW | tt ibias=5e-06 period=2e-07 | extracted amplifier | met |
+| Residue settling error for a 0.4 V differential step at half rate (IBIAS 5 uA, 200 ns period), extracted amplifier | at most 0.5 | 0.1269 | mV | ss_hot ibias=5e-06 period=2e-07 | extracted amplifier | met |
+| Hold-phase differential loop phase margin at the half-rate bias of 5 uA, extracted amplifier | at least 60 | 83.749 | deg | ff_cold ibias=5e-06 | extracted amplifier | met |
+| Common-mode loop phase margin, worse of track and hold phases, at the half-rate bias of 5 uA, extracted amplifier | at least 45 | 77.996 | deg | ss_cold ibias=5e-06 | extracted amplifier | met |
+| Gain error at the model's calibrated trim code, 16 pairs, block benches at IBIAS 5 uA and a 200 ns period | at least -0.1, at most 0.1 |  | % |  | extracted amplifier | not measured |
 
-*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
+*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1.*
 
 The rows that ran at all four corners have the values below.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Gain error after calibration, ramp slope against 4, whole stage with the extracted amplifier | -0.04734 | -0.04009 | 0.01462 | 0.04688 | % | extracted amplifier |
-| Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | 0.0023 | 0.0312 | 0.119 | 0.0005 | mV | extracted amplifier |
-| Hold-phase differential loop phase margin, extracted amplifier | 84.75 | 98.35 | 90.38 | 82.22 | deg | extracted amplifier |
-| Input-referred noise, sampled kT/C plus amplifier, differential rms, schematic, estimate from .noise | 140.8 | 133.1 | 147.5 | 139.1 | uV | extracted amplifier |
+| Gain error after calibration, ramp slope against 4, whole stage with the extracted amplifier | 0.04234 | -0.04305 | -0.0006692 | 0.03885 | % | extracted amplifier |
+| Residue settling error for a 0.4 V differential step at 10 MS/s, extracted amplifier | 0.0059 | 0.0442 | 0.1808 | 0.0038 | mV | extracted amplifier |
+| Hold-phase differential loop phase margin, extracted amplifier | 84.73 | 97.91 | 90.21 | 82.29 | deg | extracted amplifier |
+| Input-referred noise, sampled kT/C plus amplifier, differential rms, estimate from .noise | 139.4 | 131.9 | 146.1 | 137.5 | uV | extracted amplifier |
 | Largest gain step between adjacent trim codes | 0.09894 | 0.09911 | 0.0991 | 0.09874 | % | extracted amplifier |
 | Smallest gain step between adjacent trim codes, monotonic trim | 0.09321 | 0.09336 | 0.09334 | 0.09303 | % | extracted amplifier |
 | Gain at trim code 0 above the untrimmed gain | 3.117 | 3.122 | 3.121 | 3.11 | % | extracted amplifier |
 | Untrimmed gain above the gain at trim code 63 | 3.022 | 3.027 | 3.026 | 3.016 | % | extracted amplifier |
 | Ramp points reconstructed more than one 10-bit LSB off after calibration | 0 | 0 | 0 | 0 |  | extracted amplifier |
-| Common-mode loop phase margin, worse of track and hold phases, extracted amplifier | 81.85 | 72.05 | 75.28 | 86.51 | deg | extracted amplifier |
-| Power-up to output common mode within 10 mV of its target, supply and bias ramped from zero | 0.9975 | 1.097 | 0.9975 | 1.097 | us | extracted amplifier |
-| Calibrated trim code, model against transistors | 1 | 1 | 0 | 0 | codes | model |
-| SNDR of a long sine record on the model with an ideal back-end | 61.06 | 61.07 | 61.06 | 61.07 | dB | model |
-| Smaller non-overlap of phi1 and phi2 | 1.48 | 1.833 | 2.073 | 1.067 | ns | schematic |
-| Larger non-overlap of phi1 and phi2 | 1.49 | 1.867 | 2.075 | 1.079 | ns | schematic |
-| Fall of phi1e ahead of the fall of phi1 | 1.615 | 2.009 | 2.113 | 1.222 | ns | schematic |
+| Common-mode loop phase margin, worse of track and hold phases, extracted amplifier | 83.01 | 73.23 | 76.44 | 87.65 | deg | extracted amplifier |
+| Power-up to output common mode within 10 mV of its target, supply and bias ramped from zero | 0.9975 | 1.097 | 0.9975 | 0.9975 | us | extracted amplifier |
+| Calibrated trim code, model against transistors | 0 | 1 | 0 | 0 | codes | model |
+| SNDR of a long sine record on the model with an ideal back-end | 61.06 | 61.08 | 61.05 | 61.08 | dB | model |
+| Smaller non-overlap of phi1 and phi2 | 1.929 | 2.402 | 2.673 | 1.396 | ns | schematic |
+| Larger non-overlap of phi1 and phi2 | 2.009 | 2.436 | 2.82 | 1.453 | ns | schematic |
+| Fall of phi1e ahead of the fall of phi1 | 2.07 | 2.6 | 2.717 | 1.55 | ns | schematic |
 | Switch codes or latched trim moving while phi2 is high, controls changed 0.2 ns after CLK rises | 0 | 0 | 0 | 0 |  | schematic |
+| Error flag of the start-up search on the whole stage, input at VR/8 | 0 | 0 | 0 | 0 |  | extracted amplifier |
+| Error flag of the search on the model, input at VR/8 | 0 | 0 | 0 | 0 |  | model |
+| Lag of the MDAC's sample behind an input moving at 21 mV/ns through mid-scale | 0.7358 | 1.908 | 1.645 | 0.3465 | ns | extracted amplifier |
+| Sampled-input error after a full-scale column step | 0.01881 | 0.00545 | 0.00678 | 0.01365 | mV | extracted amplifier |
+| Sub-ADC's held input against the MDAC's sample, input moving at 21 mV/ns | 2.05 | 3.118 | 6.373 | 0.3839 | mV | extracted amplifier |
+| Move of a comparator's held differential input before its decision | 1.848 | 3.92 | 1.803 | 1.306 | mV | extracted amplifier |
+| First in-range conversion after three at 125 % of full scale, reconstructed, 10-bit LSB | 0.3219 | 0.2169 | 0.586 | 0.2764 | LSB | extracted amplifier |
+| Current into the stage's VDD pin in power-down, bias generator off | 0.0609 | 0.0236 | 0.108 | 0.06017 | uA | extracted amplifier |
+| Current into the stage's VDD pin in power-down, bias generator left on | 0.03502 | 0.003515 | 0.08349 | 0.03157 | uA | extracted amplifier |
+| Current into VREFP, VREFN and VCM in power-down | 0.009251 | 0.002091 | 0.006338 | 0.003104 | uA | extracted amplifier |
+| Conversions from the fall of PD to the first residue within 0.5 mV of the steady one | 6 | 9 | 8 | 5 |  | extracted amplifier |
+| Move of the latched trim code across a power-down | 0 | 0 | 0 | 0 |  | extracted amplifier |
 
 *Source: doc/runs/signoff/stage1/values.csv, from the same run.*
 
@@ -162,19 +196,19 @@ The curves below are at tt. Each caption names the netlist and the run that made
 
 ![Figure 1](datasheet_residue.png)
 
-*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
+*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
 
 ![Figure 2](datasheet_trim.png)
 
-*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
+*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
 
 ![Figure 3](datasheet_loop.png)
 
-*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
+*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
 
 ![Figure 4](datasheet_settle.png)
 
-*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
+*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
 
 ## 8 Stage model
 
@@ -183,27 +217,59 @@ The real-number model of the stage takes its gain, offset, settling and noise fr
 | Row | Limit | Worst | Unit | Status |
 |---|---|---|---|---|
 | Calibrated trim code, model against transistors | at most 1 | 1 | codes | met on the schematic |
-| SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.056 | dB | met on the schematic (stretch) |
+| SNDR of a long sine record on the model with an ideal back-end | at least 58 | 61.052 | dB | met on the schematic (stretch) |
 
-*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF PASS, finished 2026-12-21 19:23 UTC, commit 86bbe48.*
+*Source: doc/runs/signoff/stage1/table.md. Copied by make signoff-record from build/signoff/stage1/spec: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1.*
 
 ![Figure 5](datasheet_spectrum.png)
 
-*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-21 19:23 UTC, commit 86bbe48 (doc/runs/model_cal.md).*
+*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-22 00:59 UTC, commit b297f83 (doc/runs/model_cal.md).*
 
-## 9 Drawn amplifier
+## 9 Modes
+
+### 9.1 Power-down
+
+PD high opens the IBIAS path inside the amplifier, cuts its bias with every gate parked at a rail, opens the ladder at both ends and holds it at VCM, and holds the clock generator in track with LATCH low. The trim latches stay transparent and keep the code that the logic holds, and cal_logic holds its state while its pd input is high. The power_down testbench converts a constant input at trim code 32, enters power-down with the chip's bias generator switched off by the same PD, wakes up, and enters power-down again with the bias generator left on, so its output rises to its compliance at the IBIAS pin. Each current is the average over the second microsecond of a power-down. The wake-up is the number of conversions from the fall of PD to the first residue within 0.5 mV of the steady one. The following table gives its rows (doc/runs/signoff/stage1/values.csv).
+
+| Row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Current into the stage's VDD pin in power-down, bias generator off | 0.0609 | 0.0236 | 0.108 | 0.06017 |
+| Current into the stage's VDD pin in power-down, bias generator left on | 0.03502 | 0.003515 | 0.08349 | 0.03157 |
+| Current into VREFP, VREFN and VCM in power-down | 0.009251 | 0.002091 | 0.006338 | 0.003104 |
+| Conversions from the fall of PD to the first residue within 0.5 mV of the steady one | 6 | 9 | 8 | 5 |
+| Move of the latched trim code across a power-down | 0 | 0 | 0 | 0 |
+
+### 9.2 Half rate
+
+With IBIAS at 5 uA and a 200 ns clock every current of the amplifier halves. The following rows were simulated at those values at every corner, the loop rows at 5 uA alone since that testbench has no clock.
+
+| Row | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Residue settling error for a 0.4 V differential step at half rate (IBIAS 5 uA, 200 ns period), extracted amplifier | 0.0079 | 0.0076 | 0.1269 | 0.0096 |
+| Hold-phase differential loop phase margin at the half-rate bias of 5 uA, extracted amplifier | 84.55 | 91.17 | 87.47 | 83.75 |
+| Common-mode loop phase margin, worse of track and hold phases, at the half-rate bias of 5 uA, extracted amplifier | 86.45 | 78 | 80.71 | 91.21 |
+
+The power at half rate is 0.5134 mW at tt (power_down testbench at 5 uA and 200 ns). The gain error at half rate from the model was not measured in the run that these values come from. The whole stage at half rate, calibration and ramp on transistors at tt, is recorded outside CI in doc/runs/half_rate.md (make half-rate). IBIAS of 5 and 10 uA and clock periods of 100 and 200 ns are the only values simulated.
+
+### 9.3 Overrange and calibration input
+
+An input beyond full scale saturates the residue, which compresses towards the amplifier's swing rather than clipping hard. The first in-range conversion after three at 125 % of full scale reconstructs within the recovery error of section 5.
+
+The search forces D = 0 and D = +1, whose residues are 4 Vin and 4 Vin - VR. Both must lie within the back-end's range of +-VR and the residue's range of +-0.8 V, so the search is valid for a calibration input from 0 mV to 200 mV differential, VR/8 at its centre. Outside it a word reaches a rail of the back-end, or the step compresses until the search runs to code 0 or 63, and err rises with done while TRIM returns to 32. A whole-stage run with the input at 0.35 V during calibration is recorded outside CI in doc/runs/cal_error.md (make cal-error).
+
+## 10 Drawn amplifier
 
 The amplifier, its switched-capacitor CMFB and its bias are one cell, drawn by layout/amp.tcl from the kit's device generators. The input pair is 18 fingers of 5 um in ABBA order about the centre, with a dummy finger at each end. Every port is labelled on a vertical metal 3 trunk at the left. CMFB and CMGATE are the two ends of the wire to the M10 gates and must be joined, as they are in `stage1`.
 
 ![Figure 6](amp_layout.png)
 
-*Figure 6. Layout of the amplifier. Netlist: layout. Run: make layout (layout/amp.tcl, rendered by layout/amp_png.py), committed in 65ff2c5.*
+*Figure 6. Layout of the amplifier. Netlist: layout. Run: make layout (layout/amp.tcl, rendered by layout/amp_png.py), committed in 33406ba.*
 
 The drawn amplifier's own rows are below.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.216 | deg | ff_cold | met |
-| Area of the drawn amplifier, CMFB and bias | no limit | 39583 | um2 | the bounding box of amp | measured (stretch) |
+| Hold-phase differential loop phase margin, extracted amplifier | at least 60 | 82.294 | deg | ff_cold | met |
+| Area of the drawn amplifier, CMFB and bias | no limit | 43608 | um2 | the bounding box of amp | measured (stretch) |
 
-*Source: doc/runs/signoff/amp/table.md. Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-21 19:04 UTC, commit 86bbe48.*
+*Source: doc/runs/signoff/amp/table.md. Copied by make signoff-record from build/signoff/amp/spec: sign-off run `signoff run` in build/signoff/amp, verdict SIGNOFF PASS, finished 2026-12-22 00:51 UTC, commit 5ed9fb1.*
