@@ -39,9 +39,9 @@ XMN5  p1p   p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 a
 XMP5  p1p   p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 
 * Drivers for the MDAC and comparator switches
-XMN6  PHI1  p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 0.3 ns edge into 450 fF
+XMN6  PHI1  p1n   VSS   VSS   sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ about 450 fF of gates and wire
 XMP6  PHI1  p1n   VDD   VDD   sky130_fd_pr__pfet_01v8  w=10   l=0.15 ad=2.9    as=2.9    pd=20.58 ps=20.58
-XMN7  PHI1B p1p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ 0.3 ns edge into 600 fF of PMOS gates
+XMN7  PHI1B p1p   VSS   VSS   sky130_fd_pr__nfet_01v8  w=6    l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ about 600 fF, mostly PMOS gates
 XMP7  PHI1B p1p   VDD   VDD   sky130_fd_pr__pfet_01v8  w=15   l=0.15 ad=4.35   as=4.35   pd=30.58 ps=30.58
 
 * ------------------------------------------------------------------------------
@@ -58,7 +58,7 @@ XMN9  p1ep  p1en  VSS   VSS   sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.2436 a
 XMP9  p1ep  p1en  VDD   VDD   sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 
 XMN10 PHI1E p1en  VSS   VSS   sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.3 ns edge into 200 fF
 XMP10 PHI1E p1en  VDD   VDD   sky130_fd_pr__pfet_01v8  w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58
-XMN11 PHI1EB p1ep  VSS   VSS   sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ 0.3 ns edge into 300 fF
+XMN11 PHI1EB p1ep  VSS   VSS   sky130_fd_pr__nfet_01v8  w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ about 300 fF of gates and wire
 XMP11 PHI1EB p1ep  VDD   VDD   sky130_fd_pr__pfet_01v8  w=7.5  l=0.15 ad=2.175  as=2.175  pd=15.58 ps=15.58
 
 * ------------------------------------------------------------------------------

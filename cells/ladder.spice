@@ -36,8 +36,8 @@ XR16 n15   n16   VSS sky130_fd_pr__res_high_po w=1.41 l=7.5
 * either reference, its taps put 1.2 to 1.3 V across the gate and drain of
 * the comparators' off park switches, whose gate-induced drain leakage then
 * drew about 90 nA at ss_hot.
-XMPDP  n16   PD    VREFP VDD sky130_fd_pr__pfet_01v8 w=40   l=0.15 ad=11.6   as=11.6   pd=80.58 ps=80.58  $ about 0.4 % of the string at ss_cold
-XMPDN  n0    pdb   VREFN VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58 ps=40.58  $ matched to XMPDP in resistance
+XMPDP  n16   PD    VREFP VDD sky130_fd_pr__pfet_01v8 w=40   l=0.15 ad=11.6   as=11.6   pd=80.58 ps=80.58  $ wide, so its drop is a small share of the string
+XMPDN  n0    pdb   VREFN VSS sky130_fd_pr__nfet_01v8 w=20   l=0.15 ad=5.8    as=5.8    pd=40.58 ps=40.58  $ sized with XMPDP, one at each end
 XMPDM  n8    PD    VCM   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42   $ carries no current
 XMINVN pdb   PD    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 
 XMINVP pdb   PD    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 
