@@ -267,6 +267,8 @@ and G were found on the plan, cases F and H on the landed stage.
        doc/datasheet.md (section 5, make datasheet) gives the input
        bandwidth of each corner from that record, 26 MHz at ss_cold, and a
        slope below 0.26 mV/ns at the sampling instant for one 10-bit LSB.
+       That record target has since given way to the input_step rows of CI
+       (case H1), and the datasheet reads them from the sign-off values.
 
    * - G1
      - The X budget of 130 Cu within 1 % allows a trim that fails: X at
