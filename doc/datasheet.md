@@ -86,7 +86,7 @@ When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage c
 
 ## 5 Input sampling
 
-The sampling capacitors track the input through the bottom-plate switches and the summing-node switch while CLK is high, and the sample is taken as phi1e falls, ahead of phi1. Each comparator samples its input and its two taps at the same instant on 16-unit capacitors behind a one-eighth copy of that track network, so both paths lag the input alike. The comparators decide on the held levels once LATCH rises after phi1 falls, and their kickback stays on their own hold capacitors.
+The sampling capacitors track the input through the bottom-plate switches and the summing-node switch while CLK is high, and the sample is taken as phi1e falls, ahead of phi1. Each comparator samples its input and its two taps at the same instant on 25-unit capacitors behind a copy of that track network scaled to them, so both paths lag the input alike. The comparators decide on the held levels once LATCH rises after phi1 falls, and their kickback stays on their own hold capacitors.
 
 The input_step testbench presents a new column level at every conversion, switched within the first nanosecond of the high phase through 50 ohm a side. It takes full-scale steps both ways, two inputs moving at 21 mV/ns through the sample (one through mid-scale, one through the +0.3 V threshold), and three conversions each at +1.0 V and -1.0 V differential (125 % of full scale). The following table gives its rows at each corner from the sign-off values (doc/runs/signoff/stage1/values.csv). The step error is the worst sampled input after a step, and the tracking lag is the delay of the sample behind the moving input at mid-scale, with the bandwidth 1/(2 pi lag) of a single pole. The aperture error is the difference between a comparator's held input and the MDAC's sample for the moving inputs, counted for comparators within 100 mV of their threshold. The kickback is the move of a comparator's held input before its latch regenerates, counted for comparators within 25 mV of their threshold. The recovery error is that of the first in-range conversion after each overrange block, reconstructed as (D VR + residue)/4.
 
@@ -196,19 +196,19 @@ The curves below are at tt. Each caption names the netlist and the run that made
 
 ![Figure 1](datasheet_residue.png)
 
-*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
+*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
 
 ![Figure 2](datasheet_trim.png)
 
-*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
+*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
 
 ![Figure 3](datasheet_loop.png)
 
-*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
+*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
 
 ![Figure 4](datasheet_settle.png)
 
-*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 1 of its inputs changed since, checkout at commit 5ed9fb1 with uncommitted changes.*
+*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
 
 ## 8 Stage model
 
