@@ -304,17 +304,21 @@ def parameter_lines(params):
     return lines
 
 
-def bench(args):
-    """The model_cal testbench of one corner, run by signoff."""
-    root = Path.cwd()
+def signoff_environment():
+    """Runner, header, netlist, supply and temperature of a command bench run by signoff."""
     environment = {name: os.environ.get(name) for name in
                    ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set; run through signoff")
-    vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
-    runner = Runner(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    return (Runner(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+            float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
+
+
+def bench(args):
+    """The model_cal testbench of one corner, run by signoff."""
+    root = Path.cwd()
+    runner, header, netlist, vdd, temp = signoff_environment()
 
     if args.wake_deck:
         wake, wake_source = wake_conversions(runner, root, header, netlist, args.wake_deck), args.wake_deck

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -72,14 +71,7 @@ def write_rate_decks(folder, root, period, ibias):
 
 def bench(args):
     root = Path.cwd()
-    environment = {name: os.environ.get(name) for name in
-                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")}
-    missing = [name for name, value in environment.items() if not value]
-    if missing:
-        raise MeasureError(f"{', '.join(missing)} not set; run through signoff")
-    vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
-    runner = model_cal.Runner(environment["SIGNOFF_DIR"])
-    header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
+    runner, header, netlist, vdd, temp = model_cal.signoff_environment()
 
     decks = write_rate_decks(runner.folder / "rate", root, args.period, args.ibias)
     params = model_cal.fit(runner, decks, header, netlist, vdd, temp, model_cal.WAKE_LIMIT)
