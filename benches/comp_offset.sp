@@ -9,7 +9,9 @@ comp_offset: offset of the inner and outer comparators against their ladder taps
 .include ../cells/clkgen.spice
 
 .param vdd=1.8
+.param period=100n
 .options reltol=1e-4
+.include threshold_search.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -32,20 +34,25 @@ RVCM  vcm0  vcm 50
 * The comparators sample at the fall of CLK and decide on LATCH, as in the
 * stage, with phases from the stage's own generator on its own supply.
 VDDG  vddg  0 {vdd}
-VCLK clk0 0 PULSE({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+VCLK clk0 0 PULSE({vdd} 0 {period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 RCLK clk0 clk 50
 XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 
-* Each comparator has its own input pair. The waveforms are written by the
-* control section.
-VINP  inp0  0 PWL(0 0.9 1u 0.9)
-VINN  inn0  0 PWL(0 0.9 1u 0.9)
-RINP  inp0  inp  100
-RINN  inn0  inn  100
-VINP5 inp50 0 PWL(0 0.9 1u 0.9)
-VINN5 inn50 0 PWL(0 0.9 1u 0.9)
-RINP5 inp50 inp5 100
-RINN5 inn50 inn5 100
+* Each comparator has its own input pair. Each side is a source written by
+* the control section in series with half the search register's offset. The
+* step run sets the register's share to zero.
+VINP  inpbase  0        PWL(0 0.9 1u 0.9)
+VINN  innbase  0        PWL(0 0.9 1u 0.9)
+EINP  inp0     inpbase  acc  0 0.5
+EINN  inn0     innbase  acc  0 -0.5
+RINP  inp0     inp      100
+RINN  inn0     inn      100
+VINP5 inpbase5 0        PWL(0 0.9 1u 0.9)
+VINN5 innbase5 0        PWL(0 0.9 1u 0.9)
+EINP5 inp50    inpbase5 acc5 0 0.5
+EINN5 inn50    innbase5 acc5 0 -0.5
+RINP5 inp50    inp5     100
+RINN5 inn50    inn5     100
 
 * ------------------------------------------------------------------------------
 * Devices under test
@@ -73,54 +80,46 @@ CQB  QB VSS 5f
 XLOAD  q  qb  vddl 0 logic_load
 XLOAD5 q5 qb5 vddl 0 logic_load
 
+* ------------------------------------------------------------------------------
+* Trip point search
+* ------------------------------------------------------------------------------
+
+XSRCH  clk q  acc  edge  threshold_search
+XSRCH5 clk q5 acc5 edge5 threshold_search
+
 .save v(inp) v(inn) v(inp5) v(inn5) v(latch) v(q) v(q5) v(vddc) i(VDDC) i(VDDC5)
++ v(acc) v(acc5) v(edge) v(edge5)
 
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
 
 .control
-let vcm    = 0.9
-let vth    = 0.1
-let vth5   = 0.5
-let span   = 0.04
-let step   = 2e-3
-let period = 100e-9
-let tramp  = 2 * span / step * period
+let vcm  = 0.9
+let vth  = 0.1
+let vth5 = 0.5
 
-* Ramp run
-* Each input rises 40 mV either side of its threshold at 2 mV a clock
-* period, and each conversion decides on the input held at the fall of phi1e.
-let pa  = vcm + (vth - span) / 2
-let pb  = vcm + (vth + span) / 2
-let na  = vcm - (vth - span) / 2
-let nb  = vcm - (vth + span) / 2
-let pa5 = vcm + (vth5 - span) / 2
-let pb5 = vcm + (vth5 + span) / 2
-let na5 = vcm - (vth5 - span) / 2
-let nb5 = vcm - (vth5 + span) / 2
-alter @vinp[pwl]  = [ 0 $&pa  $&tramp $&pb  ]
-alter @vinn[pwl]  = [ 0 $&na  $&tramp $&nb  ]
-alter @vinp5[pwl] = [ 0 $&pa5 $&tramp $&pb5 ]
-alter @vinn5[pwl] = [ 0 $&na5 $&tramp $&nb5 ]
-tran 0.1n $&tramp 0 20n
-meas tran vsupply avg v(vddc)  from=100n to=$&tramp
-meas tran idd     avg i(vddc)  from=1u   to=$&tramp
-meas tran idd5    avg i(vddc5) from=1u   to=$&tramp
-let half = vsupply / 2
-meas tran vpflip  find v(inp)  when v(q)=$&half  rise=1 td=200n
-meas tran vnflip  find v(inn)  when v(q)=$&half  rise=1 td=200n
-meas tran vpflip5 find v(inp5) when v(q5)=$&half rise=1 td=200n
-meas tran vnflip5 find v(inn5) when v(q5)=$&half rise=1 td=200n
-
-* The flip lies between the last low and the first high decision, so the
-* middle of that step is taken.
-let flip    = vpflip - vnflip - step / 2
-let flip5   = vpflip5 - vnflip5 - step / 2
-let offset  = (flip - vth) * 1000
-let offset5 = (flip5 - vth5) * 1000
-let power   = -idd * vsupply * 1e6
-let power5  = -idd5 * vsupply * 1e6
+* Search run
+* Each input starts at its nominal threshold, and the search register moves
+* it at every conversion of the search.
+let pc  = vcm + vth / 2
+let nc  = vcm - vth / 2
+let pc5 = vcm + vth5 / 2
+let nc5 = vcm - vth5 / 2
+alter @vinp[pwl]  = [ 0 $&pc  1u $&pc  ]
+alter @vinn[pwl]  = [ 0 $&nc  1u $&nc  ]
+alter @vinp5[pwl] = [ 0 $&pc5 1u $&pc5 ]
+alter @vinn5[pwl] = [ 0 $&nc5 1u $&nc5 ]
+tran 0.1n $&search_stop 0 20n
+meas tran vsupply avg v(vddc) from=100n to=$&search_end
+let half     = vsupply / 2
+let last     = length(time) - 1
+let flip     = vth + v(acc)[last]
+let flip5    = vth5 + v(acc5)[last]
+let offset   = v(acc)[last] * 1000
+let offset5  = v(acc5)[last] * 1000
+let outside  = v(edge)[last] gt 0.5
+let outside5 = v(edge5)[last] gt 0.5
 
 * Step run
 * Three decisions 10 mV below the flip settle each latch, then Q rises at
@@ -140,11 +139,16 @@ alter @vinp[pwl]  = [ 0 $&pl  320n $&pl  321n $&ph  420n $&ph  421n $&pl  ]
 alter @vinn[pwl]  = [ 0 $&nl  320n $&nl  321n $&nh  420n $&nh  421n $&nl  ]
 alter @vinp5[pwl] = [ 0 $&pl5 320n $&pl5 321n $&ph5 420n $&ph5 421n $&pl5 ]
 alter @vinn5[pwl] = [ 0 $&nl5 320n $&nl5 321n $&nh5 420n $&nh5 421n $&nl5 ]
-set half    = $&half
-set offset  = $&offset
-set offset5 = $&offset5
-set power   = $&power
-set power5  = $&power5
+alter einp  gain = 0
+alter einn  gain = 0
+alter einp5 gain = 0
+alter einn5 gain = 0
+set vsupply  = $&vsupply
+set half     = $&half
+set outside  = $&outside
+set outside5 = $&outside5
+set offset   = $&offset
+set offset5  = $&offset5
 tran 0.01n 500n 0 0.2n
 meas tran tclkr when v(latch)=$half rise=4
 meas tran tclkf when v(latch)=$half rise=5
@@ -155,13 +159,29 @@ meas tran tqf5  when v(q5)=$half  fall=1 td=440n
 let decision  = max(tqr - tclkr, tqf - tclkf) * 1e9
 let decision5 = max(tqr5 - tclkr, tqf5 - tclkf) * 1e9
 
+* Power is taken over the two steady low decisions. The search toggles Q at
+* many of its conversions, and each toggle charges the logic load.
+meas tran idd  avg i(vddc)  from=100n to=300n
+meas tran idd5 avg i(vddc5) from=100n to=300n
+let power  = -idd * $vsupply * 1e6
+let power5 = -idd5 * $vsupply * 1e6
+
+* An offset at either end of the search range is refused, not clipped.
 * offset_mv is the outer comparator, whose sigma over mismatch is the larger
-echo "offset_mv = $offset5"
-echo "offset_inner_mv = $offset"
+if $outside5
+  echo "Error: the outer comparator trips outside the search range"
+else
+  echo "offset_mv = $offset5"
+end
+if $outside
+  echo "Error: the inner comparator trips outside the search range"
+else
+  echo "offset_inner_mv = $offset"
+end
 echo "decision_ns = $&decision5"
 echo "decision_inner_ns = $&decision"
-echo "power_uw = $power5"
-echo "power_inner_uw = $power"
+echo "power_uw = $&power5"
+echo "power_inner_uw = $&power"
 .endc
 
 .end
