@@ -11,6 +11,7 @@ subadc: trip points of the six comparators on their ladder taps
 .param vdd=1.8
 .param period=100n
 .options reltol=1e-4
+.include threshold_search.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -35,20 +36,33 @@ VCLK clk0 0 PULSE({vdd} 0 {period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 RCLK clk0 clk 50
 XGEN clk 0 phi1 phi1b phi1e phi1eb phi2 phi2b latch vddg 0 clkgen
 
-* One input pair a comparator, so that all six ramp through their own
-* thresholds in one run. The ramps are written by the control section.
-VINP0 inp0s 0 0.9
-VINN0 inn0s 0 0.9
-VINP1 inp1s 0 0.9
-VINN1 inn1s 0 0.9
-VINP2 inp2s 0 0.9
-VINN2 inn2s 0 0.9
-VINP3 inp3s 0 0.9
-VINN3 inn3s 0 0.9
-VINP4 inp4s 0 0.9
-VINN4 inn4s 0 0.9
-VINP5 inp5s 0 0.9
-VINN5 inn5s 0 0.9
+* One input pair a comparator, so that all six are searched in one run. Each
+* side is the common mode and half the nominal threshold, in series with
+* half the search register's offset.
+VINP0 inpbase0 0        {0.9 - 0.25}
+VINN0 innbase0 0        {0.9 + 0.25}
+EINP0 inp0s    inpbase0 acc0 0 0.5
+EINN0 inn0s    innbase0 acc0 0 -0.5
+VINP1 inpbase1 0        {0.9 - 0.15}
+VINN1 innbase1 0        {0.9 + 0.15}
+EINP1 inp1s    inpbase1 acc1 0 0.5
+EINN1 inn1s    innbase1 acc1 0 -0.5
+VINP2 inpbase2 0        {0.9 - 0.05}
+VINN2 innbase2 0        {0.9 + 0.05}
+EINP2 inp2s    inpbase2 acc2 0 0.5
+EINN2 inn2s    innbase2 acc2 0 -0.5
+VINP3 inpbase3 0        {0.9 + 0.05}
+VINN3 innbase3 0        {0.9 - 0.05}
+EINP3 inp3s    inpbase3 acc3 0 0.5
+EINN3 inn3s    innbase3 acc3 0 -0.5
+VINP4 inpbase4 0        {0.9 + 0.15}
+VINN4 innbase4 0        {0.9 - 0.15}
+EINP4 inp4s    inpbase4 acc4 0 0.5
+EINN4 inn4s    innbase4 acc4 0 -0.5
+VINP5 inpbase5 0        {0.9 + 0.25}
+VINN5 innbase5 0        {0.9 - 0.25}
+EINP5 inp5s    inpbase5 acc5 0 0.5
+EINN5 inn5s    innbase5 acc5 0 -0.5
 RINP0 inp0s inp0 100
 RINN0 inn0s inn0 100
 RINP1 inp1s inp1 100
@@ -84,100 +98,42 @@ CQ3 q3 0 5f
 CQ4 q4 0 5f
 CQ5 q5 0 5f
 
-.save v(vdd) v(inp0) v(inn0) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3)
-+ v(inp4) v(inn4) v(inp5) v(inn5) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-
 * ------------------------------------------------------------------------------
-* Ramp and trip points
+* Trip point search
 * ------------------------------------------------------------------------------
 
-* Each differential input rises 30 mV either side of its nominal threshold
-* at 2 mV a clock period, so a trip point is known within 1 mV. The
-* model needs no finer figure, because the redundancy takes 100 mV.
+XS0 clk q0 acc0 edge0 threshold_search
+XS1 clk q1 acc1 edge1 threshold_search
+XS2 clk q2 acc2 edge2 threshold_search
+XS3 clk q3 acc3 edge3 threshold_search
+XS4 clk q4 acc4 edge4 threshold_search
+XS5 clk q5 acc5 edge5 threshold_search
+
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(acc0) v(acc1) v(acc2) v(acc3) v(acc4) v(acc5)
++ v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(edge5)
+
+* ------------------------------------------------------------------------------
+* Trip points
+* ------------------------------------------------------------------------------
+
+* A trip point is known within 0.25 mV, far finer than the model needs, because
+* the redundancy takes 100 mV. One at either end of the search range is
+* refused, not clipped.
 .control
-let vcm    = 0.9
-let span   = 0.03
-let step   = 2e-3
-* must equal the .param period
-let period = 100e-9
-let tramp  = 2 * span / step * period
-let nominal = -0.5
-let pa0 = vcm + (nominal - span) / 2
-let pb0 = vcm + (nominal + span) / 2
-let na0 = vcm - (nominal - span) / 2
-let nb0 = vcm - (nominal + span) / 2
-alter @vinp0[pwl] = [ 0 $&pa0 $&tramp $&pb0 ]
-alter @vinn0[pwl] = [ 0 $&na0 $&tramp $&nb0 ]
-
-let nominal = -0.3
-let pa1 = vcm + (nominal - span) / 2
-let pb1 = vcm + (nominal + span) / 2
-let na1 = vcm - (nominal - span) / 2
-let nb1 = vcm - (nominal + span) / 2
-alter @vinp1[pwl] = [ 0 $&pa1 $&tramp $&pb1 ]
-alter @vinn1[pwl] = [ 0 $&na1 $&tramp $&nb1 ]
-
-let nominal = -0.1
-let pa2 = vcm + (nominal - span) / 2
-let pb2 = vcm + (nominal + span) / 2
-let na2 = vcm - (nominal - span) / 2
-let nb2 = vcm - (nominal + span) / 2
-alter @vinp2[pwl] = [ 0 $&pa2 $&tramp $&pb2 ]
-alter @vinn2[pwl] = [ 0 $&na2 $&tramp $&nb2 ]
-
-let nominal = 0.1
-let pa3 = vcm + (nominal - span) / 2
-let pb3 = vcm + (nominal + span) / 2
-let na3 = vcm - (nominal - span) / 2
-let nb3 = vcm - (nominal + span) / 2
-alter @vinp3[pwl] = [ 0 $&pa3 $&tramp $&pb3 ]
-alter @vinn3[pwl] = [ 0 $&na3 $&tramp $&nb3 ]
-
-let nominal = 0.3
-let pa4 = vcm + (nominal - span) / 2
-let pb4 = vcm + (nominal + span) / 2
-let na4 = vcm - (nominal - span) / 2
-let nb4 = vcm - (nominal + span) / 2
-alter @vinp4[pwl] = [ 0 $&pa4 $&tramp $&pb4 ]
-alter @vinn4[pwl] = [ 0 $&na4 $&tramp $&nb4 ]
-
-let nominal = 0.5
-let pa5 = vcm + (nominal - span) / 2
-let pb5 = vcm + (nominal + span) / 2
-let na5 = vcm - (nominal - span) / 2
-let nb5 = vcm - (nominal + span) / 2
-alter @vinp5[pwl] = [ 0 $&pa5 $&tramp $&pb5 ]
-alter @vinn5[pwl] = [ 0 $&na5 $&tramp $&nb5 ]
-tran 0.1n $&tramp 0 20n
-meas tran vsupply avg v(vdd) from=100n to=$&tramp
-let half = vsupply / 2
-
-* The flip lies between the last low and the first high decision, so the
-* middle of that step is taken.
-meas tran p0 find v(inp0) when v(q0)=$&half rise=1 td=200n
-meas tran n0 find v(inn0) when v(q0)=$&half rise=1 td=200n
-meas tran p1 find v(inp1) when v(q1)=$&half rise=1 td=200n
-meas tran n1 find v(inn1) when v(q1)=$&half rise=1 td=200n
-meas tran p2 find v(inp2) when v(q2)=$&half rise=1 td=200n
-meas tran n2 find v(inn2) when v(q2)=$&half rise=1 td=200n
-meas tran p3 find v(inp3) when v(q3)=$&half rise=1 td=200n
-meas tran n3 find v(inn3) when v(q3)=$&half rise=1 td=200n
-meas tran p4 find v(inp4) when v(q4)=$&half rise=1 td=200n
-meas tran n4 find v(inn4) when v(q4)=$&half rise=1 td=200n
-meas tran p5 find v(inp5) when v(q5)=$&half rise=1 td=200n
-meas tran n5 find v(inn5) when v(q5)=$&half rise=1 td=200n
-let threshold0 = p0 - n0 - step / 2
-let threshold1 = p1 - n1 - step / 2
-let threshold2 = p2 - n2 - step / 2
-let threshold3 = p3 - n3 - step / 2
-let threshold4 = p4 - n4 - step / 2
-let threshold5 = p5 - n5 - step / 2
-echo "threshold0_v = $&threshold0"
-echo "threshold1_v = $&threshold1"
-echo "threshold2_v = $&threshold2"
-echo "threshold3_v = $&threshold3"
-echo "threshold4_v = $&threshold4"
-echo "threshold5_v = $&threshold5"
+tran 0.1n $&search_stop 0 20n
+let last = length(time) - 1
+let nominal = vector(6) * 0.2 - 0.5
+let k = 0
+while k lt 6
+  let outside = v(edge{$&k})[last] gt 0.5
+  if outside
+    echo "Error: comparator $&k trips outside the search range"
+  else
+    let threshold = nominal[k] + v(acc{$&k})[last]
+    echo "threshold{$&k}_v = $&threshold"
+  end
+  let k = k + 1
+end
 .endc
 
 .end

@@ -61,6 +61,26 @@ def signoff_deck(text, header, netlist, extra=(), replace=()):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, body]) + "\n"
 
 
+def bench_text(path):
+    """A testbench deck with the files that it includes from its own folder written in.
+
+    Cells and the kit are left to signoff_deck, which puts signoff's in
+    their place.
+    """
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if not match or (path.parent / match[1]).resolve().parent != path.parent.resolve():
+            lines.append(line)
+            continue
+        try:
+            lines += (path.parent / match[1]).read_text().splitlines()
+        except OSError as error:
+            raise MeasureError(f"{path}: cannot read the included {match[1]}: {error}") from None
+    return "\n".join(lines) + "\n"
+
+
 def subcircuit_text(path):
     """A cell file without its own includes, for a deck that has the leaf cells already."""
     return [line for line in Path(path).read_text().splitlines()
@@ -165,7 +185,7 @@ def noise_rms(runner, root, header, netlist, temp):
 
 
 def thresholds(runner, root, header, netlist):
-    text = signoff_deck((root / "benches/subadc.sp").read_text(), header, netlist)
+    text = signoff_deck(bench_text(root / "benches/subadc.sp"), header, netlist)
     runner.spice("subadc", text)
     values = [logged_value(runner.folder / "subadc.log", f"threshold{k}_v") for k in range(6)]
     nominal = [(2 * k - 5) * VR / 8 for k in range(6)]

@@ -18,6 +18,7 @@ RATE_PARAMETERS = {
     "trim":   ("ibias",),
     "settle": ("period", "ibias"),
     "noise":  ("ibias",),
+    "subadc": ("period",),
 }
 
 
@@ -41,26 +42,20 @@ def rate_deck(name, text, period, ibias):
     if not (period > 0 and ibias > 0):
         raise MeasureError(f"period and ibias must be positive, not {period:g} s and {ibias:g} A")
     values = {"period": period, "ibias": ibias}
-    if name in RATE_PARAMETERS:
-        for parameter in RATE_PARAMETERS[name]:
-            text = replace_once(text, rf"^\.param {parameter}=\S+$",
-                                f".param {parameter}={spice_number(values[parameter])}", name)
-        return text
-
-    # The sub-ADC deck's control block needs the period as a vector too, and
-    # the deck needs no IBIAS.
-    if name == "subadc":
-        text = replace_once(text, r"^\.param period=\S+$", f".param period={spice_number(period)}", name)
-        return replace_once(text, r"^let period = 100e-9$", f"let period = {spice_number(period)}", name)
-    raise MeasureError(f"no rate settings for the deck {name}")
+    if name not in RATE_PARAMETERS:
+        raise MeasureError(f"no rate settings for the deck {name}")
+    for parameter in RATE_PARAMETERS[name]:
+        text = replace_once(text, rf"^\.param {parameter}=\S+$",
+                            f".param {parameter}={spice_number(values[parameter])}", name)
+    return text
 
 
 def write_rate_decks(folder, root, period, ibias):
     """A folder that stands for the project's root, holding the block decks at the rate."""
     decks = Path(folder) / "benches"
     decks.mkdir(parents=True, exist_ok=True)
-    for name in (*RATE_PARAMETERS, "subadc"):
-        text = (Path(root) / "benches" / f"{name}.sp").read_text()
+    for name in RATE_PARAMETERS:
+        text = model_cal.bench_text(Path(root) / "benches" / f"{name}.sp")
         (decks / f"{name}.sp").write_text(rate_deck(name, text, period, ibias))
     return Path(folder)
 

@@ -65,23 +65,18 @@ def test_unknown_deck_fails():
 # ------------------------------------------------------------------------------
 
 def test_subadc_clock_at_half_rate():
-    text = ".param period=100n\nlet period = 100e-9\n"
-    result = model_half_rate.rate_deck("subadc", text, 2e-7, 5e-6)
-    assert ".param period=2e-07\n" in result
-    assert "let period = 2e-07\n" in result
+    result = model_half_rate.rate_deck("subadc", ".param period=100n\n", 2e-7, 5e-6)
+    assert result == ".param period=2e-07\n"
 
 
 def test_subadc_clock_at_full_rate_keeps_its_timing():
-    text = ".param period=100n\nlet period = 100e-9\n"
-    result = model_half_rate.rate_deck("subadc", text, 1e-7, 1e-5)
-    assert ".param period=1e-07\n" in result
-    assert "let period = 1e-07\n" in result
+    result = model_half_rate.rate_deck("subadc", ".param period=100n\n", 1e-7, 1e-5)
+    assert result == ".param period=1e-07\n"
 
 
-def test_subadc_without_its_period_vector_fails():
-    text = ".param period=100n\nlet period = 1e-7\n"
+def test_subadc_without_its_period_fails():
     with pytest.raises(MeasureError, match="matched 0 times"):
-        model_half_rate.rate_deck("subadc", text, 2e-7, 5e-6)
+        model_half_rate.rate_deck("subadc", "let period = 1e-7\n", 2e-7, 5e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -94,7 +89,10 @@ def test_project_decks_are_written_at_half_rate(tmp_path):
     assert parameter(decks["settle"], "period") == pytest.approx(2e-7, rel=1e-12)
     for name in ("trim", "settle", "noise"):
         assert parameter(decks[name], "ibias") == pytest.approx(5e-6, rel=1e-12)
-    assert "let period = 2e-07" in decks["subadc"]
+    assert parameter(decks["subadc"], "period") == pytest.approx(2e-7, rel=1e-12)
+    # the search register is written in, since the copy has no folder of includes
+    assert ".subckt threshold_search " in decks["subadc"]
+    assert not re.search(r"^\.include threshold_search", decks["subadc"], flags=re.MULTILINE)
     # model_cal sets the 0.8 V residue step on this line
     assert re.search(r"^\.param vstep=0\.1$", decks["settle"], flags=re.MULTILINE)
 
