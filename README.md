@@ -112,7 +112,7 @@ Every parameter is fitted from block testbenches that run at the same corner on 
 
 | Parameter | Testbench | tt |
 |---|---|---|
-| Comparator thresholds | `benches/subadc.sp`, ladder and six sampled comparators, 2 mV ramp steps | -499.9, -304.0, -101.9, 102.1, 302.1, 500.1 mV |
+| Comparator thresholds | `benches/subadc.sp`, ladder and six sampled comparators, binary search to 0.5 mV | -500.75, -303.25, -101.75, 101.75, 303.25, 500.75 mV |
 | Gain at each of the 64 trim codes | `benches/trim.sp` | 1.0302 at code 0 to 0.9698 at code 63 |
 | Residue offset | `benches/settle.sp`, third conversion of zero | 0.48 mV |
 | Time constant, slew rate, hold time | `benches/settle.sp` with a 0.8 V residue step | 4.14 ns, 101 V/us, 45.7 ns |
@@ -122,7 +122,7 @@ Every parameter is fitted from block testbenches that run at the same corner on 
 
 The model_cal testbench (`python3 -m nouvra.model_cal bench`) runs those testbenches, calibrates the model with 16 pairs a comparison, converts a 4096-point sine at -0.5 dBFS with an ideal 10-bit back-end, and then runs the search on the whole stage with the logic in d_cosim. That search starts from an operating point with the settling wait of the logic cut from 32 to 2 cycles, and stops when done rises, because stage_cal already runs the start-up from zero supply. The testbench prints both trim codes, code_diff, sndr_db and every parameter with its unit. A planted fault, `tests/faults/sample_cap_quarter.patch`, draws one of the three sampling capacitors of each MDAC side as the 8-unit array in place of the 32-unit one. The trim testbench drives that capacitor as the sub-DAC unit, so the gains that the model reads fall to about a quarter. The fault's own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt without the search on the whole stage (NOUVRA_MODEL_ONLY=1) and judges the gain error at the model's calibrated code against the gain_error row: 0.052 % on the clean stage, -74.2 % with the fault, in a `signoff sim` of a patched copy on 2026-12-21, where model_agreement stayed met at 0 codes, and caught in the `.ci/run` of 19:23. It replaced a fault that crossed the two upper trim bits in the stage top and was caught by model_agreement (17 codes apart at tt), which reran model_cal at all four corners and doubled the wall time of the faults check (doc/notes/ci_cputime.md).
 
-`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-22 00:59, commit b297f83). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
+`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-22 04:28, commit 84c99db). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
 
 | Pairs a comparison | Calibration time | Trim codes chosen | Calibrated gain error |
 |---|---|---|---|
