@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import itertools
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -23,11 +25,14 @@ class Run:
     bench: str
     corner: str | None          # None for a bench that no corner bears on
     samples: int                # 0 for the nominal run
+    at: tuple = ()              # a row's own parameter values, (name, value) pairs
+    pinned: tuple = ()          # deck defaults passed with --at on a nominal run
 
     @property
     def label(self):
         where = self.corner or "once"
-        return f"{self.bench} {where}" + (f" x{self.samples}" if self.samples else "")
+        values = "".join(f" {name}={value}" for name, value in self.at)
+        return f"{self.bench} {where}" + values + (f" x{self.samples}" if self.samples else "")
 
 
 # ------------------------------------------------------------------------------
@@ -70,6 +75,7 @@ def plan(config, data):
         mine = [row for row in rows if row.get("figure", "").split(".")[0] == name]
         nominal = set() if mine else set(corners)
         sampled = {}
+        shifted = {}
         for row in mine:
             unknown = set(row.get("corners", [])) - set(corners)
             if unknown:
@@ -77,14 +83,46 @@ def plan(config, data):
             if row.get("samples"):
                 for corner in row.get("corners", [typical]):
                     sampled[corner] = max(sampled.get(corner, 0), int(row["samples"]))
+            elif row.get("at"):
+                for corner in row.get("corners", corners):
+                    shifted.setdefault(corner, set()).update(combinations(row["at"]))
             else:
                 nominal.update(row.get("corners", corners))
+
+        # signoff sim runs a bench's rows at the corner it is given, so the
+        # nominal run pins each shifted parameter to the deck's own value
+        names = sorted({name for combos in shifted.values() for combo in combos for name, _ in combo})
+        pinned = deck_values(bench, names) if names else ()
         for corner in corners:
             if corner in nominal:
-                runs.append(Run(config, name, corner, 0))
+                runs.append(Run(config, name, corner, 0, pinned=pinned))
+            for combo in sorted(shifted.get(corner, ())):
+                runs.append(Run(config, name, corner, 0, at=combo))
             if corner in sampled:
                 runs.append(Run(config, name, corner, sampled[corner]))
     return runs
+
+
+def combinations(at):
+    """Every combination of a row's at values, as sorted (name, value) pairs."""
+    names = sorted(at)
+    lists = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return {tuple(zip(names, [str(value) for value in values])) for values in itertools.product(*lists)}
+
+
+def deck_values(bench, names):
+    """The deck's own .param values of the named parameters."""
+    try:
+        text = Path(bench["deck"]).read_text()
+    except (KeyError, OSError) as error:
+        raise PlanError(f"bench {bench['name']}: cannot read its deck for {', '.join(names)}: {error}") from None
+    values = []
+    for name in names:
+        found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if not found or found.group(1).startswith("{"):
+            raise PlanError(f"bench {bench['name']}: no plain .param {name} in {bench['deck']}")
+        values.append((name, found.group(1)))
+    return tuple(values)
 
 
 # ------------------------------------------------------------------------------
@@ -103,6 +141,8 @@ def command(run, out):
     words = ["signoff", "sim", run.config, run.bench, "--out", out, "-j", "1"]
     if run.corner:
         words += ["--corner", run.corner, "--samples", str(run.samples)]
+    for name, value in run.at or run.pinned:
+        words += ["--at", f"{name}={value}"]
     return words
 
 
@@ -126,8 +166,9 @@ def fault_runs(data, runs):
             continue
         bench = row["figure"].split(".")[0]
         corners = row.get("corners") or [corner["name"] for corner in data["corner"]]
+        combos = combinations(row["at"]) if row.get("at") else {()}
         faults[name] = [run for run in runs if run.bench == bench and not run.samples
-                        and (run.corner in corners or run.corner is None)]
+                        and run.at in combos and (run.corner in corners or run.corner is None)]
     return faults
 
 
@@ -160,36 +201,37 @@ def main(argv=None):
         return 1
 
     def one(run):
-        out = f"build/cputime/{Path(run.config).stem}/{run.bench}_{run.corner or 'once'}_{run.samples}"
+        values = "".join(f"_{name}_{value}" for name, value in run.at)
+        out = f"build/cputime/{Path(run.config).stem}/{run.bench}_{run.corner or 'once'}_{run.samples}{values}"
         return timed(command(run, out))
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(one, runs))
 
     print(f"# written by make cputime (nouvra/cputime.py) on {date.today()}: signoff sim of every bench at")
-    print(f"# each corner and sample set that its rows name, one core a run, {args.jobs} runs at once,")
+    print(f"# each corner, sample set and parameter set that its rows name, one core a run, {args.jobs} runs at once,")
     print(f"# {' '.join(args.configs)}")
-    print(f"{'run':<28} {'cpu_s':>9}")
+    print(f"{'run':<40} {'cpu_s':>9}")
     for run, (seconds, code) in zip(runs, results):
         flag = f"  (exit {code}: a row missed or the run failed)" if code else ""
-        print(f"{run.label:<28} {seconds:9.1f}{flag}")
+        print(f"{run.label:<40} {seconds:9.1f}{flag}")
     seconds = [result[0] for result in results]
     benches = {}
     for run, value in zip(runs, seconds):
         benches[(run.config, run.bench)] = benches.get((run.config, run.bench), 0) + value
     print()
-    print(f"{'bench, all its runs':<28} {'cpu_min':>9}")
+    print(f"{'bench, all its runs':<40} {'cpu_min':>9}")
     for (config, bench), value in benches.items():
-        print(f"{bench:<28} {value / 60:9.1f}")
-    print(f"{'benches in all':<28} {sum(seconds) / 60:9.1f}")
+        print(f"{bench:<40} {value / 60:9.1f}")
+    print(f"{'benches in all':<40} {sum(seconds) / 60:9.1f}")
 
     timed_runs = dict(zip(runs, seconds))
     repeated = []
     print()
-    print(f"{'fault, from what it reruns':<28} {'cpu_min':>9}")
+    print(f"{'fault, from what it reruns':<40} {'cpu_min':>9}")
     for name, again in faults.items():
         if again is None:
-            print(f"{name:<28} {'not timed':>9}  (a drawn check, not a spec row)")
+            print(f"{name:<40} {'not timed':>9}  (a drawn check, not a spec row)")
             continue
         if isinstance(again, str):
             # signoff runs an own command on a clean copy and on the patched
@@ -197,12 +239,12 @@ def main(argv=None):
             value, code = timed(["bash", "-c", again])
             repeated += [value, value]
             flag = f", exit {code} on this checkout" if code else ""
-            print(f"{name:<28} {2 * value / 60:9.1f}  (own command, timed once here and counted twice{flag})")
+            print(f"{name:<40} {2 * value / 60:9.1f}  (own command, timed once here and counted twice{flag})")
             continue
         repeated += [timed_runs[run] for run in again]
-        print(f"{name:<28} {sum(timed_runs[run] for run in again) / 60:9.1f}")
+        print(f"{name:<40} {sum(timed_runs[run] for run in again) / 60:9.1f}")
     every = seconds + repeated
-    print(f"{'benches and faults':<28} {sum(every) / 60:9.1f}")
+    print(f"{'benches and faults':<40} {sum(every) / 60:9.1f}")
     print(f"on two cores, estimated: {estimate(every, 2) / 60:.0f} minutes; "
           f"on eight: {estimate(every, 8) / 60:.0f} minutes (longest run {max(every) / 60:.1f})")
 

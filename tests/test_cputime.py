@@ -184,3 +184,62 @@ def test_row_at_unknown_corner_fails(config, tmp_path):
     (tmp_path / "limits.toml").write_text(LIMITS.replace('corners = ["tt"]', 'corners = ["sf_hot"]'))
     with pytest.raises(PlanError):
         cputime.plan(config, cputime.load(config))
+
+
+# ------------------------------------------------------------------------------
+# Rows at other parameter values
+# ------------------------------------------------------------------------------
+
+SHIFTED = """
+[[spec]]
+name    = "power_slow"
+figure  = "whole.power"
+at      = {ibias = 5e-6, period = [2e-7, 4e-7]}
+corners = ["tt"]
+"""
+
+
+@pytest.fixture
+def shifted(config, tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS + SHIFTED)
+    (tmp_path / "whole.sp").write_text("whole\n.param ibias=10u\n.param period = 100n\n.end\n")
+    return config
+
+
+def test_shifted_row_runs_at_its_own_corners_only(shifted):
+    runs = [run for run in cputime.plan(shifted, cputime.load(shifted)) if run.bench == "whole"]
+    pinned = (("ibias", "10u"), ("period", "100n"))
+    assert runs == [
+        Run(shifted, "whole", "tt", 0, pinned=pinned),
+        Run(shifted, "whole", "tt", 0, at=(("ibias", "5e-06"), ("period", "2e-07"))),
+        Run(shifted, "whole", "tt", 0, at=(("ibias", "5e-06"), ("period", "4e-07"))),
+        Run(shifted, "whole", "ss_cold", 0, pinned=pinned),
+        Run(shifted, "whole", "ff_cold", 0, pinned=pinned),
+    ]
+
+
+def test_command_passes_shifted_and_pinned_values(shifted):
+    runs = [run for run in cputime.plan(shifted, cputime.load(shifted)) if run.bench == "whole"]
+    assert cputime.command(runs[0], "out")[-4:] == ["--at", "ibias=10u", "--at", "period=100n"]
+    assert cputime.command(runs[2], "out")[-4:] == ["--at", "ibias=5e-06", "--at", "period=4e-07"]
+    assert "--at" not in cputime.command(Run("s.toml", "offset", "tt", 30), "out")
+
+
+def test_fault_repeats_only_its_own_row_values(shifted, tmp_path):
+    data = cputime.load(shifted)
+    runs = cputime.plan(shifted, data)
+    assert cputime.fault_runs(data, runs)["short_bridge"] == [runs[0]]
+    (tmp_path / "stage.toml").write_text(CONFIG.replace("spec:power", "spec:power_slow"))
+    data = cputime.load(shifted)
+    again = cputime.fault_runs(data, cputime.plan(shifted, data))["short_bridge"]
+    assert [run.at for run in again] == [(("ibias", "5e-06"), ("period", "2e-07")),
+                                         (("ibias", "5e-06"), ("period", "4e-07"))]
+
+
+def test_shifted_parameter_missing_from_deck_fails(shifted, tmp_path):
+    (tmp_path / "whole.sp").write_text("whole\n.param ibias=10u\n.end\n")
+    with pytest.raises(PlanError):
+        cputime.plan(shifted, cputime.load(shifted))
+    (tmp_path / "whole.sp").unlink()
+    with pytest.raises(PlanError):
+        cputime.plan(shifted, cputime.load(shifted))
