@@ -124,7 +124,7 @@ cputime: cosim layout
 # The records take a GDS that is already built as it is: Magic stamps each
 # GDS with its time, so a rebuild would read as a changed input of the
 # sign-off run that they name.
-build/layout/amp.gds: layout/amp.tcl
+build/layout/amp.gds: layout/amp.tcl layout/paint.tcl
 	$(MAKE) layout
 
 # Magic returns 0 after a script error, so the GDS is removed first and must
