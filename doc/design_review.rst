@@ -298,9 +298,11 @@ and G were found on the plan, cases F and H on the landed stage.
        half-rate block benches (model_half_rate), with the transistor run
        recorded outside CI (make half-rate). The chain will replace stage_cal
        as the one whole-circuit run at each corner.
-     - The half-rate rows in the sign-off run of 2026-12-22 00:52 on commit 131cce5. make cputime was not re-run
-       after the comparator samplers, which made each whole-stage run about
-       1.6 times as long. The chain is open (architecture 10).
+     - The half-rate rows in the sign-off run of 2026-12-22 00:52 on
+       commit 131cce5. After the comparator samplers, make cputime of
+       2026-12-22 05:31 gave 311 CPU minutes and the clean-clone CI of
+       4024a64 271 CPU minutes in 50 minutes, over the budget and open as
+       ci_time in signoff/pending. The chain is open (architecture 10).
    * - G4
      - The comparators latch after phi1 on the bare input, about 5 ns after
        the MDAC's sample at ss_cold, so an input moving at 11.8 mV/ns gives

@@ -28,5 +28,6 @@ The runs of a sign-off slow each other. Six copies of the 1.5 us deck run at onc
 
 1. The ramps of comp_offset and subadc step by 2 mV a period instead of 0.5 mV, and comp_offset's memory check takes its steps at 0.2 ns (commit 131cce5).
 2. comp_offset and subadc find each trip point by a binary search in ten conversions (doc/notes/threshold_search.md), about 2.3 times less CPU time a run.
+3. The first 1.5 us of stage_cal was run again without the d_cosim logic and its bridges (TRIM held at code 30 by sources), and then without the back-end's switches and B-source quantizer as well. The iteration counts were 23,931 as the bench stands, 23,997 and 23,251, so the benches' digital interface and back-end no longer cost anything that could be cut.
 
-Nothing shortens the whole-stage runs, whose conversions the rows need: stage_cal's 126 cycles from a supply ramp, model_cal's search of 24 cycles, and the short power_down and input_step runs. The CPU time of CI stays open in signoff/pending with the figures of make cputime.
+Nothing shortens the whole-stage runs, whose conversions the rows need: stage_cal's 126 cycles from a supply ramp, model_cal's search of 24 cycles, and the short power_down and input_step runs. The CPU time of CI stays open in signoff/pending. make cputime of 2026-12-22 05:31 on b650437 gave 311 CPU minutes, and .ci/run on a clean clone of 4024a64 took 50:02 on eight cores and 271 CPU minutes.
