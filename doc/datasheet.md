@@ -196,19 +196,19 @@ The curves below are at tt. Each caption names the netlist and the run that made
 
 ![Figure 1](datasheet_residue.png)
 
-*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
+*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
 
 ![Figure 2](datasheet_trim.png)
 
-*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
+*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
 
 ![Figure 3](datasheet_loop.png)
 
-*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
+*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
 
 ![Figure 4](datasheet_settle.png)
 
-*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 5 of its inputs changed since, checkout at commit 8de5abf with uncommitted changes.*
+*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
 
 ## 8 Stage model
 
@@ -223,7 +223,7 @@ The real-number model of the stage takes its gain, offset, settling and noise fr
 
 ![Figure 5](datasheet_spectrum.png)
 
-*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-22 00:59 UTC, commit b297f83 (doc/runs/model_cal.md).*
+*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-22 04:28 UTC, commit 84c99db (doc/runs/model_cal.md).*
 
 ## 9 Modes
 
