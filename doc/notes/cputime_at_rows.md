@@ -2,7 +2,7 @@
 
 ## Case
 
-The make cputime record of 2026-12-22 05:31 timed power_down at four corners with 684 to 721 s each, where the sign-off of the same commit spends about 280 s on each nominal run. `signoff sim CONFIG BENCH --corner C` runs every row of the bench at C, the rows with an `at` key included, whatever corners those rows name. power_half_rate (IBIAS 5 uA, 200 ns) holds at tt only, but each timed run of power_down at ss_cold, ss_hot and ff_cold ran its half-rate case as well. The record therefore counts about 17 CPU minutes that CI does not spend. The settle and loop rows at half rate hold at every corner, so their runs were counted right.
+The make cputime record of 2026-12-22 05:31 timed power_down at four corners with 684 to 721 s each, where the sign-off in the clean-clone CI of 9b3546c, with the same bench, spent 277 to 290 s on each nominal run. `signoff sim CONFIG BENCH --corner C` runs every row of the bench at C, the rows with an `at` key included, whatever corners those rows name. power_half_rate (IBIAS 5 uA, 200 ns) holds at tt only, but each timed run of power_down at ss_cold, ss_hot and ff_cold ran its half-rate case as well. The record therefore counts about 17 CPU minutes that CI does not spend. The settle and loop rows at half rate hold at every corner, so their runs were counted right.
 
 ## Fix
 
