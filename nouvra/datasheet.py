@@ -425,7 +425,7 @@ STAGE_PINS = {
     "FORCE": ("in", "0 / VDD", "High: the sub-DAC takes FCODE instead of T, latched as TRIM"),
     "FCODE": ("in", "0 / VDD", "Forced sub-DAC word, thermometer coded as T"),
     "T": ("out", "0 / VDD", "Comparator word, thermometer, T5 at +5VR/8, D = sum(T) - 3, changes after CLK falls"),
-    "VOUTP": ("out", "VCMO +- 0.4 V", "Positive residue, amplified while CLK is low and sampled at the fall of phi2"),
+    "VOUTP": ("out", "VCMO +- 0.4 V", "Positive residue, amplified while CLK is low. The next stage must end its sample by the rise of CLK, because the residue moves as phi2 falls"),
     "VOUTN": ("out", "VCMO +- 0.4 V", "Negative residue, common mode VCMO up to 50 mV below VCM"),
     "VDD": ("supply", "1.7 to 1.9 V", "Supply"),
     "VSS": ("supply", "0 V", "Ground"),
@@ -435,7 +435,7 @@ LOGIC_PINS = {
     "clk": ("in", "Stage clock CLK. Outputs change on its rising edge, code is taken on its falling edge"),
     "rst_n": ("in", "Asynchronous reset, active low, released through a two-stage synchroniser"),
     "avg": ("in", "Each comparison averages 2^avg pairs, counts above 8 act as 8. Taken as the search starts"),
-    "code": ("in", "Back-end word over +-(VREFP - VREFN), 8192 at zero residue"),
+    "code": ("in", "Back-end word over +-(VREFP - VREFN) at the stage's own pins, 8192 at zero residue"),
     "trim": ("out", "To TRIM. 32 in reset, the calibrated code once done is high"),
     "force_dac": ("out", "To FORCE. High during the search"),
     "fcode": ("out", "To FCODE. 000111 (D = 0) and 001111 (D = +1) during the search"),
@@ -503,7 +503,7 @@ def section_conditions(deck_path):
         ("IBIAS", "10 uA into the pin", "current source from VDD"),
         ("CLK", f"{1 / period / 1e6:g} MHz, 50 % duty, {edge:g} ns edges, high is track", f"{ohms['RCLK']:g} ohm"),
         ("Input VINP, VINN", "1.6 V differential full scale, common mode 0.9 V", f"{ohms['RINP']:g} ohm a side"),
-        ("Load on VOUTP, VOUTN", "0.3 pF MIM a side through a CMOS switch on phi2", ""),
+        ("Load on VOUTP, VOUTN", "0.3 pF MIM a side through a CMOS switch on phi2, as a load. The residue is read at the rise of CLK", ""),
     ]
     return f"""## 3 Operating conditions
 
@@ -530,13 +530,13 @@ def section_start_up(deck_path, logic_path, values):
 
 The supply, references, VCM and IBIAS can come up together. The whole-stage testbench ramps them from zero over {rise:g} us with CLK running, holds rst_n low until {release:g} us and releases it then, {release - rise:g} us after the supply is valid. The amplifier's own start-up testbench ramps the supply over 0.5 us, and its output common mode is within 10 mV of VCMO {worst['value']:.2f} us after the start of the ramp at worst ({worst['where']}). rst_n must therefore be held low until VDD, the references and IBIAS are at their final values, with CLK running at 10 MHz from the release. Slower supply ramps and other clock rates have not been simulated.
 
-After the release, {SYNC_EDGES} rising edges of CLK pass the reset synchroniser and WAIT = {wait} more let the stage settle, so the first forced conversion starts at edge {first}, {first / CLOCK * 1e6:.1f} us after the release. This wait covers the start-up above. The input must then be held at VR/8 (VINP 0.95 V, VINN 0.85 V) until done rises. The back-end must present the word of each residue, steady, at the falling edge of CLK that ends the next high phase. The testbench samples VOUTP - VOUTN at the rise of CLK and holds it through that high phase. avg must be steady from the release of rst_n until the search starts.
+After the release, {SYNC_EDGES} rising edges of CLK pass the reset synchroniser and WAIT = {wait} more let the stage settle, so the first forced conversion starts at edge {first}, {first / CLOCK * 1e6:.1f} us after the release. This wait covers the start-up above. The input must then be held at VR/8 (VINP 0.95 V, VINN 0.85 V) until done rises. The back-end must present the word of each residue, steady, at the falling edge of CLK that ends the next high phase. The back-end must take its span from the stage's VREFP and VREFN pins, because the ladder current lowers it there below that of the sources. The testbench samples VOUTP - VOUTN at the rise of CLK and holds it through that high phase. avg must be steady from the release of rst_n until the search starts.
 
 Each of the six comparisons of the search takes 2^AVG pairs of conversions, one spare conversion and one decision cycle. The number of rising CLK edges from the release of rst_n to done is 2 + WAIT + 1 + 6 (2 x 2^AVG + 1), as the following table gives at 10 MHz. The logic testbench tb_cal_search checks done at this edge for AVG = 0, 4, 8, 12 and 15. The transistor testbench runs AVG = 0.
 
 {markdown_table(("AVG", "Pairs", "CLK edges", "Time (us)"), rows)}
 
-When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage converts its input. A low rst_n restarts the search from code 32."""
+When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage converts its input. A low rst_n restarts the search from code 32. The calibrated code holds the gain within 0.1 % at the temperature and supply at which the search ran. After either moves, the search must be run again."""
 
 
 INPUT_ROWS = ("column_step", "track_lag", "decision_aperture", "kickback", "overrange_recovery")
