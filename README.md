@@ -122,7 +122,7 @@ Every parameter is fitted from block testbenches that run at the same corner on 
 
 The model_cal testbench (`python3 -m nouvra.model_cal bench`) runs those testbenches, calibrates the model with 16 pairs a comparison, converts a 4096-point sine at -0.5 dBFS with an ideal 10-bit back-end, and then runs the search on the whole stage with the logic in d_cosim. That search starts from an operating point with the settling wait of the logic cut from 32 to 2 cycles, and stops when done rises, because stage_cal already runs the start-up from zero supply. The testbench prints both trim codes, code_diff, sndr_db and every parameter with its unit. A planted fault, `tests/faults/sample_cap_quarter.patch`, draws one of the three sampling capacitors of each MDAC side as the 8-unit array in place of the 32-unit one. The trim testbench drives that capacitor as the sub-DAC unit, so the gains that the model reads fall to about a quarter. The fault's own command, `python3 -m nouvra.model_check --corner tt`, runs model_cal at tt without the search on the whole stage (NOUVRA_MODEL_ONLY=1) and judges the gain error at the model's calibrated code against the gain_error row: 0.052 % on the clean stage, -74.2 % with the fault, in a `signoff sim` of a patched copy on 2026-12-21, where model_agreement stayed met at 0 codes, and caught in the `.ci/run` of 19:23. It replaced a fault that crossed the two upper trim bits in the stage top and was caught by model_agreement (17 codes apart at tt), which reran model_cal at all four corners and doubled the wall time of the faults check (doc/notes/ci_cputime.md).
 
-`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-22 04:28, commit 84c99db). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
+`make model-cal` records the same testbench at tt and then the model alone over 200 noise seeds (`doc/runs/model_cal.md`, 2026-12-22 19:15, commit 203feaa). The gain error of each chosen code is taken from a noiseless ramp on the model, fitted as in stage_cal. The results are given in the following table.
 
 | Pairs a comparison | Calibration time | Trim codes chosen | Calibrated gain error |
 |---|---|---|---|

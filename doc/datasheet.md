@@ -26,7 +26,7 @@ The subcircuit `stage1` has the ports below, in the order of its `.subckt` line.
 | 15 | FORCE | in | 0 / VDD | High: the sub-DAC takes FCODE instead of T, latched as TRIM |
 | 16 to 21 | FCODE[5:0] | in | 0 / VDD | Forced sub-DAC word, thermometer coded as T |
 | 22 to 27 | T[5:0] | out | 0 / VDD | Comparator word, thermometer, T5 at +5VR/8, D = sum(T) - 3, changes after CLK falls |
-| 28 | VOUTP | out | VCMO +- 0.4 V | Positive residue, amplified while CLK is low and sampled at the fall of phi2 |
+| 28 | VOUTP | out | VCMO +- 0.4 V | Positive residue, amplified while CLK is low. The next stage must end its sample by the rise of CLK, because the residue moves as phi2 falls |
 | 29 | VOUTN | out | VCMO +- 0.4 V | Negative residue, common mode VCMO up to 50 mV below VCM |
 | 30 | VDD | supply | 1.7 to 1.9 V | Supply |
 | 31 | VSS | supply | 0 V | Ground |
@@ -39,7 +39,7 @@ The module `cal_logic` has the ports below and one parameter, WAIT = 32, the set
 | rst_n | in | Asynchronous reset, active low, released through a two-stage synchroniser |
 | pd | in | Stage power-down PD, taken at the rising edge. The state holds while it is high, and a search not yet done restarts after its fall with the full settling wait |
 | avg[3:0] | in | Each comparison averages 2^avg pairs, counts above 8 act as 8. Taken as the search starts |
-| code[13:0] | in | Back-end word over +-(VREFP - VREFN), 8192 at zero residue |
+| code[13:0] | in | Back-end word over +-(VREFP - VREFN) at the stage's own pins, 8192 at zero residue |
 | trim[5:0] | out | To TRIM. 32 in reset, the calibrated code once done is high |
 | force_dac | out | To FORCE. High during the search |
 | fcode[5:0] | out | To FCODE. 000111 (D = 0) and 001111 (D = +1) during the search |
@@ -60,13 +60,13 @@ The stage is specified under the conditions below. The source impedances are tho
 | IBIAS | 10 uA into the pin | current source from VDD |
 | CLK | 10 MHz, 50 % duty, 0.2 ns edges, high is track | 50 ohm |
 | Input VINP, VINN | 1.6 V differential full scale, common mode 0.9 V | 50 ohm a side |
-| Load on VOUTP, VOUTN | 0.3 pF MIM a side through a CMOS switch on phi2 |  |
+| Load on VOUTP, VOUTN | 0.3 pF MIM a side through a CMOS switch on phi2, as a load. The residue is read at the rise of CLK |  |
 
 ## 4 Power-up, reset and calibration
 
 The supply, references, VCM and IBIAS can come up together. The whole-stage testbench ramps them from zero over 0.2 us with CLK running, holds rst_n low until 0.3 us and releases it then, 0.1 us after the supply is valid. The amplifier's own start-up testbench ramps the supply over 0.5 us, and its output common mode is within 10 mV of VCMO 1.10 us after the start of the ramp at worst (ss_cold). rst_n must therefore be held low until VDD, the references and IBIAS are at their final values, with CLK running at 10 MHz from the release. Slower supply ramps and other clock rates have not been simulated.
 
-After the release, 2 rising edges of CLK pass the reset synchroniser and WAIT = 32 more let the stage settle, so the first forced conversion starts at edge 35, 3.5 us after the release. This wait covers the start-up above. The input must then be held at VR/8 (VINP 0.95 V, VINN 0.85 V) until done rises. The back-end must present the word of each residue, steady, at the falling edge of CLK that ends the next high phase. The testbench samples VOUTP - VOUTN at the rise of CLK and holds it through that high phase. avg must be steady from the release of rst_n until the search starts.
+After the release, 2 rising edges of CLK pass the reset synchroniser and WAIT = 32 more let the stage settle, so the first forced conversion starts at edge 35, 3.5 us after the release. This wait covers the start-up above. The input must then be held at VR/8 (VINP 0.95 V, VINN 0.85 V) until done rises. The back-end must present the word of each residue, steady, at the falling edge of CLK that ends the next high phase. The back-end must take its span from the stage's VREFP and VREFN pins, because the ladder current lowers it there below that of the sources. The testbench samples VOUTP - VOUTN at the rise of CLK and holds it through that high phase. avg must be steady from the release of rst_n until the search starts.
 
 Each of the six comparisons of the search takes 2^AVG pairs of conversions, one spare conversion and one decision cycle. The number of rising CLK edges from the release of rst_n to done is 2 + WAIT + 1 + 6 (2 x 2^AVG + 1), as the following table gives at 10 MHz. The logic testbench tb_cal_search checks done at this edge for AVG = 0, 4, 8, 12 and 15. The transistor testbench runs AVG = 0.
 
@@ -82,7 +82,7 @@ Each of the six comparisons of the search takes 2^AVG pairs of conversions, one 
 | 7 | 128 | 1577 | 157.7 |
 | 8 | 256 | 3113 | 311.3 |
 
-When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage converts its input. A low rst_n restarts the search from code 32.
+When done rises, FORCE falls and TRIM keeps the calibrated code, and the stage converts its input. A low rst_n restarts the search from code 32. The calibrated code holds the gain within 0.1 % at the temperature and supply at which the search ran. After either moves, the search must be run again.
 
 ## 5 Input sampling
 
@@ -196,19 +196,19 @@ The curves below are at tt. Each caption names the netlist and the run that made
 
 ![Figure 1](datasheet_residue.png)
 
-*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
+*Figure 1. Residue against input of the 64-point ramp after calibration at tt, with the seven decision regions and the ideal residue (grey). Netlist: amp extracted from layout, clkgen, ladder, comparator, dac_logic, mdac on schematics. Run: `signoff sim signoff/stage1.toml stage_cal --corner tt -j 2 --out build/datasheet/stage_cal`, started 2026-12-22 19:15 UTC, commit 203feaa, not a sign-off.*
 
 ![Figure 2](datasheet_trim.png)
 
-*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
+*Figure 2. Hold-phase gain against trim code at tt, relative to the untrimmed gain (geometric mean of codes 31 and 32). Netlist: amp extracted from layout, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 2 --out build/datasheet/short`, started 2026-12-22 19:15 UTC, commit 203feaa, not a sign-off.*
 
 ![Figure 3](datasheet_loop.png)
 
-*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
+*Figure 3. Differential loop gain and phase in the hold phase at tt, trim code 32. Netlist: amp extracted from layout, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 2 --out build/datasheet/short`, started 2026-12-22 19:15 UTC, commit 203feaa, not a sign-off.*
 
 ![Figure 4](datasheet_settle.png)
 
-*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: sign-off run `signoff run` in build/signoff/stage1, verdict SIGNOFF FAIL, finished 2026-12-22 01:55 UTC, 7 of its inputs changed since, checkout at commit ebd2eb3.*
+*Figure 4. Residue for a 0.4 V differential step at 10 MS/s at tt, and its error against the final value. Netlist: amp extracted from layout, clkgen, mdac on schematics. Run: `signoff sim signoff/stage1.toml trim loop settle --corner tt -j 2 --out build/datasheet/short`, started 2026-12-22 19:15 UTC, commit 203feaa, not a sign-off.*
 
 ## 8 Stage model
 
@@ -223,7 +223,7 @@ The real-number model of the stage takes its gain, offset, settling and noise fr
 
 ![Figure 5](datasheet_spectrum.png)
 
-*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-22 04:28 UTC, commit 84c99db (doc/runs/model_cal.md).*
+*Figure 5. Output spectrum of the model, 4096-point sine record at tt, ideal back-end. Netlist: model. Run: Written by `make model-cal` (mk/record.sh) on 2026-12-22 19:15 UTC, commit 203feaa (doc/runs/model_cal.md).*
 
 ## 9 Modes
 

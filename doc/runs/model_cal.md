@@ -2,12 +2,12 @@
 
 The model_cal testbench at tt (block testbenches, fitted parameters, the model's calibration with 16 pairs and the search on transistors), then the model alone with those parameters: calibration over 200 noise seeds with 16 and with 256 pairs, the gain error of each chosen code from a noiseless ramp on the model, and a 4096-point sine record with an ideal 10-bit back-end.
 
-Written by `make model-cal` (mk/record.sh) on 2026-12-22 04:28 UTC, commit 84c99db.
+Written by `make model-cal` (mk/record.sh) on 2026-12-22 19:15 UTC, commit 203feaa.
 Generated file: edit the make target, not this file.
 
 ## model_cal testbench, tt
 
-Command `signoff sim signoff/stage1.toml model_cal --corner tt --out build/model_cal/signoff`, started 2026-12-22 04:28 UTC, exit status 0.
+Command `signoff sim signoff/stage1.toml model_cal --corner tt --out build/model_cal/signoff`, started 2026-12-22 19:15 UTC, exit status 0.
 
 ```text
 model_cal tt: vr_v=0.8, threshold0_mv=-500.75, threshold1_mv=-303.25, threshold2_mv=-101.75, threshold3_mv=101.75, threshold4_mv=303.25, threshold5_mv=500.75, gain_code0=1.0302, gain_code1=1.0292, gain_code2=1.0282, gain_code3=1.0272, gain_code4=1.0262, gain_code5=1.0252, gain_code6=1.0241, gain_code7=1.0231, gain_code8=1.0221, gain_code9=1.0211, gain_code10=1.0201, gain_code11=1.0191, gain_code12=1.0181, gain_code13=1.0171, gain_code14=1.0161, gain_code15=1.0152, gain_code16=1.0142, gain_code17=1.0132, gain_code18=1.0122, gain_code19=1.0112, gain_code20=1.0102, gain_code21=1.0093, gain_code22=1.0083 and 63 more
@@ -117,18 +117,18 @@ transistor_trim = 30
 search_err = 0
 search_done_us = 2.4
 code_diff = 0
-cpu_trim_s = 61.7
-cpu_settle_s = 60.3
-cpu_subadc_s = 40.5
-cpu_noise_s = 9.5
-cpu_swing_s = 44.1
-cpu_model_s = 0.7
-cpu_search_s = 225.8
+cpu_trim_s = 54.5
+cpu_settle_s = 39.2
+cpu_subadc_s = 24.8
+cpu_noise_s = 5.5
+cpu_swing_s = 34.0
+cpu_model_s = 0.5
+cpu_search_s = 170.6
 ```
 
 ## Model records
 
-Command `python3 -m nouvra.model_cal record --seeds 200 --out build/model_cal --params build/model_cal/signoff/spec/model_cal/tt/stage_params.txt`, started 2026-12-22 04:36 UTC, exit status 0.
+Command `python3 -m nouvra.model_cal record --seeds 200 --out build/model_cal --params build/model_cal/signoff/spec/model_cal/tt/stage_params.txt`, started 2026-12-22 19:20 UTC, exit status 0.
 
 ```text
 Parameters: build/model_cal/signoff/spec/model_cal/tt/stage_params.txt
