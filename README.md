@@ -1,6 +1,6 @@
 # Nouvra: calibrated 2.5-bit first pipeline stage
 
-Nouvra is the first stage of a column-shared 10-bit, 10 MS/s pipeline ADC for an image-sensor readout, on SKY130 at 1.8 V. It samples a 1.6 V differential input, resolves it to seven levels with six StrongARM comparators, and amplifies the residue by four in a flip-around MDAC around a folded-cascode amplifier. Each comparator samples its input and taps at the MDAC's own instant through a scaled copy of the MDAC's track network, so a column step or a moving input is seen alike by both paths. The feedback capacitance carries a 6-bit binary trim that joins the summing node through a two-unit bridge capacitor, so each step moves the gain by less than 0.1 % over a range of more than 3 %. At start-up a successive-approximation search in the calibration logic sets the trim from the measured DAC step, and holds the interstage gain error within 0.1 % at the temperature and supply of the search. Both hold at the four locked corners with the amplifier extracted from its layout, in the sign-off run of 2026-12-21 08:54 (section 2).
+Nouvra is the first stage of a column-shared 10-bit, 10 MS/s pipeline ADC for an image-sensor readout, on SKY130 at 1.8 V. It samples a 1.6 V differential input, resolves it to seven levels with six StrongARM comparators, and amplifies the residue by four in a flip-around MDAC around a folded-cascode amplifier. Each comparator samples its input and taps at the MDAC's own instant through a scaled copy of the MDAC's track network, so a column step or a moving input is seen alike by both paths. The feedback capacitance carries a 6-bit binary trim that joins the summing node through a two-unit bridge capacitor, so each step moves the gain by less than 0.1 % over a range of more than 3 %. At start-up a successive-approximation search in the calibration logic sets the trim from the measured DAC step, and holds the interstage gain error within 0.1 % at the temperature and supply of the search. Both hold at the four locked corners with the amplifier extracted from its layout, in the sign-off run of 2026-12-22 00:52 to 01:55 (section 2).
 
 ## 1 Block diagram
 
