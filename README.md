@@ -74,7 +74,7 @@ The run's faults check caught all three planted faults of the stage (one-unit br
 
 At half rate the whole stage calibrates to code 30 with a gain error of +0.0001 %, no ramp point off by more than one LSB and 0.515 mW (`make half-rate`, `doc/runs/half_rate.md`, 2026-12-22 00:50 on commit 131cce5, extracted amplifier). With the input at 0.35 V through the calibration, err rose with done and TRIM returned to 32 (`make cal-error`, `doc/runs/cal_error.md`, 2026-12-22 01:16 on commit a8f3819). That record prints the flag's voltage (1.8 V) where a 0 or 1 was meant, because the deck's comparison was read as a redirect (doc/notes/model_search_redirect.md), and the ramp after it runs at code 32, so its gain error rows miss by design.
 
-The CPU time of CI grew with this change. The comparator samplers add no timepoints to the whole stage, but they bring it to 983 MOS, and loading them is about 72 % of each run (doc/notes/ci_cputime_samplers.md). comp_offset and subadc now find each trip point by a binary search in ten conversions (doc/notes/threshold_search.md), which brought comp_offset to 12.7 CPU minutes in the record below, from about 44 minutes of run time in the CI of 9b3546c. `make cputime` of 2026-12-22 19:41 to 20:18 on commit 7e88487 (`doc/runs/cputime.txt`), which runs each parameter set at its own row's corners, gives 258.5 CPU minutes, with stage_cal at 24.1 to 26.1 CPU minutes a corner, and estimates 129 minutes on two cores and 32 on eight. Its four nominal power_down runs print exit 1: a run pinned to 10 uA and 100 ns also judges the half-rate power row on the nominal power, 0.94 to 1.07 mW against 0.55, which the sign-off judges at 5 uA and 200 ns only (doc/notes/cputime_at_rows.md). The record of 05:31 on b650437 gave 311 CPU minutes, about 17 of them the half-rate case at three corners that the sign-off does not run. `.ci/run` on a clean clone of 2ecdf77 (2026-12-22, 20:20 to 20:59, eight cores, empty HOME, nothing else running) passed with SIGNOFF PASS on amp and stage1 (42 of 42 spec items, 3 of 3 faults) in 39:34, with 15,022 user and 123 system CPU seconds (252 CPU minutes), 1906 s in the spec group and 396 s in the faults. Both figures are over the 30 minutes on eight cores and the 180 CPU minutes of the budget. stage_cal alone holds four cores for about 27 minutes when the rest of the sign-off runs beside it, so the CPU time stays open in `signoff/pending`.
+The CPU time of CI grew with this change. The comparator samplers add no timepoints to the whole stage, but they bring it to 983 MOS, and loading them is about 72 % of each run (doc/notes/ci_cputime_samplers.md). comp_offset and subadc now find each trip point by a binary search in ten conversions (doc/notes/threshold_search.md), which brought comp_offset to 12.7 CPU minutes in the record below, from about 44 minutes of run time in the CI of 9b3546c. `make cputime` of 2026-12-22 19:41 to 20:18 on commit 7e88487 (`doc/runs/cputime.txt`), which runs each parameter set at its own row's corners, gives 258.5 CPU minutes, with stage_cal at 24.1 to 26.1 CPU minutes a corner, and estimates 129 minutes on two cores and 32 on eight. Its four nominal power_down runs print exit 1: a run pinned to 10 uA and 100 ns also judges the half-rate power row on the nominal power, 0.94 to 1.07 mW against 0.55, which the sign-off judges at 5 uA and 200 ns only (doc/notes/cputime_at_rows.md). The record of 05:31 on b650437 gave 311 CPU minutes, about 17 of them the half-rate case at three corners that the sign-off does not run. `.ci/run` on a clean clone of 2ecdf77 (2026-12-22, 20:20 to 20:59, eight cores, empty HOME, nothing else running) passed with SIGNOFF PASS on amp and stage1 (42 of 42 spec items, 3 of 3 faults) in 39:34, with 15,022 user and 123 system CPU seconds (252 CPU minutes), 1906 s in the spec group and 396 s in the faults. `.ci/run` on a clean clone of f0fe4f4 beside the project (2026-12-22, 21:01 to 21:36, eight cores, empty HOME, nothing else running) passed the same way in 34:34, with 13,172 user and 109 system CPU seconds (221 CPU minutes), 1654 s in the spec group and 346 s in the faults. The wall and CPU times of both runs are over the 30 minutes on eight cores and the 180 CPU minutes of the budget. stage_cal alone holds four cores for about 27 minutes when the rest of the sign-off runs beside it, so the CPU time stays open in `signoff/pending`.
 
 ## 3 Drawn amplifier
 
